@@ -1,0 +1,89 @@
+* gurlock clock recovery top
+
+* dummy of a divider injection input
+* Matches the MIM, feed and three tail gates behind the next ring's injp, so every ring node
+* carries one. The tail gates sit over a grounded channel, so the dummy draws no current.
+.subckt gurlock_injection_dummy vdd vss in nbias width=1.06
+XC1 in gate sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5
+XR1 nbias gate vss sky130_fd_pr__res_high_po W=0.69 L=41
+XM1 vss gate vss vss sky130_fd_pr__nfet_01v8 W={width} L=0.5 nf=1 ad={0.29*width} as={0.29*width} pd={2*(width+0.29)} ps={2*(width+0.29)}
+XM2 vss gate vss vss sky130_fd_pr__nfet_01v8 W={width} L=0.5 nf=1 ad={0.29*width} as={0.29*width} pd={2*(width+0.29)} ps={2*(width+0.29)}
+XM3 vss gate vss vss sky130_fd_pr__nfet_01v8 W={width} L=0.5 nf=1 ad={0.29*width} as={0.29*width} pd={2*(width+0.29)} ps={2*(width+0.29)}
+Cw1 gate vss 3f
+.ends gurlock_injection_dummy
+
+* dummy of the retimer clock input
+.subckt gurlock_clock_dummy vdd vss inp inn nbias
+XCp gatep inp sky130_fd_pr__cap_mim_m3_1 W=4.3 L=4.3
+XCn gaten inn sky130_fd_pr__cap_mim_m3_1 W=4.3 L=4.3
+XRp nbias gatep vss sky130_fd_pr__res_high_po W=0.35 L=39
+XRn nbias gaten vss sky130_fd_pr__res_high_po W=0.35 L=39
+* clock pair gates as MOS capacitors, which draw no current
+XMp vss gatep vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMn vss gaten vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Cwp inp vss 20f
+Cwn inn vss 20f
+.ends gurlock_clock_dummy
+
+* dummy of the retimer data input
+.subckt gurlock_data_dummy vdd vss inp inn nbias
+* data pair gates as MOS capacitors, which draw no current
+XMp vss inp vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMn vss inn vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Cwp inp vss 20f
+Cwn inn vss 20f
+.ends gurlock_data_dummy
+
+.subckt gurlock vdd vss inp inn trim0 trim1 trim2 trim3 clk_out
+
+* bias and preamp
+xbias vdd vss nbias gurlock_bias
+xpreamp vdd vss inp inn injp injn nbias gurlock_preamp
+
+* divider chain
+xdiv1 vdd vss injp injn a0p a0n a1p a1n a2p a2n a3p a3n trim0 trim1 trim2 trim3 nbias gurlock_div1
+xdiv2 vdd vss a0p a0n b0p b0n b1p b1n b2p b2n b3p b3n trim0 trim1 trim2 trim3 nbias gurlock_div2
+xdiv3 vdd vss b0p b0n c0p c0n c1p c1n c2p c2n c3p c3n trim0 trim1 trim2 trim3 nbias gurlock_div3
+
+* retimer clock from the div1 tap whose opposite edge meets each div3 transition
+* a1n rises 1.25 ns after each div3 transition at tt, where a2p rose only 0.33 ns before one
+xretimer vdd vss c0p c0n a1n a1p qp qn nbias gurlock_retimer
+
+* converter and output buffer
+xconverter vdd vss qp qn cmos nbias gurlock_cml2cmos
+xbuffer cmos vss vss vdd vdd clk_out sky130_fd_sc_hd__clkbuf_4
+
+* div1 dummies, so all eight nodes match the two that feed div2 and the pair that clocks the retimer
+xd1a1p vdd vss a1p nbias gurlock_injection_dummy
+xd1a1n vdd vss a1n nbias gurlock_injection_dummy
+xd1a2p vdd vss a2p nbias gurlock_injection_dummy
+xd1a2n vdd vss a2n nbias gurlock_injection_dummy
+xd1a3p vdd vss a3p nbias gurlock_injection_dummy
+xd1a3n vdd vss a3n nbias gurlock_injection_dummy
+xd1k0 vdd vss a0p a0n nbias gurlock_clock_dummy
+xd1k2 vdd vss a2p a2n nbias gurlock_clock_dummy
+xd1k3 vdd vss a3p a3n nbias gurlock_clock_dummy
+
+* div2 dummies
+xd2b1p vdd vss b1p nbias gurlock_injection_dummy width=0.53
+xd2b1n vdd vss b1n nbias gurlock_injection_dummy width=0.53
+xd2b2p vdd vss b2p nbias gurlock_injection_dummy width=0.53
+xd2b2n vdd vss b2n nbias gurlock_injection_dummy width=0.53
+xd2b3p vdd vss b3p nbias gurlock_injection_dummy width=0.53
+xd2b3n vdd vss b3n nbias gurlock_injection_dummy width=0.53
+
+* div3 dummies
+xd3c1 vdd vss c1p c1n nbias gurlock_data_dummy
+xd3c2 vdd vss c2p c2n nbias gurlock_data_dummy
+xd3c3 vdd vss c3p c3n nbias gurlock_data_dummy
+
+* wire estimates between blocks
+Cwinjp injp vss 20f
+Cwinjn injn vss 20f
+Cwc0p c0p vss 20f
+Cwc0n c0n vss 20f
+Cwqp qp vss 10f
+Cwqn qn vss 10f
+Cwcmos cmos vss 5f
+Cwnbias nbias vss 200f
+.ends gurlock

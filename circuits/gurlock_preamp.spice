@@ -1,0 +1,52 @@
+* gurlock_preamp 800 MHz input amplifier
+.subckt gurlock_preamp vdd vss inp inn outp outn nbias
+
+* input coupling
+* 3.2 pF so the pair's gate and Miller load cost under 10% of the pin signal
+* bottom plates on the pins, where the 50 ohm board shunt absorbs their parasitic
+XC1 gatep inp sky130_fd_pr__cap_mim_m3_1 W=40 L=40
+XC2 gaten inn sky130_fd_pr__cap_mim_m3_1 W=40 L=40
+
+* input common mode
+* a diode plus offset keeps the gates tracking nbias, about 0.1 V above it
+XR1 vdd cm vss sky130_fd_pr__res_high_po W=0.69 L=21
+XR2 cm cmdiode vss sky130_fd_pr__res_high_po W=0.69 L=3
+XM1 cmdiode cmdiode vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* gate bias feeds
+* 20k each keeps the pins high impedance on the multi-drop comb
+XR3 cm gatep vss sky130_fd_pr__res_high_po W=0.35 L=19
+XR4 cm gaten vss sky130_fd_pr__res_high_po W=0.35 L=19
+
+* input pair
+* wide at L=0.25 for gm/Id near 11, longer L costs gate load, shorter costs output resistance
+XM2 outn gatep sourcep vss sky130_fd_pr__nfet_01v8 W=80 L=0.25 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
+XM3 outp gaten sourcen vss sky130_fd_pr__nfet_01v8 W=80 L=0.25 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
+
+* source degeneration
+* three in parallel, about 34 ohm between the split tails
+XR5 sourcep sourcen vss sky130_fd_pr__res_high_po W=5.73 L=0.5
+XR6 sourcep sourcen vss sky130_fd_pr__res_high_po W=5.73 L=0.5
+XR7 sourcep sourcen vss sky130_fd_pr__res_high_po W=5.73 L=0.5
+
+* split tails
+* 7.5 tail units per side in 2.5 um fingers
+XM4 sourcep nbias vss vss sky130_fd_pr__nfet_01v8 W=15 L=0.5 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32
+XM5 sourcen nbias vss vss sky130_fd_pr__nfet_01v8 W=15 L=0.5 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32
+
+* loads
+* about 1.4k, 1.0 V drop at tt, leaving room for pair and tail
+XR8 vdd outn vss sky130_fd_pr__res_high_po W=1.41 L=5
+XR9 vdd outp vss sky130_fd_pr__res_high_po W=1.41 L=5
+
+* wire estimates
+Cw1 gatep vss 5f
+Cw2 gaten vss 5f
+Cw3 cm vss 5f
+Cw4 cmdiode vss 2f
+Cw5 sourcep vss 5f
+Cw6 sourcen vss 5f
+Cw7 outp vss 5f
+Cw8 outn vss 5f
+
+.ends gurlock_preamp

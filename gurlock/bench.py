@@ -1,0 +1,148 @@
+"""Command benches of the Gurlock chain: trim first, then one transient, then the figures."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from . import chain, measure, trim
+
+RECOVER_STOP = 400e-9
+DETUNE_STOP = 600e-9
+DELAY_STOP = 300e-9
+WAKE_COMB_START = 100e-9
+WAKE_STOP = 700e-9
+WINDOW = 200e-9
+
+# centre of the delay fold, near the delay of the typical corner, so that mismatch spreads
+# around it rather than across the 1.25 ns wrap
+DELAY_CENTRE = 0.0
+
+
+def retimer_probes():
+    nets = chain.retimer_nets()
+    return {role: tuple(f"v(xdut.{net})" for net in pair) for role, pair in nets.items()}
+
+
+def progress(text):
+    print(text, flush=True)
+
+
+def figure(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def trimmed(corner):
+    code, _ = trim.search(corner, report=progress)
+    figure("trim_code", code)
+    return code
+
+
+def recover(corner):
+    code = trimmed(corner)
+    retimer = retimer_probes()
+    probes = ("v(clk_out)", "v(inp)", "v(inn)", "v(xdut.injp)", "v(xdut.injn)", "v(xdut.cmos)",
+              "i(vsupply)") + retimer["clock"] + retimer["data"]
+    stimulus = chain.Stimulus(code=code, stop=RECOVER_STOP, save_from=RECOVER_STOP - WINDOW - 20e-9,
+                              probes=probes)
+    progress(f"recover: {RECOVER_STOP * 1e9:.0f} ns with the comb on at code {code}")
+    data = chain.simulate(corner, stimulus, "recover")
+    start, stop = RECOVER_STOP - WINDOW, RECOVER_STOP
+    time = data["time"]
+
+    edges = chain.rising_edges(data, "v(clk_out)", corner.vdd / 2)
+    reference = stimulus.start + chain.PULSE_CENTRE
+    figure("edge_errors", measure.edge_errors(edges, reference, stimulus.period, start, stop))
+
+    # input tone and its neighbours at the pins
+    pin = data["v(inp)"] - data["v(inn)"]
+    for name, frequency in (("tone_mv", 800e6), ("tone700_mv", 700e6), ("tone900_mv", 900e6)):
+        figure(name, 1e3 * measure.tone_amplitude(time, pin, frequency, start, stop))
+    injection = data["v(xdut.injp)"] - data["v(xdut.injn)"]
+    gain = (measure.tone_amplitude(time, injection, 800e6, start, stop)
+            / measure.tone_amplitude(time, pin, 800e6, start, stop))
+    figure("preamp_gain_db", 20 * np.log10(gain))
+
+    figure("duty_pct", measure.duty_cycle(time, data["v(xdut.cmos)"], corner.vdd / 2, start, stop))
+    figure("power_mw", 1e3 * measure.mean_power(time, data["i(vsupply)"], corner.vdd, start, stop))
+
+    # retimer sampling edges, rising clock, against div3 transitions
+    sampling = chain.differential_edges(data, *retimer["clock"], rising=True)
+    transitions = np.sort(np.concatenate([
+        chain.differential_edges(data, *retimer["data"], rising=True),
+        chain.differential_edges(data, *retimer["data"], rising=False)]))
+    transitions = measure.window(transitions, start, stop)
+    figure("retime_margin_ps", 1e12 * measure.retime_margin(transitions, sampling))
+
+
+def detune(corner):
+    percent = float(os.environ.get("SIGNOFF_DETUNE_PCT", "nan"))
+    if not np.isfinite(percent):
+        raise chain.SimulationError("SIGNOFF_DETUNE_PCT is not set")
+    code = trimmed(corner)
+    period = chain.COMB_PERIOD / (1 + percent / 100)
+    stimulus = chain.Stimulus(code=code, period=period, stop=DETUNE_STOP,
+                              save_from=DETUNE_STOP - WINDOW - 20e-9)
+    progress(f"detune: comb at {period * 1e9:.3f} ns period ({percent:+.1f}%), code {code}")
+    data = chain.simulate(corner, stimulus, "detune")
+    edges = chain.rising_edges(data, "v(clk_out)", corner.vdd / 2)
+    errors = measure.edge_errors(edges, stimulus.start + chain.PULSE_CENTRE, period,
+                                 DETUNE_STOP - WINDOW, DETUNE_STOP)
+    figure("lock_errors", errors)
+
+
+def delay(corner):
+    code = trimmed(corner)
+    stimulus = chain.Stimulus(code=code, stop=DELAY_STOP, save_from=DELAY_STOP - 110e-9)
+    progress(f"delay: {DELAY_STOP * 1e9:.0f} ns with the comb on at code {code}")
+    data = chain.simulate(corner, stimulus, "delay")
+    edges = measure.window(chain.rising_edges(data, "v(clk_out)", corner.vdd / 2),
+                           DELAY_STOP - 100e-9, DELAY_STOP)
+    value = measure.delay_modulo(edges, stimulus.start + chain.PULSE_CENTRE, measure.EDGE_SLOT,
+                                 DELAY_CENTRE)
+    figure("delay_ps", 1e12 * value)
+
+
+def wake(corner):
+    code = trimmed(corner)
+    stimulus = chain.Stimulus(code=code, start=WAKE_COMB_START, stop=WAKE_STOP,
+                              save_from=WAKE_COMB_START - 10e-9)
+    progress(f"wake: free run to {WAKE_COMB_START * 1e9:.0f} ns, comb on to {WAKE_STOP * 1e9:.0f} ns")
+    data = chain.simulate(corner, stimulus, "wake")
+    edges = chain.rising_edges(data, "v(clk_out)", corner.vdd / 2)
+    settle = measure.settle_time(edges, WAKE_COMB_START, WAKE_COMB_START + chain.PULSE_CENTRE,
+                                 stimulus.period)
+    figure("settle_ns", 1e9 * settle)
+
+
+def trim_sweep(corner):
+    frequencies, startups = trim.sweep(corner, report=progress)
+    for code, frequency in enumerate(frequencies):
+        figure(f"free_code{code:02d}_mhz", frequency / 1e6, 6)
+    figure("step_max_pct", measure.step_max_percent(frequencies))
+    figure("span_margin_pct", measure.span_margin_percent(frequencies, trim.TARGET))
+    for code in (0, 15):
+        figure(f"startup_code{code:02d}_ns", 1e9 * startups[code])
+
+
+BENCHES = {"recover": recover, "detune": detune, "delay": delay, "wake": wake, "trim": trim_sweep}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Gurlock chain bench")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    arguments = parser.parse_args(argv)
+    try:
+        corner = chain.Corner.from_environment()
+        progress(f"{arguments.bench}: corner {corner.name}, {corner.vdd} V, {corner.temp} C, "
+                 f"seed {corner.seed or 'none'}")
+        BENCHES[arguments.bench](corner)
+    except (chain.SimulationError, measure.MeasureError) as error:
+        print(f"{arguments.bench} failed: {error}", file=sys.stderr, flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

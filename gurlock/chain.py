@@ -1,0 +1,189 @@
+"""Chain transients of the Gurlock top cell in ngspice."""
+
+import os
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+
+COMB_PERIOD = 10e-9
+# pulse height that puts 30 mV peak differential of 800 MHz at the pins through the board
+COMB_AMPLITUDE = 1.752
+PULSE_RISE = 20e-12
+PULSE_TOP = 80e-12
+# the pulse centre, from which every input-to-output delay is taken
+PULSE_CENTRE = PULSE_RISE + PULSE_TOP / 2
+
+# ring nodes started apart so that no ring rests at its balanced operating point
+START_NODES = ("a0", "b0", "c0")
+START_SPLIT = 0.3
+
+SUPPLY_RESISTANCE = 0.2
+TRIM_RESISTANCE = 1e3
+CLOCK_WIRE = 100e-15
+MAX_STEP = 20e-12
+
+
+class SimulationError(Exception):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    folder: Path
+    seed: str = ""
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            return cls(name=os.environ["SIGNOFF_CORNER"],
+                       vdd=float(os.environ["SIGNOFF_VDD"]),
+                       temp=float(os.environ["SIGNOFF_TEMP"]),
+                       header=Path(os.environ["SIGNOFF_HEADER"]),
+                       netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+                       folder=Path(os.environ["SIGNOFF_DIR"]),
+                       seed=os.environ.get("SIGNOFF_SEED", ""))
+        except KeyError as missing:
+            raise SimulationError(f"environment variable {missing} is not set") from None
+
+
+@dataclass
+class Stimulus:
+    code: int
+    amplitude: float = COMB_AMPLITUDE
+    period: float = COMB_PERIOD
+    start: float = 0.0
+    stop: float = 400e-9
+    save_from: float = 0.0
+    probes: tuple = ("v(clk_out)",)
+    extra: list = field(default_factory=list)
+
+    def pulse_times(self, begin, end):
+        """Centres of the comb pulses in [begin, end)."""
+        first = max(0, int((begin - self.start - PULSE_CENTRE) // self.period))
+        times = []
+        index = first
+        while True:
+            time = self.start + PULSE_CENTRE + index * self.period
+            if time >= end:
+                return times
+            if time >= begin:
+                times.append(time)
+            index += 1
+
+
+def trim_bits(code):
+    if not 0 <= code <= 15:
+        raise ValueError(f"trim code {code} is outside 0 to 15")
+    return [(code >> bit) & 1 for bit in range(4)]
+
+
+def deck(corner, stimulus, output):
+    """Return the text of one chain transient deck.
+
+    Decks of one corner and sample differ only in source values, so every run sees the same
+    mismatch draw and the trim search and the main transient agree.
+    """
+    vdd = corner.vdd
+    bits = trim_bits(stimulus.code)
+    ring_start = "\n".join(
+        f".ic v(xdut.{node}p)={vdd:.4f} v(xdut.{node}n)={vdd - START_SPLIT:.4f}" for node in START_NODES)
+    trim_sources = "\n".join(
+        f"Vtrim{bit} tsrc{bit} 0 {vdd * level:.4f}\nRtrim{bit} tsrc{bit} trim{bit} {TRIM_RESISTANCE:g}"
+        for bit, level in enumerate(bits))
+    probes = " ".join(stimulus.probes)
+    pulse = (f"{PULSE_RISE:g} {PULSE_RISE:g} {PULSE_TOP:g} {stimulus.period:.6e}")
+    return f"""* gurlock chain transient
+.include {corner.header}
+.include {corner.netlist}
+.include {ROOT / 'circuits' / 'gurlock.spice'}
+.include {ROOT / 'benches' / 'comb_board.spice'}
+
+* supply and logic rail
+Vsupply vdd_board 0 {vdd}
+Rsupply vdd_board vdd {SUPPLY_RESISTANCE:g}
+Vlogic vlogic 0 {vdd}
+
+* comb, antiphase on the two sides of the pin pair
+Vcombp combp 0 PULSE(0 {stimulus.amplitude:.6f} {stimulus.start:.6e} {pulse})
+Vcombn combn 0 PULSE(0 {-stimulus.amplitude:.6f} {stimulus.start:.6e} {pulse})
+xboardp combp inp comb_bandpass
+xboardn combn inn comb_bandpass
+
+* trim code from logic through 1 kohm
+{trim_sources}
+
+* device under test
+xdut vdd 0 inp inn trim0 trim1 trim2 trim3 clk_out gurlock
+
+* sampling flip-flop and its clock wire
+xload clk_out 0 0 0 vlogic vlogic load_q sky130_fd_sc_hd__dfxtp_1
+Cwire clk_out 0 {CLOCK_WIRE:g}
+{chr(10).join(stimulus.extra)}
+{ring_start}
+
+.control
+set num_threads=1
+option method=gear
+save {probes}
+tran 1p {stimulus.stop:.6e} {stimulus.save_from:.6e} {MAX_STEP:g}
+set wr_singlescale
+set wr_vecnames
+wrdata {output} {probes}
+.endc
+.end
+"""
+
+
+def simulate(corner, stimulus, name):
+    """Run one transient in the corner's folder and return its waveforms."""
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    deck_path = corner.folder / f"{name}.sp"
+    output = corner.folder / f"{name}.txt"
+    log = corner.folder / f"{name}.log"
+    if output.exists():
+        output.unlink()
+    deck_path.write_text(deck(corner, stimulus, output.name))
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=corner.folder,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited {result.returncode} on {deck_path}; see {log}")
+    for line in text.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "timestep too small" in lowered:
+            raise SimulationError(f"ngspice reported '{line.strip()}' on {deck_path}")
+    try:
+        data = measure.read_wrdata(output)
+    except measure.MeasureError as error:
+        raise SimulationError(str(error)) from None
+    if data["time"][-1] < stimulus.stop * (1 - 1e-6):
+        raise SimulationError(f"{deck_path} stopped at {data['time'][-1]:.3e} s of {stimulus.stop:.3e} s")
+    return data
+
+
+def retimer_nets():
+    """Data and clock nets of the retimer instance in the top cell."""
+    for line in (ROOT / "circuits" / "gurlock.spice").read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == "xretimer":
+            return {"data": (fields[3], fields[4]), "clock": (fields[5], fields[6])}
+    raise SimulationError("the top cell has no xretimer instance")
+
+
+def rising_edges(data, probe, level):
+    return measure.crossings(data["time"], data[probe], level, rising=True)
+
+
+def differential_edges(data, positive, negative, rising=True):
+    difference = data[positive] - data[negative]
+    return measure.crossings(data["time"], difference, 0.0, rising=rising)

@@ -1,0 +1,85 @@
+"""Corner headers and leaf netlists for runs made outside the sign-off command."""
+
+import os
+import re
+import tomllib
+from pathlib import Path
+
+from .chain import ROOT, Corner
+
+LIMITS = ROOT / "signoff" / "gurlock.limits.toml"
+LEAF_CELLS = ("gurlock_bias", "gurlock_preamp", "gurlock_div1", "gurlock_div2", "gurlock_div3",
+              "gurlock_retimer", "gurlock_cml2cmos")
+KIT_CELLS = ("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfxtp_1")
+LEVELS = {"typ": "nom", "high": "high", "low": "low"}
+RESCAP = {"typ": "typical", "high": "high", "low": "low"}
+
+
+def kit_root():
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+    if not root.is_dir():
+        raise FileNotFoundError(f"the sky130A kit is not at {root}")
+    return root
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        return {entry["name"]: entry for entry in tomllib.load(handle)["corner"]}
+
+
+def header(entry, seed=1, mismatch=False):
+    models = kit_root() / "libs.tech" / "combined"
+    process = entry["process"]
+    res = entry.get("res", "typ")
+    cap = entry.get("cap", "typ")
+    lines = [f"* {entry['name']}",
+             f".param MC_MM_SWITCH={1 if mismatch else 0}",
+             ".param MC_PR_SWITCH=0",
+             ".param corner_factor=1",
+             ".param process_mc_factor=1",
+             ".param mismatch_factor=1"]
+    for part in (f"parameters_fet_{process}", f"parameters_res_{LEVELS[res]}",
+                 f"parameters_cap_{LEVELS[cap]}", "models_global", "models_fet", "models_bjt",
+                 "models_diodes", "models_resistors", "models_capacitors"):
+        lines.append(f".include {models / 'continuous' / part}.spice")
+    rescap = f"res_{RESCAP[res]}__cap_{RESCAP[cap]}"
+    lines += [f".include {models / 'corners' / process}.spice",
+              f".include {models / 'corners' / process / 'specialized_cells.spice'}",
+              f".include {models / 'rescap' / rescap}.spice",
+              f".include {models / 'rescap' / rescap}__lin.spice",
+              f".option seed={seed}",
+              f".temp {entry['temp']}",
+              f".param vdd={entry['vdd']}"]
+    return "\n".join(lines) + "\n"
+
+
+def kit_cells():
+    library = kit_root() / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    text = library.read_text()
+    parts = []
+    for cell in KIT_CELLS:
+        match = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.S | re.M)
+        if not match:
+            raise ValueError(f"{cell} is not in {library}")
+        parts.append(match.group(0))
+    return "\n\n".join(parts) + "\n"
+
+
+def netlist():
+    parts = ["* leaf cells of the gurlock chain"]
+    for cell in LEAF_CELLS:
+        parts.append((ROOT / "circuits" / f"{cell}.spice").read_text())
+    parts.append(kit_cells())
+    return "\n".join(parts)
+
+
+def prepare(name, folder, seed=1, mismatch=False):
+    """Write a corner's header and leaf netlist into folder and return its Corner."""
+    entry = corners()[name]
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header(entry, seed, mismatch))
+    (folder / "cells.spice").write_text(netlist())
+    return Corner(name=name, vdd=float(entry["vdd"]), temp=float(entry["temp"]),
+                  header=folder / "header.spice", netlist=folder / "cells.spice", folder=folder,
+                  seed=str(seed) if mismatch else "")
