@@ -51,7 +51,7 @@ does not exist yet, the entry says so, and the item stands in ``signoff/pending`
        rows at plus and minus 2.5% show lock.
      - The ``recover_typical``, ``recover_corners`` and ``detune`` rows. The test
        ``test_free_running_output_counts_as_unlocked``. The planted fault
-       ``injection_cancelled``.
+       ``injection_cancelled``, which leaves a trimmed chain with no injection at band centre and must fail the ``detune`` row.
    * - 5
      - At 0.8 mA with degeneration the preamp cannot reach a gain of 8 at 800 MHz on its real
        load, because that needs 1.4 V across the load resistor.
@@ -90,3 +90,36 @@ does not exist yet, the entry says so, and the item stands in ``signoff/pending`
      - low
      - The delay target is 25 ps or less, and a 100-sample run is recorded.
      - The ``delay_sigma`` row. ``make mismatch-long`` is not built yet.
+
+A second reading of the plan and the specification found two more cases. Both hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The sign-off corners pair high resistance with cold and low resistance with hot, which
+       hides the RC extremes. Slow silicon at 125 C and fast silicon at -40 C lie outside the
+       span of a linear 4-bit bank whose steps stay under 4%. The ring block bench gives 368 MHz
+       at code 0 for slow-hot (7.9% slow) and 446 MHz at code 15 for fast-cold (11.4% fast), and
+       the chain gives 91.0 MHz at code 0 for slow-hot.
+     - high
+     - Not fixed. A linear bank with steps under 4% spans about 1.5x, and the spread needs about
+       1.8x. Graded units with a nearly constant step ratio, decoded from the 4-bit code, would
+       reach it.
+     - The rows ``trim_span_slow_hot`` and ``trim_span_fast_cold`` of ``signoff/gurlock.toml``,
+       both open in ``signoff/pending``.
+   * - 11
+     - The model's lock-range bisection looks for lock edges near 10% detuning through a fixed
+       board filter, which is already 3 dB down at 4%. A chain with a true range of 10% then
+       unlocks near 4.8%, and a model whose divider range is 50% high still agrees within 20%.
+       Above 6.7% the seventh harmonic at the pins is stronger than the eighth.
+     - medium
+     - The bisection must scale the band-pass centre with the comb, so that the tone near 800 MHz
+       stays 30 mV at the pins, and the model must take the same constant tone.
+     - Not built yet. The ``model_lock_range`` row stands in ``signoff/pending`` with this rule.

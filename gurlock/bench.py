@@ -17,7 +17,7 @@ WINDOW = 200e-9
 
 # centre of the delay fold, near the delay of the typical corner, so that mismatch spreads
 # around it rather than across the 1.25 ns wrap
-DELAY_CENTRE = 0.0
+DELAY_CENTRE = 970e-12
 
 
 def retimer_probes():
@@ -126,7 +126,16 @@ def trim_sweep(corner):
         figure(f"startup_code{code:02d}_ns", 1e9 * startups[code])
 
 
-BENCHES = {"recover": recover, "detune": detune, "delay": delay, "wake": wake, "trim": trim_sweep}
+def reach(corner):
+    ends = [trim.free_frequency(corner, code) for code in (0, 15)]
+    for code, frequency in zip((0, 15), ends):
+        progress(f"reach: code {code} runs free at {frequency / 1e6:.3f} MHz")
+        figure(f"free_code{code:02d}_mhz", frequency / 1e6, 6)
+    figure("span_margin_pct", measure.span_margin_percent(ends, trim.TARGET))
+
+
+BENCHES = {"recover": recover, "detune": detune, "delay": delay, "wake": wake, "trim": trim_sweep,
+           "reach": reach}
 
 
 def main(argv=None):

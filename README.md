@@ -1,0 +1,81 @@
+# Gurlock
+
+Gurlock is a clock-recovery IP for SKY130 radar chips. It locks to the eighth harmonic (800 MHz)
+of the 100 MHz reference pulse comb that the radar chips of one module share, and it hands the
+sampling logic a 100 MHz clock whose chip-to-chip delay spread stays small after trim. A preamp
+lifts the 800 MHz tone, three divide-by-two injection-locked ring oscillators bring it down to
+400, 200 and 100 MHz, and a CML flip-flop retimes the 100 MHz ring on an edge of the 400 MHz ring
+before a CML-to-CMOS converter drives a `sky130_fd_sc_hd__clkbuf_4`. A 4-bit pin code switches
+the same bank of MIM capacitors on every ring node, so one code trims all three rings together.
+
+```
+                      injp: stage 0 tail
+ inp/inn --MIM-- preamp ==+==> div1 400 MHz ==> div2 200 MHz ==> div3 100 MHz
+ (pins, high Z)           injn: stage 2 tail   |                         |
+                                               | a1n/a1p            c0p/c0n
+                                               +--> clock  retimer  data <--+
+                                                           |
+                                                 cml2cmos -> clkbuf_4 -> clk_out
+
+ trim0..trim3 -> the same MIM bank on all 24 ring nodes;  nbias -> every tail
+```
+
+The chain may settle on any of eight output edges 1.25 ns apart. The module's frame start picks
+the edge in the sampling logic, outside this IP.
+
+## Results
+
+RESULTS
+
+## Commands
+
+The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3.11 with the packages in
+`requirements.txt`, and the sign-off command `signoff`. Only the last line `SIGNOFF PASS` of
+`signoff run` means signed off. `SIGNOFF OPEN` means that every failing item stands in
+`signoff/pending`.
+
+| command | what it does |
+|---|---|
+| `make check` | installs the Python packages, runs the tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` (the CI entry, `.ci/run`, calls it) |
+| `make recover` | trims and runs the chain at tt, prints the recovery figures and writes `doc/plots/recover_tt.png` |
+| `make detune DETUNE=2.5`, `make delay`, `make wake`, `make trim` | one chain bench at `CORNER=tt` (or `ss_cold`, `ff_hot`) |
+
+A chain bench takes one to four minutes of one core. A whole `make check` runs every bench at
+every corner, the 20-sample mismatch run and the planted fault, and takes about WALL minutes on
+eight cores.
+
+## Ports of `gurlock`
+
+| port | direction | description |
+|---|---|---|
+| inp, inn | input | comb, differential, coupled on chip through MIM capacitors with on-chip bias, so the board may hold any DC level; no termination, because the comb is multi-drop |
+| trim0..trim3 | input | static CMOS code, trim3 the MSB; a higher code loads more capacitance and lowers every ring's frequency |
+| clk_out | output | 100 MHz CMOS clock from the clkbuf_4 |
+| vdd, vss | supply | 1.62 to 1.98 V, -40 to 125 C |
+
+## Trim procedure
+
+Every figure is taken after trim. `gurlock/trim.py` runs 170 ns free-running transients of the
+whole chain with the comb held at zero, refuses a frequency unless the oscillation at `clk_out` is
+steady over its last 120 ns, and picks the code whose frequency lies nearest 100 MHz. It measures
+codes 0 and 15 first, places a guess on the straight line of period against code, and then
+measures the neighbours until the nearest code is enclosed, so a search takes five transients.
+The search and the main transient use the same netlist and seed, so they see the same mismatch
+draw.
+
+## Layout
+
+The first divider is not drawn yet, and no area is reported. Every figure above comes from the
+schematic with estimated junction areas and wire loads.
+
+## Files
+
+| path | what it holds |
+|---|---|
+| `circuits/` | one block a file, hand-written SPICE, and the top cell `gurlock.spice` |
+| `benches/comb_board.spice` | the board band-pass between the comb source and the pins |
+| `benches/blocks/` | plain ngspice decks of single blocks, run from a folder holding the corner's `header.spice` |
+| `gurlock/` | the trim procedure, the chain benches and the measurements |
+| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | the design review table, the design notes and the plots |
