@@ -5,7 +5,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all check setup test signoff pending recover detune delay wake trim clean
+.PHONY: all check setup test signoff pending recover detune delay wake trim block clean
 
 all: test
 
@@ -22,12 +22,13 @@ signoff:
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
-	done; exit $$status
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-check: setup test signoff pending
+check: setup test signoff
 
 # one chain bench at one corner
 recover:
@@ -38,6 +39,13 @@ detune:
 
 delay wake trim:
 	$(PYTHON) -m gurlock.run $@ --corner $(CORNER)
+
+# one block bench at one corner, e.g. make block BLOCK=preamp CORNER=ss_cold
+block:
+	mkdir -p build/blocks/$(BLOCK)/$(CORNER)
+	$(PYTHON) -c "from gurlock import kit; print(kit.header(kit.corners()['$(CORNER)']), end='')" \
+	  > build/blocks/$(BLOCK)/$(CORNER)/header.spice
+	cd build/blocks/$(BLOCK)/$(CORNER) && ngspice -b $(CURDIR)/benches/blocks/$(BLOCK).sp
 
 clean:
 	rm -rf build

@@ -25,7 +25,46 @@ the edge in the sampling logic, outside this IP.
 
 ## Results
 
-RESULTS
+Every figure below comes from the schematic (no block is drawn yet), in the `signoff run` of
+`signoff/gurlock.toml` that `make check` made on 2026-12-19. Each chain bench trims first, then
+runs the whole chain with every block as transistors. The worst corner is named.
+
+| row | limit | value | corner | view |
+|---|---|---|---|---|
+| recover_typical: comb periods without exactly one edge at the median phase | 0 | 0 | tt | schematic |
+| recover_corners: the same at every corner | 0 | 0 | tt, ss_cold, ff_hot | schematic |
+| input_tone: 800 MHz at the pins, peak differential | 29 to 31 mV | 29.98 to 30.03 mV | all three | schematic |
+| detune: lock errors at -2.5%, 0 and +2.5%, code held | 0 | 0 | all three, all three offsets | schematic |
+| delay_sigma: delay modulo 1.25 ns over 20 mismatch samples | at most 40 ps | 22.4 ps | tt | schematic |
+| delay_sigma_stretch | at most 15 ps | 22.4 ps, missed (stretch) | tt | schematic |
+| wake: settling after the comb starts | at most 400 ns | 22.3 ns | tt | schematic |
+| duty: duty cycle into the clkbuf_4 | 45 to 55% | 48.85% | ss_cold | schematic |
+| power | at most 12 mW | 7.93 mW | tt | schematic |
+| trim_step: largest free-running step | at most 4% | 3.60% | ss_cold | schematic |
+| trim_span: target inside the span | at least 0 | 1.79% | ss_cold | schematic |
+| trim_span_slow_hot (project row) | at least 0 | -8.96%, missed | ss, 1.62 V, 125 C | schematic |
+| trim_span_fast_cold (project row) | at least 0 | -10.43%, missed | ff, 1.98 V, -40 C | schematic |
+| model_lock_range | at most 20% | not built | tt | model |
+| model_jitter_stretch | at most 300 fs | not built | tt | model |
+
+The same run printed these figures without a row. The retimer margin is the distance from each
+div3 transition to the nearest sampling edge, 1.25 ns by design.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| trim code | 5 | 1 | 13 |
+| preamp gain at 800 MHz | 16.7 dB | 16.8 dB | 16.1 dB |
+| retime margin | 1131 ps | 1217 ps | 1067 ps |
+| 700 / 900 MHz at the pins | 0.23 / 0.79 mV | 0.23 / 0.78 mV | 0.23 / 0.79 mV |
+| power | 7.93 mW | 5.29 mW | 11.12 mW |
+
+The open rows and parts stand in `signoff/pending`, with their reasons. The trim bank does not
+reach 100 MHz at the two ends of the RC spread (slow silicon at 125 C, fast silicon at -40 C),
+which the three sign-off corners do not visit.
+
+![Comb at the pins and recovered clock at tt](doc/plots/recover_tt.png)
+
+The plot is written by `make recover` (schematic, tt).
 
 ## Commands
 
@@ -39,10 +78,11 @@ The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3.11 wit
 | `make check` | installs the Python packages, runs the tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` (the CI entry, `.ci/run`, calls it) |
 | `make recover` | trims and runs the chain at tt, prints the recovery figures and writes `doc/plots/recover_tt.png` |
 | `make detune DETUNE=2.5`, `make delay`, `make wake`, `make trim` | one chain bench at `CORNER=tt` (or `ss_cold`, `ff_hot`) |
+| `make block BLOCK=preamp` | one block bench of `benches/blocks/` (`preamp`, `rings`, `div1_lock`, `retimer`) at `CORNER` |
 
 A chain bench takes one to four minutes of one core. A whole `make check` runs every bench at
-every corner, the 20-sample mismatch run and the planted fault, and takes about WALL minutes on
-eight cores.
+every corner, the 20-sample mismatch run and the planted fault, and took 30.5 minutes on
+eight cores in the run above.
 
 ## Ports of `gurlock`
 
