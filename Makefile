@@ -42,9 +42,7 @@ delay wake trim:
 
 # one block bench at one corner, e.g. make block BLOCK=preamp CORNER=ss_cold
 block:
-	mkdir -p build/blocks/$(BLOCK)/$(CORNER)
-	$(PYTHON) -c "from gurlock import kit; print(kit.header(kit.corners()['$(CORNER)']), end='')" \
-	  > build/blocks/$(BLOCK)/$(CORNER)/header.spice
+	$(PYTHON) -c "from gurlock import kit; kit.write_setup('$(CORNER)', 'build/blocks/$(BLOCK)/$(CORNER)')"
 	cd build/blocks/$(BLOCK)/$(CORNER) && ngspice -b $(CURDIR)/benches/blocks/$(BLOCK).sp
 
 clean:

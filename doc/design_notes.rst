@@ -9,8 +9,8 @@ Preamp gain short of 6
 The first preamp gave a gain of 3.95 at 800 MHz at tt (pair W=40 L=0.15, 100 ohm degeneration,
 1 pF coupling). The L=0.15 pair had an output resistance near the 1.4 kohm load, the degeneration
 halved its gm, and the gate kept only 0.82 of the pin signal. The pair is now W=80 L=0.25, the
-degeneration about 34 ohm and the coupling caps 3.2 pF, which gives 7.0 at tt and 6.1 at ff_hot
-(block bench ``benches/blocks/preamp.sp``).
+degeneration about 34 ohm and the coupling caps 3.2 pF, which gives 6.8 at tt, 6.9 at ss_cold and
+6.4 at ff_hot (``make block BLOCK=preamp``, schematic).
 
 Preamp headroom
 ---------------
@@ -91,3 +91,10 @@ about 1.3 mV of the 85 mV injection. The trim then set div1 free-running at 399.
 the comb, and ``recover`` at tt still gave zero edge errors, because the output drifted only 3.7%
 of a period over its 200 ns window. The planted fault of that slip is therefore aimed at the
 ``detune`` row, where a 2.5% offset cannot be followed without injection.
+
+Own runs differed from the sign-off runs
+----------------------------------------
+``make recover`` at tt gave a preamp gain of 16.92 dB and 8.08 mW, while the sign-off run of the
+same netlist and header gave 16.71 dB and 7.93 mW. The sign-off runs start ngspice with the kit's
+settings (``ngbehavior=hsa``, ``ng_nomodcheck``), which the own runs lacked. Every own run folder
+now gets the same ``.spiceinit``, and ``make recover`` gives the sign-off figures exactly.

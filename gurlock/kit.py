@@ -13,6 +13,13 @@ LEAF_CELLS = ("gurlock_bias", "gurlock_preamp", "gurlock_div1", "gurlock_div2", 
 KIT_CELLS = ("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfxtp_1")
 LEVELS = {"typ": "nom", "high": "high", "low": "low"}
 RESCAP = {"typ": "typical", "high": "high", "low": "low"}
+# the kit's ngspice settings, as the sign-off runs use them
+SPICE_INIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
 
 
 def kit_root():
@@ -73,12 +80,19 @@ def netlist():
     return "\n".join(parts)
 
 
+def write_setup(name, folder, seed=1, mismatch=False):
+    """Write the ngspice settings and a corner's header into a run folder."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICE_INIT)
+    (folder / "header.spice").write_text(header(corners()[name], seed, mismatch))
+    return folder
+
+
 def prepare(name, folder, seed=1, mismatch=False):
     """Write a corner's header and leaf netlist into folder and return its Corner."""
     entry = corners()[name]
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(header(entry, seed, mismatch))
+    folder = write_setup(name, folder, seed, mismatch)
     (folder / "cells.spice").write_text(netlist())
     return Corner(name=name, vdd=float(entry["vdd"]), temp=float(entry["temp"]),
                   header=folder / "header.spice", netlist=folder / "cells.spice", folder=folder,

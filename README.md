@@ -114,7 +114,7 @@ schematic with estimated junction areas and wire loads.
 |---|---|
 | `circuits/` | one block a file, hand-written SPICE, and the top cell `gurlock.spice` |
 | `benches/comb_board.spice` | the board band-pass between the comb source and the pins |
-| `benches/blocks/` | plain ngspice decks of single blocks, run from a folder holding the corner's `header.spice` |
+| `benches/blocks/` | plain ngspice decks of single blocks, run by `make block` from a folder holding the corner's `header.spice` and the kit's `.spiceinit` settings |
 | `gurlock/` | the trim procedure, the chain benches and the measurements |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
