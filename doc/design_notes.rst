@@ -58,14 +58,15 @@ Retimer tap
 -----------
 With the retimer clocked from a2p, the div3 transitions fell 0.33 ns before a rising clock edge
 at tt, so the retimer margin was 332 ps instead of 1.25 ns. The a1n tap rises 0.94 ns later,
-which gives 1.13 ns at tt, 1.15 ns at ss_cold and 1.07 ns at ff_hot in the recover bench.
+which gives 1.13 ns at tt, 1.22 ns at ss_cold and 1.07 ns at ff_hot in the recover bench of the
+sign-off run.
 
 Dummy loads drew current
 ------------------------
 The first dummies on the unused ring taps copied the next stage's tail and pair, which drew
 1.2 mA and brought the chain to 11.4 mW at tt. The dummies are now the same MIM, feed and gate
 area over a grounded channel, so they load each node alike and draw nothing. The chain now draws
-8.1 mW at tt.
+7.9 mW at tt in the sign-off run.
 
 Trim window at 65 MHz
 ---------------------
