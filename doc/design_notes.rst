@@ -77,8 +77,10 @@ Trim draw repeats to 0.3 ppm across decks
 -----------------------------------------
 The trim search and the main transient share the netlist and the seed, but the main deck moves
 the comb pulse's breakpoints. Under mismatch the same deck repeats its free-running frequency
-bit for bit, while the deck with other source values differed by 0.28 ppm, and another seed by
-0.66%. The test compares the same deck exactly and the other deck within 1 ppm.
+bit for bit, while the deck with other source values differed by 0.28 ppm with ngspice's default
+settings and by 3.2 ppm with the kit's settings, and another seed moved it by about 1%. The first
+bound of 1 ppm failed in CI once the kit's settings were in place. The test now compares the same
+deck exactly and the other deck within 10 ppm, a hundred times below the draw-to-draw spread.
 
 Simulation time step
 --------------------

@@ -53,8 +53,8 @@ def test_free_frequency_repeats_under_mismatch(tmp_path):
     """A sample's free-running frequency repeats under the same seed.
 
     The same deck repeats bit for bit. A deck with other comb source values moves the time steps
-    at the pulse breakpoints, which shows as well under 1 ppm, while another draw moves the
-    frequency far more.
+    at the pulse breakpoints, which showed as 3.2 ppm under the kit's ngspice settings, while
+    another draw moves the frequency by about 1%.
     """
     def run(seed, stimulus, name):
         corner = kit.prepare("tt", tmp_path / f"seed{seed}", seed=seed, mismatch=True)
@@ -72,5 +72,5 @@ def test_free_frequency_repeats_under_mismatch(tmp_path):
     print(f"seed 3: {first / 1e6:.6f}, {repeat / 1e6:.6f} and {again / 1e6:.6f} MHz, "
           f"seed 4: {other / 1e6:.6f} MHz")
     assert repeat == first
-    assert abs(again - first) < 1e-6 * first
+    assert abs(again - first) < 1e-5 * first
     assert abs(other - first) > 1e-4 * first
