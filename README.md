@@ -81,7 +81,7 @@ The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3.11 wit
 | `make block BLOCK=preamp` | one block bench of `benches/blocks/` (`preamp`, `rings`, `div1_lock`, `retimer`) at `CORNER` |
 
 A chain bench takes one to four minutes of one core. A whole `make check` runs every bench at
-every corner, the 20-sample mismatch run and the planted fault, and took 30.5 minutes on
+every corner, the 20-sample mismatch run and the planted fault, and took 25.4 minutes on
 eight cores in the run above.
 
 ## Ports of `gurlock`
