@@ -31,17 +31,17 @@ pending:
 check: setup test signoff
 
 # one chain bench at one corner
-recover:
+recover: setup
 	$(PYTHON) -m gurlock.run recover --corner $(CORNER) --plot doc/plots/recover_$(CORNER).png
 
-detune:
+detune: setup
 	$(PYTHON) -m gurlock.run detune --corner $(CORNER) --detune $(or $(DETUNE),0)
 
-delay wake trim:
+delay wake trim: setup
 	$(PYTHON) -m gurlock.run $@ --corner $(CORNER)
 
 # one block bench at one corner, e.g. make block BLOCK=preamp CORNER=ss_cold
-block:
+block: setup
 	$(PYTHON) -c "from gurlock import kit; kit.write_setup('$(CORNER)', 'build/blocks/$(BLOCK)/$(CORNER)')"
 	cd build/blocks/$(BLOCK)/$(CORNER) && ngspice -b $(CURDIR)/benches/blocks/$(BLOCK).sp
 

@@ -13,6 +13,16 @@ LEAF_CELLS = ("gurlock_bias", "gurlock_preamp", "gurlock_div1", "gurlock_div2", 
 KIT_CELLS = ("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfxtp_1")
 LEVELS = {"typ": "nom", "high": "high", "low": "low"}
 RESCAP = {"typ": "typical", "high": "high", "low": "low"}
+# crossings of the supply, temperature and process ranges that the locked corners pair away
+CROSSINGS = {
+    "ss_hot_rc": {"process": "ss", "vdd": 1.62, "temp": 125, "res": "high", "cap": "high"},
+    "ff_cold_rc": {"process": "ff", "vdd": 1.98, "temp": -40, "res": "low", "cap": "low"},
+    "ff_hot_low": {"process": "ff", "vdd": 1.62, "temp": 125, "res": "low", "cap": "low"},
+    "ss_cold_low": {"process": "ss", "vdd": 1.62, "temp": -40, "res": "low", "cap": "low"},
+    "ff_hot_high": {"process": "ff", "vdd": 1.98, "temp": 125, "res": "high", "cap": "high"},
+    "sf": {"process": "sf", "vdd": 1.80, "temp": 27},
+    "fs": {"process": "fs", "vdd": 1.80, "temp": 27},
+}
 # the kit's ngspice settings, as the sign-off runs use them
 SPICE_INIT = """set num_threads=1
 set ng_nomodcheck
@@ -30,8 +40,12 @@ def kit_root():
 
 
 def corners():
+    """The locked corners and the crossings, by name."""
     with open(LIMITS, "rb") as handle:
-        return {entry["name"]: entry for entry in tomllib.load(handle)["corner"]}
+        entries = {entry["name"]: entry for entry in tomllib.load(handle)["corner"]}
+    for name, entry in CROSSINGS.items():
+        entries[name] = {"name": name, **entry}
+    return entries
 
 
 def header(entry, seed=1, mismatch=False):

@@ -83,6 +83,8 @@ def circular_mean(values, period):
     angle = 2 * np.pi * np.asarray(values, dtype=float) / period
     if angle.size == 0:
         raise MeasureError("no edges for a circular mean")
+    if not np.all(np.isfinite(angle)):
+        raise MeasureError("an edge time is not finite")
     vector = np.mean(np.exp(1j * angle))
     if abs(vector) < 1e-3:
         raise MeasureError("edges are spread evenly over the period, so no mean phase exists")
@@ -98,25 +100,29 @@ def median_phase(edges, reference, period):
 def edge_errors(edges, reference, period, start, stop, tolerance=PHASE_TOLERANCE):
     """Count the comb periods in [start, stop) that lack exactly one edge at the median phase.
 
-    The periods are the slots of one comb period centred on the window's median edge phase, so that
-    a locked output puts one edge in the middle of each slot. A slot fails when it holds no edge,
-    more than one edge, or one edge further than tolerance times the period from the median phase.
+    The median edge phase of the window places one ideal time a comb period, and every ideal time
+    inside [start, stop) is one slot. Each slot takes the edges of the whole record within half a
+    period of its ideal time, so an edge that jitters across a window end still counts. A slot
+    fails when it holds no edge, more than one edge, or one edge further than tolerance times
+    the period from its ideal time.
     """
     if stop - start < 2 * period:
         raise MeasureError("window shorter than two comb periods")
+    edges = np.asarray(edges, dtype=float)
+    if not np.all(np.isfinite(edges)):
+        raise MeasureError("an edge time is not finite")
     inside = window(edges, start, stop)
-    slots = int(round((stop - start) / period))
     if inside.size == 0:
-        return slots
+        return int(math.ceil((stop - start) / period))
     centre = median_phase(inside, reference, period)
 
-    # assign each edge to the slot around its nearest ideal time
+    # ideal times of the median phase inside the window
     first = reference + centre + period * math.ceil((start - reference - centre) / period)
-    ideal = first + period * np.arange(slots)
-    ideal = ideal[ideal < stop]
+    ideal = first + period * np.arange(int(math.ceil((stop - first) / period)) + 1)
+    ideal = ideal[(ideal >= start) & (ideal < stop)]
     errors = 0
     for time in ideal:
-        near = inside[np.abs(inside - time) < period / 2]
+        near = edges[np.abs(edges - time) < period / 2]
         if near.size != 1 or abs(near[0] - time) > tolerance * period:
             errors += 1
     return errors
@@ -163,6 +169,8 @@ def delay_modulo(edges, reference, period=EDGE_SLOT, centre=0.0):
     edges = np.asarray(edges, dtype=float)
     if edges.size == 0:
         raise MeasureError("no output edges for a delay")
+    if not (np.all(np.isfinite(edges)) and np.isfinite(reference)):
+        raise MeasureError("an edge or reference time is not finite")
     mean = circular_mean(edges - reference, period)
     return centre + float(wrap(mean - centre, period))
 
@@ -243,4 +251,6 @@ def span_margin_percent(frequencies, target):
     frequencies = np.asarray(frequencies, dtype=float)
     if frequencies.size < 2:
         raise MeasureError("need at least two frequencies for a span")
+    if not (np.all(np.isfinite(frequencies)) and np.isfinite(target)):
+        raise MeasureError("a frequency or the target is not finite")
     return 100.0 * min(np.max(frequencies) - target, target - np.min(frequencies)) / target

@@ -84,6 +84,34 @@ def test_dead_output_fails_every_period():
     assert measure.edge_errors(np.array([]), 0.0, PERIOD, 100e-9, 300e-9) == 20
 
 
+@pytest.mark.parametrize("dropped", ["first", "last"])
+def test_missing_edge_at_either_window_end_counts(dropped):
+    # a window of 20.5 comb periods, as the detune bench has at +2.5%
+    edges = locked_edges(3.1e-9, count=45)
+    start, stop = 100e-9, 305e-9
+    inside = np.nonzero((edges >= start) & (edges < stop))[0]
+    index = inside[0] if dropped == "first" else inside[-1]
+    assert measure.edge_errors(np.delete(edges, index), 0.0, PERIOD, start, stop) == 1
+    assert measure.edge_errors(edges, 0.0, PERIOD, start, stop) == 0
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_jitter_across_window_start_counts_nothing(sign):
+    # median phase on the window start, edges jittering 0.5% of a period either side of it
+    jitter = sign * 0.005 * PERIOD * (-1) ** np.arange(40)
+    edges = 100e-9 + PERIOD * np.arange(-5, 35) + jitter
+    assert measure.edge_errors(edges, 0.0, PERIOD, 100e-9, 300e-9) == 0
+    missing = np.delete(edges, 15)
+    assert measure.edge_errors(missing, 0.0, PERIOD, 100e-9, 300e-9) == 1
+
+
+def test_edge_errors_refuse_nan():
+    edges = locked_edges(3.1e-9)
+    edges[3] = np.nan
+    with pytest.raises(MeasureError):
+        measure.edge_errors(edges, 0.0, PERIOD, 100e-9, 300e-9)
+
+
 # duty, tone, power
 
 def test_duty_cycle_known_and_not_inverted():
@@ -119,6 +147,15 @@ def test_known_delay_and_its_sign():
     # a swapped reference and output must not read the same
     swapped = measure.delay_modulo(-edges, 0.0)
     assert swapped == pytest.approx(-300e-12, abs=1e-13)
+
+
+def test_delay_refuses_nan():
+    edges = locked_edges(1.2e-9)
+    edges[4] = np.nan
+    with pytest.raises(MeasureError):
+        measure.delay_modulo(edges, 0.0)
+    with pytest.raises(MeasureError):
+        measure.delay_modulo(locked_edges(1.2e-9), np.nan)
 
 
 def test_delay_folds_around_centre():
@@ -212,6 +249,12 @@ def test_span_margin_both_ends_and_outside():
     assert measure.span_margin_percent([95.0, 110.0], 100.0) == pytest.approx(5.0)
     assert measure.span_margin_percent([110.0, 97.0], 100.0) == pytest.approx(3.0)
     assert measure.span_margin_percent([101.0, 110.0], 100.0) == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("frequencies", [[95.0, np.nan, 110.0], [np.nan, 95.0]])
+def test_span_margin_refuses_nan(frequencies):
+    with pytest.raises(MeasureError):
+        measure.span_margin_percent(frequencies, 100.0)
 
 
 @pytest.mark.parametrize("order", [1, -1])
