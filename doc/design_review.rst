@@ -91,7 +91,14 @@ does not exist yet, the entry says so, and the item stands in ``signoff/pending`
      - The delay target is 25 ps or less, and a 100-sample run is recorded.
      - The ``delay_sigma`` row. ``make mismatch-long`` is not built yet.
 
-A second reading of the plan and the specification found two more cases. Both hold.
+Review of the first chain
+-------------------------
+
+The first chain was read (circuits, benches, measurements and sign-off configuration), its
+measurements were given cases with known answers, and the chain was run at the crossings of the
+supply, temperature and process ranges outside CI. The plan's sections on budgets, crossed corners
+and the drawn first divider were then read again against the specification. Case 20 comes from an
+earlier reading of the plan for the model.
 
 .. list-table::
    :header-rows: 1
@@ -103,18 +110,83 @@ A second reading of the plan and the specification found two more cases. Both ho
      - Fix
      - Covered by
    * - 10
-     - The sign-off corners pair high resistance with cold and low resistance with hot, which
-       hides the RC extremes. Slow silicon at 125 C and fast silicon at -40 C lie outside the
-       span of a linear 4-bit bank whose steps stay under 4%. The ring block bench gives 368 MHz
-       at code 0 for slow-hot (7.9% slow) and 446 MHz at code 15 for fast-cold (11.4% fast), and
-       the chain gives 91.0 MHz at code 0 for slow-hot.
+     - At ff, 1.62 V, 125 C with low resistance and capacitance, the chain trims to 99.9 MHz and
+       gives 17 and 18 lock errors at -2.5% and +2.5%. The output stays at div3's own frequency
+       whichever way the comb moves, and the retimer margin is 262 ps.
      - high
-     - Not fixed. A linear bank with steps under 4% spans about 1.5x, and the spread needs about
-       1.8x. Graded units with a nearly constant step ratio, decoded from the 4-bit code, would
-       reach it.
-     - The rows ``trim_span_slow_hot`` and ``trim_span_fast_cold`` of ``signoff/gurlock.toml``,
-       both open in ``signoff/pending``.
+     - Each divider's lock range was measured alone at every corner and crossing, and div2 and
+       div3 now lock over at least plus or minus 30% of their injection.
+     - The rows ``detune_ff_hot_low`` and ``retime_margin_ff_hot_low``. The divider lock table
+       in the design notes.
    * - 11
+     - At ss, 1.62 V, 125 C with high resistance and capacitance, code 0 runs free at 91.0 MHz.
+       div1 holds 400 MHz while div3 runs at 93.8 MHz, with 18 edge errors, no lock at +2.5% and
+       a retimer margin of 8 ps.
+     - high
+     - The same divider fix, and the ring's spread beyond R times C is reduced where the lock
+       range alone does not cover the trim's shortfall.
+     - The rows ``recover_ss_hot_rc``, ``detune_ss_hot_rc`` and ``retime_margin_ss_hot_rc``.
+   * - 12
+     - The trim spans 1.37x at ff, 1.98 V, -40 C and 1.56x at ss, 1.62 V, 125 C, while code 0
+       moves 1.67x between the two. No 4-bit bank with steps under 4% spans that.
+     - high
+     - The spread is split into its resistor, capacitor, temperature, supply and transistor parts,
+       and the dividers' lock range covers what the bank cannot reach.
+     - The rows ``trim_span_slow_hot`` and ``trim_span_fast_cold``, listed in
+       ``signoff/pending`` until met. The spread table in the design notes.
+   * - 13
+     - With a window of 20.5 comb periods (detune at +2.5%), ``edge_errors`` read 0 for a missing
+       last edge and 1 for a missing first edge. Edges jittering by 0.5% of a period around a
+       median phase on the window start read 0 or 1 by the sign of the first jitter.
+     - medium
+     - Every median-phase time inside the window is a slot, matched against the edges of the
+       whole record.
+     - The tests ``test_missing_edge_at_either_window_end_counts`` and
+       ``test_jitter_across_window_start_counts_nothing``, each in both orders.
+   * - 14
+     - ``delay_modulo`` and ``span_margin_percent`` returned NaN for a NaN input.
+     - low
+     - Both refuse it with ``MeasureError``.
+     - The tests ``test_delay_refuses_nan`` and ``test_span_margin_refuses_nan``.
+   * - 15
+     - Once div1 is extracted, a fault that patches ``circuits/gurlock_div1.spice`` no longer
+       reaches the chain benches, so it goes uncaught and CI fails.
+     - high
+     - Circuit faults are planted in the top cell or in blocks that stay schematic, and aim at
+       rows taken at tt alone.
+     - The faults check of ``signoff run signoff/gurlock.toml``.
+   * - 16
+     - At ss_cold, code 0 runs 1.79% above 100 MHz, which is 5.6 fF on a 311 fF div1 node. Drawn
+       wiring of 12 to 18 fF a node against the schematic's 10 fF breaks ``trim_span``.
+     - high
+     - Each ring node has a wiring budget, and the fixed gate-oxide capacitor shrinks by any
+       excess before the layout key goes in.
+     - The ``trim_span`` row on the extracted divider. ``gurlock_div1.wiring_fF`` in the sign-off
+       report of ``signoff/div1.toml``.
+   * - 17
+     - Where the trim runs out, every ring is off by the same amount and the phase offsets of
+       div2 and div3 add. At ff, 1.98 V, -40 C and -2.5%, every ring is 13.3% off, and a 15% lock
+       range would put div3 0.87 ns and div2 0.44 ns off, past the 1.25 ns retimer margin.
+     - medium
+     - div2 and div3 lock over at least plus or minus 30%, and the retimer margin is a row.
+     - The rows ``retime_margin``, ``retime_margin_ff_hot_low`` and ``retime_margin_ss_hot_rc``,
+       at least 500 ps.
+   * - 18
+     - The first CI used about five of eight cores on average, so 210 CPU minutes would take over
+       40 minutes, and a fault on the ``detune`` row reruns nine transients.
+     - medium
+     - Faults aim at rows taken at tt alone, the model runs its two lock edges as two processes,
+       and a whole CI stays at or under 40 minutes.
+     - The CI wall time, which ``.ci/run`` prints at its end.
+   * - 19
+     - At +2.5% a locked div1 runs at 410 MHz, so slots of 400 MHz periods count about 39 errors
+       on a perfect lock. An 800 MHz source in place of the preamp would be an ideal block
+       standing in for the IP.
+     - medium
+     - The div1 bench's slots follow the injection, and div1 is driven by the preamp behind the
+       comb board.
+     - The ``div1_detune`` row of ``signoff/div1.toml``.
+   * - 20
      - The model's lock-range bisection looks for lock edges near 10% detuning through a fixed
        board filter, which is already 3 dB down at 4%. A chain with a true range of 10% then
        unlocks near 4.8%, and a model whose divider range is 50% high still agrees within 20%.

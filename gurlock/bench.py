@@ -8,6 +8,8 @@ import numpy as np
 
 from . import chain, measure, trim
 
+CIRCUITS = chain.ROOT / "circuits"
+
 RECOVER_STOP = 400e-9
 DETUNE_STOP = 600e-9
 DELAY_STOP = 300e-9
@@ -18,6 +20,43 @@ WINDOW = 200e-9
 # centre of the delay fold, near the delay of the typical corner, so that mismatch spreads
 # around it rather than across the 1.25 ns wrap
 DELAY_CENTRE = 970e-12
+
+
+# first divider alone, driven by the preamp and loaded as in the top cell
+DIV1 = chain.Circuit(
+    text="""* preamp and first divider
+xbias vdd 0 nbias gurlock_bias
+xpreamp vdd 0 inp inn injp injn nbias gurlock_preamp
+xdiv1 vdd 0 injp injn a0p a0n a1p a1n a2p a2n a3p a3n trim0 trim1 trim2 trim3 nbias gurlock_div1
+
+* div2 injection inputs on every tap, retimer clock inputs on every pair
+xloada0p vdd 0 a0p nbias gurlock_injection_dummy
+xloada0n vdd 0 a0n nbias gurlock_injection_dummy
+xloada1p vdd 0 a1p nbias gurlock_injection_dummy
+xloada1n vdd 0 a1n nbias gurlock_injection_dummy
+xloada2p vdd 0 a2p nbias gurlock_injection_dummy
+xloada2n vdd 0 a2n nbias gurlock_injection_dummy
+xloada3p vdd 0 a3p nbias gurlock_injection_dummy
+xloada3n vdd 0 a3n nbias gurlock_injection_dummy
+xclock0 vdd 0 a0p a0n nbias gurlock_clock_dummy
+xclock1 vdd 0 a1n a1p nbias gurlock_clock_dummy
+xclock2 vdd 0 a2p a2n nbias gurlock_clock_dummy
+xclock3 vdd 0 a3p a3n nbias gurlock_clock_dummy
+
+* wire estimates between blocks
+Cwinjp injp 0 20f
+Cwinjn injn 0 20f
+Cwnbias nbias 0 200f
+""",
+    start_nodes=("a0",),
+    includes=(CIRCUITS / "gurlock_bias.spice", CIRCUITS / "gurlock_preamp.spice",
+              CIRCUITS / "gurlock.spice"))
+DIV1_TARGET = 400e6
+DIV1_FREE_STOP = 80e-9
+DIV1_FREE_WINDOW = (30e-9, 80e-9)
+DIV1_STOP = 250e-9
+DIV1_WINDOW = 100e-9
+DIV1_PROBES = ("v(a0p)", "v(a0n)")
 
 
 def retimer_probes():
@@ -76,10 +115,15 @@ def recover(corner):
     figure("retime_margin_ps", 1e12 * measure.retime_margin(transitions, sampling))
 
 
-def detune(corner):
+def detune_percent():
     percent = float(os.environ.get("SIGNOFF_DETUNE_PCT", "nan"))
     if not np.isfinite(percent):
         raise chain.SimulationError("SIGNOFF_DETUNE_PCT is not set")
+    return percent
+
+
+def detune(corner):
+    percent = detune_percent()
     code = trimmed(corner)
     period = chain.COMB_PERIOD / (1 + percent / 100)
     stimulus = chain.Stimulus(code=code, period=period, stop=DETUNE_STOP,
@@ -134,8 +178,38 @@ def reach(corner):
     figure("span_margin_pct", measure.span_margin_percent(ends, trim.TARGET))
 
 
+def div1_edges(data):
+    return chain.differential_edges(data, *DIV1_PROBES, rising=True)
+
+
+def div1_free_frequency(corner, code):
+    stimulus = chain.Stimulus(code=code, amplitude=0.0, stop=DIV1_FREE_STOP, probes=DIV1_PROBES)
+    data = chain.simulate(corner, stimulus, f"div1_free_code{code:02d}", DIV1)
+    try:
+        return measure.frequency(div1_edges(data), *DIV1_FREE_WINDOW)
+    except measure.MeasureError as error:
+        raise chain.SimulationError(f"div1 at code {code}: {error}") from None
+
+
+def div1(corner):
+    percent = detune_percent()
+    code, _ = trim.search(corner, report=progress, target=DIV1_TARGET,
+                          frequency_of=lambda code: div1_free_frequency(corner, code))
+    figure("trim_code", code)
+    period = chain.COMB_PERIOD / (1 + percent / 100)
+    stimulus = chain.Stimulus(code=code, period=period, stop=DIV1_STOP,
+                              save_from=DIV1_STOP - DIV1_WINDOW - 20e-9, probes=DIV1_PROBES)
+    progress(f"div1: comb at {period * 1e9:.3f} ns period ({percent:+.1f}%), code {code}")
+    data = chain.simulate(corner, stimulus, "div1", DIV1)
+
+    # slots of half the injection frequency follow the comb
+    errors = measure.edge_errors(div1_edges(data), stimulus.start + chain.PULSE_CENTRE, period / 4,
+                                 DIV1_STOP - DIV1_WINDOW, DIV1_STOP)
+    figure("lock_errors", errors)
+
+
 BENCHES = {"recover": recover, "detune": detune, "delay": delay, "wake": wake, "trim": trim_sweep,
-           "reach": reach}
+           "reach": reach, "div1": div1}
 
 
 def main(argv=None):

@@ -18,7 +18,6 @@ PULSE_TOP = 80e-12
 PULSE_CENTRE = PULSE_RISE + PULSE_TOP / 2
 
 # ring nodes started apart so that no ring rests at its balanced operating point
-START_NODES = ("a0", "b0", "c0")
 START_SPLIT = 0.3
 
 SUPPLY_RESISTANCE = 0.2
@@ -86,8 +85,28 @@ def trim_bits(code):
     return [(code >> bit) & 1 for bit in range(4)]
 
 
-def deck(corner, stimulus, output):
-    """Return the text of one chain transient deck.
+@dataclass
+class Circuit:
+    """Devices between the pins and the probes, and the ring nodes started apart."""
+    text: str
+    start_nodes: tuple
+    includes: tuple = ()
+
+
+CHAIN = Circuit(
+    text=f"""* device under test
+xdut vdd 0 inp inn trim0 trim1 trim2 trim3 clk_out gurlock
+
+* sampling flip-flop and its clock wire
+xload clk_out 0 0 0 vlogic vlogic load_q sky130_fd_sc_hd__dfxtp_1
+Cwire clk_out 0 {CLOCK_WIRE:g}
+""",
+    start_nodes=("xdut.a0", "xdut.b0", "xdut.c0"),
+    includes=(ROOT / "circuits" / "gurlock.spice",))
+
+
+def deck(corner, stimulus, output, circuit=CHAIN):
+    """Return the text of one transient deck.
 
     Decks of one corner and sample differ only in source values, so every run sees the same
     mismatch draw and the trim search and the main transient agree.
@@ -95,17 +114,18 @@ def deck(corner, stimulus, output):
     vdd = corner.vdd
     bits = trim_bits(stimulus.code)
     ring_start = "\n".join(
-        f".ic v(xdut.{node}p)={vdd:.4f} v(xdut.{node}n)={vdd - START_SPLIT:.4f}" for node in START_NODES)
+        f".ic v({node}p)={vdd:.4f} v({node}n)={vdd - START_SPLIT:.4f}" for node in circuit.start_nodes)
     trim_sources = "\n".join(
         f"Vtrim{bit} tsrc{bit} 0 {vdd * level:.4f}\nRtrim{bit} tsrc{bit} trim{bit} {TRIM_RESISTANCE:g}"
         for bit, level in enumerate(bits))
+    includes = "\n".join(f".include {path}" for path in
+                         (*circuit.includes, ROOT / "benches" / "comb_board.spice"))
     probes = " ".join(stimulus.probes)
     pulse = (f"{PULSE_RISE:g} {PULSE_RISE:g} {PULSE_TOP:g} {stimulus.period:.6e}")
-    return f"""* gurlock chain transient
+    return f"""* gurlock transient
 .include {corner.header}
 .include {corner.netlist}
-.include {ROOT / 'circuits' / 'gurlock.spice'}
-.include {ROOT / 'benches' / 'comb_board.spice'}
+{includes}
 
 * supply and logic rail
 Vsupply vdd_board 0 {vdd}
@@ -121,12 +141,7 @@ xboardn combn inn comb_bandpass
 * trim code from logic through 1 kohm
 {trim_sources}
 
-* device under test
-xdut vdd 0 inp inn trim0 trim1 trim2 trim3 clk_out gurlock
-
-* sampling flip-flop and its clock wire
-xload clk_out 0 0 0 vlogic vlogic load_q sky130_fd_sc_hd__dfxtp_1
-Cwire clk_out 0 {CLOCK_WIRE:g}
+{circuit.text}
 {chr(10).join(stimulus.extra)}
 {ring_start}
 
@@ -143,7 +158,7 @@ wrdata {output} {probes}
 """
 
 
-def simulate(corner, stimulus, name):
+def simulate(corner, stimulus, name, circuit=CHAIN):
     """Run one transient in the corner's folder and return its waveforms."""
     corner.folder.mkdir(parents=True, exist_ok=True)
     deck_path = corner.folder / f"{name}.sp"
@@ -151,7 +166,7 @@ def simulate(corner, stimulus, name):
     log = corner.folder / f"{name}.log"
     if output.exists():
         output.unlink()
-    deck_path.write_text(deck(corner, stimulus, output.name))
+    deck_path.write_text(deck(corner, stimulus, output.name, circuit))
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=corner.folder,
                                 stdout=handle, stderr=subprocess.STDOUT)

@@ -86,9 +86,9 @@ def kit_cells():
     return "\n\n".join(parts) + "\n"
 
 
-def netlist():
+def netlist(cells=LEAF_CELLS):
     parts = ["* leaf cells of the gurlock chain"]
-    for cell in LEAF_CELLS:
+    for cell in cells:
         parts.append((ROOT / "circuits" / f"{cell}.spice").read_text())
     parts.append(kit_cells())
     return "\n".join(parts)
@@ -103,11 +103,11 @@ def write_setup(name, folder, seed=1, mismatch=False):
     return folder
 
 
-def prepare(name, folder, seed=1, mismatch=False):
+def prepare(name, folder, seed=1, mismatch=False, cells=LEAF_CELLS):
     """Write a corner's header and leaf netlist into folder and return its Corner."""
     entry = corners()[name]
     folder = write_setup(name, folder, seed, mismatch)
-    (folder / "cells.spice").write_text(netlist())
+    (folder / "cells.spice").write_text(netlist(cells))
     return Corner(name=name, vdd=float(entry["vdd"]), temp=float(entry["temp"]),
                   header=folder / "header.spice", netlist=folder / "cells.spice", folder=folder,
                   seed=str(seed) if mismatch else "")

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import bench, chain, kit, measure
 
-BUILD = chain.ROOT / "build" / "run"
+BUILD = Path(os.environ.get("GURLOCK_RUN", chain.ROOT / "build" / "run"))
 
 
 def plot_recover(folder, image, vdd):
@@ -43,9 +43,11 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     folder = BUILD / arguments.bench / arguments.corner
-    if arguments.bench == "detune":
+    if arguments.bench in ("detune", "div1"):
         folder = folder.with_name(f"{arguments.corner}_{arguments.detune:+.1f}")
-    corner = kit.prepare(arguments.corner, folder, arguments.seed, arguments.mismatch)
+    # the div1 bench includes the preamp and bias itself
+    cells = ("gurlock_div1",) if arguments.bench == "div1" else kit.LEAF_CELLS
+    corner = kit.prepare(arguments.corner, folder, arguments.seed, arguments.mismatch, cells)
     os.environ["SIGNOFF_DETUNE_PCT"] = str(arguments.detune)
     print(f"{arguments.bench}: corner {corner.name} in {folder}", flush=True)
     try:

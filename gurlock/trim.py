@@ -27,23 +27,27 @@ def free_frequency(corner, code, edges=None):
         raise chain.SimulationError(f"code {code}: {error}") from None
 
 
-def search(corner, report=print):
+def search(corner, report=print, frequency_of=None, target=TARGET):
     """Pick the code whose free-running frequency lies nearest the target.
 
     The period is close to linear in the code, so the two ends of the bank place a first guess,
     and the neighbours of each guess are measured until the nearest code is enclosed.
+    frequency_of(code) defaults to the chain's free-running output frequency.
     """
+    if frequency_of is None:
+        def frequency_of(code):
+            return free_frequency(corner, code)
     measured = {}
 
     def measure_code(code):
         if code not in measured:
-            measured[code] = free_frequency(corner, code)
+            measured[code] = frequency_of(code)
             report(f"trim: code {code:2d} runs free at {measured[code] / 1e6:8.3f} MHz")
         return measured[code]
 
     low_period = 1 / measure_code(0)
     high_period = 1 / measure_code(15)
-    guess = round(15 * (1 / TARGET - low_period) / (high_period - low_period))
+    guess = round(15 * (1 / target - low_period) / (high_period - low_period))
     guess = min(max(guess, 0), 15)
 
     # walk to the nearest code, then confirm both neighbours
@@ -51,7 +55,7 @@ def search(corner, report=print):
         for code in (guess - 1, guess, guess + 1):
             if 0 <= code <= 15:
                 measure_code(code)
-        best = min(measured, key=lambda code: abs(measured[code] - TARGET))
+        best = min(measured, key=lambda code: abs(measured[code] - target))
         if best == guess:
             break
         guess = best

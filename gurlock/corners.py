@@ -1,0 +1,89 @@
+"""Chain runs at the crossings of the supply, temperature and process ranges."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+from . import kit
+from .chain import ROOT
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+DETUNES = (-2.5, 0.0, 2.5)
+
+
+def runs(corners):
+    for corner in corners:
+        yield corner, "recover", None
+        for percent in DETUNES:
+            yield corner, "detune", percent
+
+
+def run(corner, bench, percent, folder):
+    command = [sys.executable, "-m", "gurlock.run", bench, "--corner", corner]
+    if percent is not None:
+        command += ["--detune", str(percent)]
+    environment = dict(os.environ, GURLOCK_RUN=str(folder))
+    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    if result.returncode != 0:
+        reason = (result.stderr.strip().splitlines() or ["no message"])[-1]
+        figures["failed"] = reason
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Recover and detune the chain at the crossings")
+    parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once")
+    parser.add_argument("--corners", nargs="*", default=list(kit.CROSSINGS))
+    parser.add_argument("--folder", default=str(ROOT / "build" / "corners"))
+    arguments = parser.parse_args(argv)
+
+    # run every bench of every crossing, a fixed number at once
+    work = list(runs(arguments.corners))
+    print(f"corners-full: {len(work)} chain runs, {arguments.jobs} at once", flush=True)
+    results = {}
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        futures = {key: pool.submit(run, *key, arguments.folder) for key in work}
+        for key, future in futures.items():
+            results[key] = future.result()
+            corner, bench, percent = key
+            label = bench if percent is None else f"{bench} {percent:+.1f}%"
+            print(f"corners-full: {corner} {label}: {results[key]}", flush=True)
+
+    # print one row a crossing
+    print()
+    print("| crossing | code | recover edge errors | retime margin (ps) | duty (%) "
+          "| lock errors at -2.5 / 0 / +2.5% |")
+    print("|---|---|---|---|---|---|")
+    failed = False
+    for corner in arguments.corners:
+        recover = results[(corner, "recover", None)]
+        locks = [results[(corner, "detune", percent)] for percent in DETUNES]
+
+        def show(figures, name, digits=0):
+            if "failed" in figures:
+                return "run failed"
+            return f"{figures[name]:.{digits}f}" if name in figures else "missing"
+
+        print(f"| {corner} | {show(recover, 'trim_code')} | {show(recover, 'edge_errors')} "
+              f"| {show(recover, 'retime_margin_ps')} | {show(recover, 'duty_pct', 1)} "
+              f"| {' / '.join(show(figures, 'lock_errors') for figures in locks)} |")
+        for figures in (recover, *locks):
+            failed |= "failed" in figures
+            failed |= figures.get("edge_errors", 0) > 0 or figures.get("lock_errors", 0) > 0
+            failed |= figures.get("retime_margin_ps", 500) < 500
+    for key, figures in results.items():
+        if "failed" in figures:
+            print(f"{key[0]} {key[1]}: {figures['failed']}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
