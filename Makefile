@@ -5,7 +5,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all check setup test signoff pending recover detune delay wake trim block clean
+.PHONY: all check setup test signoff pending recover detune delay wake trim block clean extract corners-full spread blocks-full
 
 all: test
 
@@ -15,7 +15,7 @@ setup:
 	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is not on PATH"; exit 1; }
 
-test:
+test: extract
 	$(PYTHON) -m pytest -v tests
 
 signoff:
@@ -28,22 +28,59 @@ signoff:
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-check: setup test signoff
+check: setup layout test signoff
 
 # one chain bench at one corner
-recover: setup
+recover: setup extract
 	$(PYTHON) -m gurlock.run recover --corner $(CORNER) --plot doc/plots/recover_$(CORNER).png
 
-detune: setup
+detune: setup extract
 	$(PYTHON) -m gurlock.run detune --corner $(CORNER) --detune $(or $(DETUNE),0)
 
-delay wake trim: setup
+delay wake trim: setup extract
 	$(PYTHON) -m gurlock.run $@ --corner $(CORNER)
 
 # one block bench at one corner, e.g. make block BLOCK=preamp CORNER=ss_cold
-block: setup
+# The ring benches include div1's extraction, as the chain benches do.
+block: setup extract
 	$(PYTHON) -c "from gurlock import kit; kit.write_setup('$(CORNER)', 'build/blocks/$(BLOCK)/$(CORNER)')"
 	cd build/blocks/$(BLOCK)/$(CORNER) && ngspice -b $(CURDIR)/benches/blocks/$(BLOCK).sp
 
+# the chain at every crossing of the architecture's table, recover and detune at -2.5, 0, +2.5%
+corners-full: setup extract
+	$(PYTHON) -m gurlock.corners --jobs $(or $(JOBS),4) > build/corners-full.txt; \
+	  status=$$?; cat build/corners-full.txt; exit $$status
+
+# each block's shortest bench at every corner and crossing, one table a bench
+blocks-full: setup extract
+	$(PYTHON) -m gurlock.blocks --jobs $(or $(JOBS),4) > build/blocks-full.txt; \
+	  status=$$?; cat build/blocks-full.txt; exit $$status
+
+# the ring frequency spread split into its resistor, capacitor, temperature, supply and
+# transistor parts at codes 0 and 15 (the table in doc/design_notes.rst)
+spread: setup extract
+	$(PYTHON) -m gurlock.spread > build/spread.txt; status=$$?; cat build/spread.txt; exit $$status
+
 clean:
 	rm -rf build
+
+# the first divider drawn in Magic, and its picture
+.PHONY: layout layout-plot
+MAGIC_RC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# Magic exits 0 when the script fails, so the log must end with the script's last line.
+# A via box under its minimum is skipped with only a message, which would leave an open.
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/gurlock_div1.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/gurlock_div1.tcl </dev/null 2>&1 | tee build/layout/magic.log
+	@grep -q "^gurlock_div1: done" build/layout/magic.log || { echo "layout: the Magic script did not finish"; exit 1; }
+	@! grep "must be at least" build/layout/magic.log || { echo "layout: a via was not drawn"; exit 1; }
+
+# the drawn div1 as the chain benches simulate it, capacitance only
+extract: layout
+	signoff extract signoff/div1.toml gurlock_div1
+
+layout-plot: layout
+	klayout -zz -rd gds=build/layout/gurlock_div1.gds -rd png=doc/plots/gurlock_div1_layout.png \
+	  -r layout/plot_gurlock_div1.py

@@ -42,8 +42,8 @@ xpreamp vdd vss inp inn injp injn nbias gurlock_preamp
 
 * divider chain
 xdiv1 vdd vss injp injn a0p a0n a1p a1n a2p a2n a3p a3n trim0 trim1 trim2 trim3 nbias gurlock_div1
-xdiv2 vdd vss a0p a0n b0p b0n b1p b1n b2p b2n b3p b3n trim0 trim1 trim2 trim3 nbias gurlock_div2
-xdiv3 vdd vss b0p b0n c0p c0n c1p c1n c2p c2n c3p c3n trim0 trim1 trim2 trim3 nbias gurlock_div3
+xdiv2 vdd vss a0p a0n a2p a2n b0p b0n b1p b1n b2p b2n b3p b3n trim0 trim1 trim2 trim3 nbias gurlock_div2
+xdiv3 vdd vss b0p b0n b2p b2n c0p c0n c1p c1n c2p c2n c3p c3n trim0 trim1 trim2 trim3 nbias gurlock_div3
 
 * retimer clock from the div1 tap whose opposite edge meets each div3 transition
 * a1n rises 1.25 ns after each div3 transition at tt, where a2p rose only 0.33 ns before one
@@ -56,8 +56,6 @@ xbuffer cmos vss vss vdd vdd clk_out sky130_fd_sc_hd__clkbuf_4
 * div1 dummies, so all eight nodes match the two that feed div2 and the pair that clocks the retimer
 xd1a1p vdd vss a1p nbias gurlock_injection_dummy
 xd1a1n vdd vss a1n nbias gurlock_injection_dummy
-xd1a2p vdd vss a2p nbias gurlock_injection_dummy
-xd1a2n vdd vss a2n nbias gurlock_injection_dummy
 xd1a3p vdd vss a3p nbias gurlock_injection_dummy
 xd1a3n vdd vss a3n nbias gurlock_injection_dummy
 xd1k0 vdd vss a0p a0n nbias gurlock_clock_dummy
@@ -67,8 +65,6 @@ xd1k3 vdd vss a3p a3n nbias gurlock_clock_dummy
 * div2 dummies
 xd2b1p vdd vss b1p nbias gurlock_injection_dummy width=0.53
 xd2b1n vdd vss b1n nbias gurlock_injection_dummy width=0.53
-xd2b2p vdd vss b2p nbias gurlock_injection_dummy width=0.53
-xd2b2n vdd vss b2n nbias gurlock_injection_dummy width=0.53
 xd2b3p vdd vss b3p nbias gurlock_injection_dummy width=0.53
 xd2b3n vdd vss b3n nbias gurlock_injection_dummy width=0.53
 

@@ -92,8 +92,10 @@ A dead injection passes recovery at band centre
 With div1's injn moved onto the stage 0 tail beside injp, the two cancel and the tail gates keep
 about 1.3 mV of the 85 mV injection. The trim then set div1 free-running at 399.3 MHz, 0.2% from
 the comb, and ``recover`` at tt still gave zero edge errors, because the output drifted only 3.7%
-of a period over its 200 ns window. The planted fault of that slip is therefore aimed at the
-``detune`` row, where a 2.5% offset cannot be followed without injection.
+of a period over its 200 ns window. A fault of that slip would have to aim at the ``detune``
+row, which reruns nine transients; once div1 is simulated from its layout, a patch to its
+schematic no longer reaches the chain benches at all. The planted circuit fault is therefore a
+slip in the top cell (the retimer's clock pair swapped), aimed at ``retime_margin_typical``.
 
 Own runs differed from the sign-off runs
 ----------------------------------------
@@ -101,3 +103,93 @@ Own runs differed from the sign-off runs
 same netlist and header gave 16.71 dB and 7.93 mW. The sign-off runs start ngspice with the kit's
 settings (``ngbehavior=hsa``, ``ng_nomodcheck``), which the own runs lacked. Every own run folder
 now gets the same ``.spiceinit``, and ``make recover`` gives the sign-off figures exactly.
+
+div2 and div3 injected on two tails of four
+-------------------------------------------
+At ff, 1.62 V, 125 C with low res and cap, the first chain trimmed to 99.9 MHz and ran at div3's
+own frequency whichever way the comb moved; at ss, 1.62 V, 125 C with high res and cap, div1
+held 400 MHz while div3 ran at 93.8 MHz. The block benches ``div2_range`` and ``div3_range``
+(each divider alone, trimmed to its own frequency, injected by a stage of the ring before it and
+loaded by the next block's inputs, lock edges by bisection to 1%) gave these ranges, in percent
+of the injection below and above the ring's own frequency:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ring
+     - tt
+     - ss_hot_rc
+     - ff_hot_low
+   * - div2, first cut
+     - -27 / +22
+     - -20 / +18
+     - -15 / +12
+   * - div3, first cut
+     - -25 / +21
+     - -19 / +17
+     - -15 / +14
+   * - div2, four tails injected
+     - -45 / +42
+     - -37 / +33
+     - -29 / +22
+   * - div3, four tails injected
+     - -41 / +43
+     - -33 / +34
+     - -27 / +28
+
+Only stages 0 and 2 took injection, and stages 1 and 3 had their coupling capacitor on vss.
+Stages 1 and 3 switch a quarter injection period later, which is the phase of the source ring's
+tap 2, already loaded by a dummy of the same input. div2 now takes a2p and a2n on stages 1 and 3,
+and div3 takes b2p and b2n, in place of those dummies, so no ring node's load changes. The
+opposite sign (a phase lead of a quarter period) unlocks at -32% where the lag locks, at tt.
+
+Ring gain at ff, 1.62 V, 125 C
+------------------------------
+Four injected tails still left div2 at +22% and div3 at +28% at ff_hot_low, because their
+injection was small there: the tail gates saw 90 to 96 mV against 145 to 155 mV at tt. Free
+running at that crossing, div1 swung only 52 mV peak differential at code 0 and 16 mV at code 15,
+and div2 127 mV, against 270 and 260 mV at tt. At its operating point (op at ff_hot_low) a div1
+pair finger of W=5 L=0.15 has gm 0.72 mS and gds 64.5 uS, so the stage gain gm (RL || ro) is
+about 1.5 against the sqrt(2) a four-stage ring needs. Every ring pair is now L=0.18, which cuts
+gds to 14.8 uS there (27.3 against 56.6 uS at tt) at the same gm. div1 then swings 193 mV at
+ff_hot_low and div2 183 mV. The longer pairs slow the rings by about 4% at tt and ss_cold, which
+the fixed gate-oxide capacitors give back: div1 16.16 um (4 fingers), div2 22.5 um, div3 20.2 um.
+With these, ``div2_range`` gives -33 / +30% and ``div3_range`` -30 / +32% at ff_hot_low.
+
+Drawn wiring against the estimate
+---------------------------------
+The extraction of the drawn div1 puts about 39 fF of wiring on each ring node: 14 fF to vss,
+3.4 fF to its complement, 7.1 fF to the switch node of its 8-unit bank (the bottom plates run
+beside the node), 3 fF to each of the 4- and 2-unit switch nodes and 2 to 3 fF to the stage's
+source. The schematic had carried 10 fF a node. The coupling to the switch nodes adds to a bank
+bit when it is on, so the span widens rather than the code 0 frequency falling. Free-running in
+the ``rings`` bench at codes 0, 6 and 15, the extracted div1 (with the L=0.18 pair and 16.16 um
+of gate oxide) against the previous schematic (L=0.15, 19 um, 10 fF estimates) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code 0 (MHz)
+     - code 6 (MHz)
+     - code 15 (MHz)
+   * - ss_cold, extracted
+     - 428.4
+     - 339.6
+     - 262.3
+   * - ss_cold, previous schematic
+     - 413.2
+     - 336.7
+     - 262.4
+   * - tt, extracted
+     - 468.2
+     - 383.9
+     - 306.7
+   * - tt, previous schematic
+     - 466.2
+     - 393.1
+     - 317.1
+
+Code 0 at ss_cold, where the span had 1.79% to spare, runs 3.7% faster, so the wiring takes
+nothing from that margin. The fixed gate oxide went from 19 to 17.32 um for the wiring and to
+16.16 um for the slower pair.

@@ -8,6 +8,9 @@ from pathlib import Path
 from .chain import ROOT, Corner
 
 LIMITS = ROOT / "signoff" / "gurlock.limits.toml"
+# Drawn cells, which signoff/gurlock.toml simulates from their layout. The own runs take the
+# same extraction (make extract), so they see the drawn wiring too.
+EXTRACTED = {"gurlock_div1": ROOT / "build" / "extracted" / "gurlock_div1.spice"}
 LEAF_CELLS = ("gurlock_bias", "gurlock_preamp", "gurlock_div1", "gurlock_div2", "gurlock_div3",
               "gurlock_retimer", "gurlock_cml2cmos")
 KIT_CELLS = ("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfxtp_1")
@@ -87,9 +90,13 @@ def kit_cells():
 
 
 def netlist(cells=LEAF_CELLS):
+    """The leaf cells as the sign-off runs see them: a drawn cell by its extraction."""
     parts = ["* leaf cells of the gurlock chain"]
     for cell in cells:
-        parts.append((ROOT / "circuits" / f"{cell}.spice").read_text())
+        path = EXTRACTED.get(cell, ROOT / "circuits" / f"{cell}.spice")
+        if not path.exists():
+            raise FileNotFoundError(f"{path} is missing: run make extract")
+        parts.append(path.read_text())
     parts.append(kit_cells())
     return "\n".join(parts)
 

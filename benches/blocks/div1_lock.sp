@@ -1,6 +1,7 @@
 * gurlock divider cascade injection lock
 .include header.spice
-.include ../../circuits/gurlock_div1.spice
+* div1 as drawn, its extraction by make extract
+.include ../../build/extracted/gurlock_div1.spice
 .include ../../circuits/gurlock_div2.spice
 .include ../../circuits/gurlock_div3.spice
 
@@ -57,14 +58,12 @@ cwin i1n 0 20f
 
 * divider chain
 xdiv1 vdd 0 i1p i1n a0p a0n a1p a1n a2p a2n a3p a3n trim0 trim1 trim2 trim3 nbias gurlock_div1
-xdiv2 vdd 0 a0p a0n b0p b0n b1p b1n b2p b2n b3p b3n trim0 trim1 trim2 trim3 nbias gurlock_div2
-xdiv3 vdd 0 b0p b0n c0p c0n c1p c1n c2p c2n c3p c3n trim0 trim1 trim2 trim3 nbias gurlock_div3
+xdiv2 vdd 0 a0p a0n a2p a2n b0p b0n b1p b1n b2p b2n b3p b3n trim0 trim1 trim2 trim3 nbias gurlock_div2
+xdiv3 vdd 0 b0p b0n b2p b2n c0p c0n c1p c1n c2p c2n c3p c3n trim0 trim1 trim2 trim3 nbias gurlock_div3
 
 * div1 taps, dummies matching div2's injection input, retimer clock on every pair
 xa1p vdd 0 a1p nbias inj_input tw=1.06
 xa1n vdd 0 a1n nbias inj_input tw=1.06
-xa2p vdd 0 a2p nbias inj_input tw=1.06
-xa2n vdd 0 a2n nbias inj_input tw=1.06
 xa3p vdd 0 a3p nbias inj_input tw=1.06
 xa3n vdd 0 a3n nbias inj_input tw=1.06
 xka0 vdd 0 a0p a0n nbias cml_input
@@ -75,8 +74,6 @@ xka3 vdd 0 a3p a3n nbias cml_input
 * div2 taps, dummies matching div3's injection input
 xb1p vdd 0 b1p nbias inj_input tw=0.53
 xb1n vdd 0 b1n nbias inj_input tw=0.53
-xb2p vdd 0 b2p nbias inj_input tw=0.53
-xb2n vdd 0 b2n nbias inj_input tw=0.53
 xb3p vdd 0 b3p nbias inj_input tw=0.53
 xb3n vdd 0 b3n nbias inj_input tw=0.53
 

@@ -1,14 +1,11 @@
 * gurlock ring dividers free running
 .include header.spice
-.include ../../circuits/gurlock_div1.spice
+.include ../../circuits/gurlock_bias.spice
+* div1 as drawn, its extraction by make extract
+.include ../../build/extracted/gurlock_div1.spice
 .include ../../circuits/gurlock_div2.spice
 .include ../../circuits/gurlock_div3.spice
 
-* bias copy, 0.1 mA at tt
-.subckt bias_copy vdd vss nbias
-XRB vdd nbias vss sky130_fd_pr__res_high_po W=1.41 L=29
-XMD nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends bias_copy
 
 * injection input of the next ring
 * Dummy tails drain to vdd, which keeps them saturated like the real ones.
@@ -32,7 +29,9 @@ CWN inn vss 20f
 
 .param code=6
 vdd vdd 0 {vdd}
-xbias vdd 0 nbias bias_copy
+* the chain's bias with its 1 pF decoupling: on a bare nbias, div2 pulls div1 through the
+* shared tail gates (466 against 530 MHz at tt, code 0), and div1 would not run free
+xbias vdd 0 nbias gurlock_bias
 
 * drive the trim code through 1k
 vt0 tp0 0 {vdd*(floor(code/1)-2*floor(code/2))}
@@ -50,13 +49,17 @@ r1p quiet i1p 1.3k
 r1n quiet i1n 1.3k
 r2p quiet i2p 1.3k
 r2n quiet i2n 1.3k
+r2qp quiet i2qp 1.3k
+r2qn quiet i2qn 1.3k
 r3p quiet i3p 1.3k
 r3n quiet i3n 1.3k
+r3qp quiet i3qp 1.3k
+r3qn quiet i3qn 1.3k
 
 * rings
 xdiv1 vdd 0 i1p i1n a0p a0n a1p a1n a2p a2n a3p a3n trim0 trim1 trim2 trim3 nbias gurlock_div1
-xdiv2 vdd 0 i2p i2n b0p b0n b1p b1n b2p b2n b3p b3n trim0 trim1 trim2 trim3 nbias gurlock_div2
-xdiv3 vdd 0 i3p i3n c0p c0n c1p c1n c2p c2n c3p c3n trim0 trim1 trim2 trim3 nbias gurlock_div3
+xdiv2 vdd 0 i2p i2n i2qp i2qn b0p b0n b1p b1n b2p b2n b3p b3n trim0 trim1 trim2 trim3 nbias gurlock_div2
+xdiv3 vdd 0 i3p i3n i3qp i3qn c0p c0n c1p c1n c2p c2n c3p c3n trim0 trim1 trim2 trim3 nbias gurlock_div3
 
 * div1 taps, a div2 injection input on every node and a retimer input on every pair
 xa0p vdd 0 a0p nbias inj_input tw=1.06

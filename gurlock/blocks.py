@@ -1,0 +1,118 @@
+"""Each block's shortest bench once at every corner and crossing, as one table."""
+
+import argparse
+import math
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+from . import kit
+from .chain import ROOT
+
+FIGURE = re.compile(r"^([\w.]+) = (\S+)\s*$")
+BENCHES = ("preamp", "retimer", "rings", "div1_range", "div2_range", "div3_range")
+
+# the figures of each bench that the table shows, with their printed names
+SHOWN = {
+    "preamp": ("gain_800", "inj_gate_mv"),
+    "retimer": ("duty_pct", "retime_margin_ps"),
+    "rings": ("div1_f_code0_mhz", "div1_f_code15_mhz", "div1_step_max_pct",
+              "div2_step_max_pct", "div3_step_max_pct"),
+    "div1_range": ("div1_code", "div1_free_vs_nominal_pct", "div1_lock_low_pct", "div1_lock_high_pct"),
+    "div2_range": ("div2_code", "div2_free_vs_nominal_pct", "div2_lock_low_pct", "div2_lock_high_pct"),
+    "div3_range": ("div3_code", "div3_free_vs_nominal_pct", "div3_lock_low_pct", "div3_lock_high_pct"),
+}
+
+# floors of the lock range, in percent of the injection either side (architecture, Budgets)
+FLOORS = {"div1_range": 4.4, "div2_range": 30.0, "div3_range": 30.0}
+
+
+class BlockError(Exception):
+    pass
+
+
+def parse(text, bench):
+    """The figures a bench printed; a missing or non-finite shown figure is an error."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    for name in SHOWN[bench]:
+        if name not in figures:
+            raise BlockError(f"{bench}: no {name} line")
+        if not math.isfinite(figures[name]):
+            raise BlockError(f"{bench}: {name} is {figures[name]}")
+    return figures
+
+
+def short(figures, bench):
+    """True where a lock range falls short of its floor on either side."""
+    if bench not in FLOORS:
+        return False
+    name = bench.split("_")[0]
+    low, high = figures[f"{name}_lock_low_pct"], figures[f"{name}_lock_high_pct"]
+    return -low < FLOORS[bench] or high < FLOORS[bench]
+
+
+def run(bench, corner, folder):
+    here = kit.write_setup(corner, folder / bench / corner)
+    deck = ROOT / "benches" / "blocks" / f"{bench}.sp"
+    with open(here / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=here, stdout=log,
+                                stderr=subprocess.STDOUT)
+    text = (here / "run.log").read_text(errors="replace")
+    if result.returncode != 0:
+        raise BlockError(f"{bench} at {corner}: ngspice exited {result.returncode}")
+    return parse(text, bench)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Block benches at every corner and crossing")
+    parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once")
+    parser.add_argument("--corners", nargs="*", default=list(kit.corners()))
+    parser.add_argument("--benches", nargs="*", default=list(BENCHES))
+    parser.add_argument("--folder", default=str(ROOT / "build" / "blocks-full"))
+    arguments = parser.parse_args(argv)
+
+    from pathlib import Path
+    folder = Path(arguments.folder)
+    work = [(bench, corner) for corner in arguments.corners for bench in arguments.benches]
+    print(f"blocks-full: {len(work)} block runs, {arguments.jobs} at once", flush=True)
+    results, failures = {}, {}
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        futures = {key: pool.submit(run, *key, folder) for key in work}
+        for key, future in futures.items():
+            try:
+                results[key] = future.result()
+                print(f"blocks-full: {key[0]} at {key[1]} done", flush=True)
+            except BlockError as error:
+                failures[key] = str(error)
+                print(f"blocks-full: FAILED {error}", flush=True)
+
+    status = 0
+    for bench in arguments.benches:
+        names = SHOWN[bench]
+        print(f"\n{bench}")
+        print("| corner | " + " | ".join(names) + " |")
+        print("|---|" + "---|" * len(names))
+        for corner in arguments.corners:
+            key = (bench, corner)
+            if key in failures:
+                print(f"| {corner} | run failed: {failures[key]} |")
+                status = 1
+                continue
+            figures = results[key]
+            mark = " (short)" if short(figures, bench) else ""
+            status |= bool(mark)
+            print(f"| {corner}{mark} | " + " | ".join(f"{figures[name]:.4g}" for name in names) + " |")
+    print("\nBLOCKS-FULL " + ("MISSED OR FAILED" if status else "DONE"), flush=True)
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
