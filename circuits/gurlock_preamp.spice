@@ -19,20 +19,16 @@ XR3 cm gatep vss sky130_fd_pr__res_high_po W=0.35 L=19
 XR4 cm gaten vss sky130_fd_pr__res_high_po W=0.35 L=19
 
 * input pair
-* wide at L=0.25 for gm/Id near 11, longer L costs gate load, shorter costs output resistance
-XM2 outn gatep sourcep vss sky130_fd_pr__nfet_01v8 W=80 L=0.25 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
-XM3 outp gaten sourcen vss sky130_fd_pr__nfet_01v8 W=80 L=0.25 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
+* W=98 L=0.25 in 7 um fingers, whose model bin has a lower threshold and leaves the tail 15 mV more
+* No degeneration: 34 ohm cost 11% of the 800 MHz gain, which the hot low-supply corners cannot spare.
+* The joined sources keep the name sourcep, which the block bench reads.
+XM2 outn gatep sourcep vss sky130_fd_pr__nfet_01v8 W=98 L=0.25 nf=14 ad=14.21 as=16.24 pd=102.06 ps=116.64
+XM3 outp gaten sourcep vss sky130_fd_pr__nfet_01v8 W=98 L=0.25 nf=14 ad=14.21 as=16.24 pd=102.06 ps=116.64
 
-* source degeneration
-* three in parallel, about 34 ohm between the split tails
-XR5 sourcep sourcen vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR6 sourcep sourcen vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR7 sourcep sourcen vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-
-* split tails
-* 7.5 tail units per side in 2.5 um fingers
+* tail
+* 7.5 tail units a side in 2.5 um fingers
 XM4 sourcep nbias vss vss sky130_fd_pr__nfet_01v8 W=15 L=0.5 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32
-XM5 sourcen nbias vss vss sky130_fd_pr__nfet_01v8 W=15 L=0.5 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32
+XM5 sourcep nbias vss vss sky130_fd_pr__nfet_01v8 W=15 L=0.5 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32
 
 * loads
 * about 1.4k, 1.0 V drop at tt, leaving room for pair and tail
@@ -44,9 +40,8 @@ Cw1 gatep vss 5f
 Cw2 gaten vss 5f
 Cw3 cm vss 5f
 Cw4 cmdiode vss 2f
-Cw5 sourcep vss 5f
-Cw6 sourcen vss 5f
-Cw7 outp vss 5f
-Cw8 outn vss 5f
+Cw5 sourcep vss 10f
+Cw6 outp vss 5f
+Cw7 outn vss 5f
 
 .ends gurlock_preamp

@@ -23,8 +23,11 @@ XRm1 vdd mn vss sky130_fd_pr__res_high_po W=1.41 L=7.5
 XRm2 vdd mp vss sky130_fd_pr__res_high_po W=1.41 L=7.5
 XMd1 mn dp ms1 vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMd2 mp dn ms1 vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMh1 mn mp ms2 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMh2 mp mn ms2 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Widen the hold pairs, because at ff, 1.62 V and 125 C the swing falls to 0.28 V and the tenth of the tail
+* left in the tracking pair walks a W=4 latch over before the clock edge. Keep the master at W=7, because its
+* hold pair still carries a third of the tail while tracking and a wider one costs setup at ss.
+XMh1 mn mp ms2 vss sky130_fd_pr__nfet_01v8 W=7 L=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMh2 mp mn ms2 vss sky130_fd_pr__nfet_01v8 W=7 L=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XMc1 ms1 ckgn mt vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMc2 ms2 ckgp mt vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * two tail units
@@ -36,8 +39,9 @@ XRs1 vdd qn vss sky130_fd_pr__res_high_po W=1.41 L=5.75
 XRs2 vdd qp vss sky130_fd_pr__res_high_po W=1.41 L=5.75
 XMs1 qn mp ss1 vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMs2 qp mn ss1 vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMk1 qn qp ss2 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMk2 qp qn ss2 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* hold pair widened as in the master
+XMk1 qn qp ss2 vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMk2 qp qn ss2 vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMc3 ss1 ckgp st vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMc4 ss2 ckgn st vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * two and a half tail units

@@ -126,9 +126,8 @@ noise v(outp,outn) Vcombp lin 1 800meg 800meg 1
 let onoise_nv = 1e9*onoise_spectrum
 let innoise_pin_nv = onoise_nv / $gain_ac_800
 let res_load = onoise_r.xpreamp.xr8.rbody^2 + onoise_r.xpreamp.xr8.rhead^2 + onoise_r.xpreamp.xr9.rbody^2 + onoise_r.xpreamp.xr9.rhead^2
-let res_degeneration = onoise_r.xpreamp.xr5.rbody^2 + onoise_r.xpreamp.xr5.rhead^2 + onoise_r.xpreamp.xr6.rbody^2 + onoise_r.xpreamp.xr6.rhead^2 + onoise_r.xpreamp.xr7.rbody^2 + onoise_r.xpreamp.xr7.rhead^2
 let res_feed = onoise_r.xpreamp.xr3.rbody^2 + onoise_r.xpreamp.xr3.rhead^2 + onoise_r.xpreamp.xr4.rbody^2 + onoise_r.xpreamp.xr4.rhead^2
-let res_noise_pct = 100*(res_load + res_degeneration + res_feed)/onoise_spectrum^2
+let res_noise_pct = 100*(res_load + res_feed)/onoise_spectrum^2
 let pair_noise_pct = 100*(onoise.m.xpreamp.xm2.msky130_fd_pr__nfet_01v8^2 + onoise.m.xpreamp.xm3.msky130_fd_pr__nfet_01v8^2)/onoise_spectrum^2
 let board_noise_pct = 100*(onoise_rsourcep^2 + onoise_rsourcen^2 + onoise_rshuntp^2 + onoise_rshuntn^2)/onoise_spectrum^2
 echo "onoise_nv = $&onoise_nv"
