@@ -193,3 +193,124 @@ of gate oxide) against the previous schematic (L=0.15, 19 um, 10 fF estimates) g
 Code 0 at ss_cold, where the span had 1.79% to spare, runs 3.7% faster, so the wiring takes
 nothing from that margin. The fixed gate oxide went from 19 to 17.32 um for the wiring and to
 16.16 um for the slower pair.
+
+Trim steps after drawing
+------------------------
+The first chain ``trim`` run on the extracted div1 (``signoff sim signoff/gurlock.toml trim
+--corner ss_cold``) gave a largest step of 4.64% against the specification's 4%, from code 1
+to 2 and again from 5 to 6. The unit bit was light: its bottom plate ran up past the four trim2
+units, coupled 2.1 fF to them and left 5.4 fF on its switch node, so it kept about a quarter of
+its capacitance when off. The other bits gain 2.8 to 7.1 fF of node-to-switch-node coupling,
+which adds to them when on. The layout now puts the unit on the bottom row, where its plate
+drops straight to its switch (3.0 fF left on the node), the units of trim1 to trim3 are 2 um
+square and the unit of trim0 is 2.12 um square, in all three rings. In a div1-only free-running
+deck on the extraction (codes 0 to 15 at ss_cold), the largest step fell from 4.56% to 3.75%,
+and the steps are monotonic.
+
+Preamp gain at the hot, low-supply crossings
+--------------------------------------------
+The preamp bench gave a gain of 5.40 at 800 MHz at ss, 1.62 V, 125 C with high res and 5.46 at
+ff, 1.62 V, 125 C with low res, against the 6 that the architecture's lock-range budget needs.
+The output pole sits near 1.6 GHz at every corner, so it costs only 10 to 16% at 800 MHz. The
+loss comes from gm times the load: the tail follows (vdd - VGS)/R of the bias, the load resistor
+tracks the same R, so the load drop and the gain scale with vdd - VGS, and the pair's gm falls at
+125 C. More tail current or a larger load runs the pair towards triode at ff, 1.98 V, 125 C. The
+34 ohm degeneration cost 11% of the gain and bought little at a 30 mV tone (compression 0.03 to
+0.08 dB without it rose to 0.06 to 0.19 dB). It is removed, and the pair is W=98 L=0.25 in
+7 um fingers, whose model bin has a 15 to 27 mV lower threshold. The gain is now 6.19 at
+ff_hot_low, 6.22 at ss_hot_rc and 7.15 to 9.61 elsewhere, and the tt supply current rose by
+0.03 mA (preamp block bench at every corner and crossing, schematic). The architecture's block
+table still names a light degeneration; this design has none.
+
+Retimer hold at ff, 1.62 V, 125 C
+---------------------------------
+The retimer bench gave a margin of 237 ps at ff_hot_low against about 1 ns elsewhere. Q moved
+445 ps before the sampling edge. The latch swing fell to 0.28 V, the AC-coupled clock reached the
+gates at only 0.15 V a side, so the tracking pairs still carried 9 to 12% of the tail while
+holding, and the W=4 hold pairs could not hold against it. A larger clock coupling capacitor made
+it worse (158 ps) and would load the div1 tap. The hold pairs are now W=7 in the master and W=10
+in the slave, which gives 1018 ps at ff_hot_low and 984 to 1057 ps at the other nine corners,
+with the same supply current. A wider master costs setup at ss_hot_rc, because its hold pair
+keeps about 30% of the tail while tracking. The output delay at tt grew by about 55 ps.
+
+Ring frequency spread by corner factor
+--------------------------------------
+``make spread`` runs the ``rings`` bench (div1 from its extraction, div2 and div3 from their
+schematics, all three rings free-running) with one factor of the kit moved at a time from tt,
+then at the two RC extremes. The ratio is the fast end's frequency over the slow end's. The R
+coefficient is the temperature ratio over the same ratio with the resistor's temperature
+coefficient set to 0. R x C is the resistor, capacitor and R coefficient ratios together. The
+ring part is temperature at a fixed resistor, supply and transistor corner together, which is
+what the rings add beyond R times C. Figures from the run of the final circuits, schematic
+except div1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - factor (slow / fast)
+     - div1 code 0
+     - div1 code 15
+     - div2 code 0
+     - div3 code 0
+   * - resistor (high / low)
+     - 1.2755
+     - 1.2816
+     - 1.2858
+     - 1.2952
+   * - capacitor (high / low)
+     - 1.0026
+     - 1.1323
+     - 0.9966
+     - 1.0033
+   * - temperature (125 / -40 C)
+     - 1.1566
+     - 1.1517
+     - 1.1616
+     - 1.1537
+   * - temperature, R coefficient 0
+     - 1.0831
+     - 1.0770
+     - 1.0858
+     - 1.0775
+   * - supply (1.62 / 1.98 V)
+     - 1.0616
+     - 1.0604
+     - 1.0714
+     - 1.0660
+   * - transistors (ss / ff)
+     - 0.9948
+     - 0.9880
+     - 1.0060
+     - 1.0228
+   * - RC extremes (ss_hot_rc / ff_cold_rc), measured
+     - 1.5545
+     - 1.7381
+     - 1.5958
+     - 1.6276
+   * - product of the one-factor ratios
+     - 1.5621
+     - 1.7511
+     - 1.6044
+     - 1.6347
+   * - R x C part
+     - 1.3656
+     - 1.5519
+     - 1.3710
+     - 1.3915
+   * - ring part
+     - 1.1439
+     - 1.1284
+     - 1.1703
+     - 1.1748
+
+The one-factor ratios multiply to within 0.8% of the measured extremes, so the parts are
+independent. The corner probes of the same run give the load resistor unit as 1145 to 1520 ohm
+(low to high), the 2 um trim unit as 7.52 to 11.24 fF and the fixed gate oxide of a div1 node
+as 191 to 197 fF over every run. The capacitor moves code 15 by 13% and code 0 by under 0.4%,
+because the fixed part is gate oxide. In the first cut (L=0.15 pairs, 2.18 um units, div1 from
+its schematic) the ring part was 1.19 to 1.23 and the div1 extremes 1.67 to 1.72 at code 0. The
+L=0.18 pairs, which switch more fully at 125 C, cut the ring part of div1 to 1.14 and the
+extremes to 1.55. A 4-bit bank whose steps stay under 4% spans about 1.6, and the drawn bank
+spans 1.52 at ss_cold (codes 0 to 15), so the trim still cannot reach 100 MHz at both extremes.
+The dividers' lock range covers the rest: the chain locks at minus and plus 2.5% at both
+extremes in ``make corners-full`` below.

@@ -114,17 +114,19 @@ earlier reading of the plan for the model.
        gives 17 and 18 lock errors at -2.5% and +2.5%. The output stays at div3's own frequency
        whichever way the comb moves, and the retimer margin is 262 ps.
      - high
-     - Each divider's lock range was measured alone at every corner and crossing, and div2 and
-       div3 now lock over at least plus or minus 30% of their injection.
-     - The rows ``detune_ff_hot_low`` and ``retime_margin_ff_hot_low``. The divider lock table
-       in the design notes.
+     - Each divider's lock range was measured alone at every corner and crossing. div2 and div3
+       take injection on all four tails, every ring pair is L=0.18 (div1 swung 52 mV there), the
+       preamp lost its degeneration and the retimer's hold pairs are wider.
+     - The rows ``detune_ff_hot_low`` and ``retime_margin_ff_hot_low``. The lock-range table
+       and the crossing tables in the design notes.
    * - 11
      - At ss, 1.62 V, 125 C with high resistance and capacitance, code 0 runs free at 91.0 MHz.
        div1 holds 400 MHz while div3 runs at 93.8 MHz, with 18 edge errors, no lock at +2.5% and
        a retimer margin of 8 ps.
      - high
-     - The same divider fix, and the ring's spread beyond R times C is reduced where the lock
-       range alone does not cover the trim's shortfall.
+     - The same divider fix. The preamp's higher gain at this crossing widens div1's lock range,
+       so div1 locks over the trim's shortfall. The ring's spread beyond R times C was not
+       reduced.
      - The rows ``recover_ss_hot_rc``, ``detune_ss_hot_rc`` and ``retime_margin_ss_hot_rc``.
    * - 12
      - The trim spans 1.37x at ff, 1.98 V, -40 C and 1.56x at ss, 1.62 V, 125 C, while code 0
@@ -153,16 +155,17 @@ earlier reading of the plan for the model.
        reaches the chain benches, so it goes uncaught and CI fails.
      - high
      - Circuit faults are planted in the top cell or in blocks that stay schematic, and aim at
-       rows taken at tt alone.
+       rows taken at tt alone. The retimer's swapped clock pair reruns ``retime_margin_typical``.
      - The faults check of ``signoff run signoff/gurlock.toml``.
    * - 16
      - At ss_cold, code 0 runs 1.79% above 100 MHz, which is 5.6 fF on a 311 fF div1 node. Drawn
        wiring of 12 to 18 fF a node against the schematic's 10 fF breaks ``trim_span``.
      - high
      - Each ring node has a wiring budget, and the fixed gate-oxide capacitor shrinks by any
-       excess before the layout key goes in.
-     - The ``trim_span`` row on the extracted divider. ``gurlock_div1.wiring_fF`` in the sign-off
-       report of ``signoff/div1.toml``.
+       excess before the layout key goes in. The drawn wiring also coupled onto the switch nodes
+       and made the trim bits unequal, so the unit bit moved and the units were resized.
+     - The ``trim_span`` and ``trim_step`` rows on the extracted divider.
+       ``gurlock_div1.wiring_fF`` in the sign-off report of ``signoff/div1.toml``.
    * - 17
      - Where the trim runs out, every ring is off by the same amount and the phase offsets of
        div2 and div3 add. At ff, 1.98 V, -40 C and -2.5%, every ring is 13.3% off, and a 15% lock

@@ -9,16 +9,20 @@ before a CML-to-CMOS converter drives a `sky130_fd_sc_hd__clkbuf_4`. A 4-bit pin
 the same bank of MIM capacitors on every ring node, so one code trims all three rings together.
 
 ```
-                      injp: stage 0 tail
- inp/inn --MIM-- preamp ==+==> div1 400 MHz ==> div2 200 MHz ==> div3 100 MHz
- (pins, high Z)           injn: stage 2 tail   |                         |
-                                               | a1n/a1p            c0p/c0n
+                      injp: stage 0 tail   a0, a2: all four tails   b0, b2: all four tails
+ inp/inn --MIM-- preamp ==+==> div1 400 MHz =====> div2 200 MHz =====> div3 100 MHz
+ (pins, high Z)           injn: stage 2 tail   |                            |
+                                               | a1n/a1p               c0p/c0n
                                                +--> clock  retimer  data <--+
                                                            |
                                                  cml2cmos -> clkbuf_4 -> clk_out
 
  trim0..trim3 -> the same MIM bank on all 24 ring nodes;  nbias -> every tail
 ```
+
+div1 takes the 800 MHz tone on the tails of its stages 0 and 2, which switch half an injection
+period apart. div2 and div3 take their source ring's taps 0 and 2, a quarter injection period
+apart, on all four tails, which roughly doubles their lock range.
 
 The chain may settle on any of eight output edges 1.25 ns apart. The module's frame start picks
 the edge in the sampling logic, outside this IP.
@@ -78,7 +82,11 @@ The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3.11 wit
 | `make check` | installs the Python packages, runs the tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` (the CI entry, `.ci/run`, calls it) |
 | `make recover` | trims and runs the chain at tt, prints the recovery figures and writes `doc/plots/recover_tt.png` |
 | `make detune DETUNE=2.5`, `make delay`, `make wake`, `make trim` | one chain bench at `CORNER=tt` (or `ss_cold`, `ff_hot`) |
-| `make block BLOCK=preamp` | one block bench of `benches/blocks/` (`preamp`, `rings`, `div1_lock`, `retimer`) at `CORNER` |
+| `make block BLOCK=preamp` | one block bench of `benches/blocks/` (`preamp`, `rings`, `div1_lock`, `div1_range`, `div2_range`, `div3_range`, `retimer`) at `CORNER`, which may also name a crossing (`ss_hot_rc`, `ff_cold_rc`, `ff_hot_low`, `ss_cold_low`, `ff_hot_high`, `sf`, `fs`) |
+| `make layout`, `make extract`, `make layout-plot` | draws div1 with Magic into `build/layout/`, extracts it (capacitance only) into `build/extracted/`, and writes `doc/plots/gurlock_div1_layout.png` |
+| `make blocks-full` | each block's shortest bench at every corner and crossing, one table a bench |
+| `make corners-full` | the chain's recover and detune benches at every crossing |
+| `make spread` | the rings' free-running frequency split into its resistor, capacitor, temperature, supply and transistor parts |
 
 A chain bench takes one to four minutes of one core. A whole `make check` runs every bench at
 every corner, the 20-sample mismatch run and the planted fault, and took 25.4 minutes on
@@ -105,8 +113,23 @@ draw.
 
 ## Layout
 
-The first divider is not drawn yet, and no area is reported. Every figure above comes from the
-schematic with estimated junction areas and wire loads.
+div1 is drawn by `layout/gurlock_div1.tcl`, a Magic script that places the kit's generated
+devices and draws every wire at fixed coordinates. `make layout` runs it in batch into
+`build/layout/`. The four delay stages sit two by two, so every stage-to-stage wire has the same
+length, and each stage's two outputs carry mirror-image trim banks. The pair is drawn ABBA
+between dummy fingers. `signoff run signoff/div1.toml` checks it in Magic's full rules and the
+kit's KLayout deck, matches it with netgen against `circuits/gurlock_div1.spice`, and runs the
+`div1_detune` row on the extraction.
+
+| figure | value | source |
+|---|---|---|
+| gurlock_div1.area_um2 | AREA | `signoff run signoff/div1.toml` |
+| gurlock_div1.wiring_fF | WIRING | the same run, all nets |
+
+![div1 layout](doc/plots/gurlock_div1_layout.png)
+
+The other blocks are not drawn. Their schematics carry estimated junction areas and wire loads,
+and every chain bench simulates div1 from its extraction.
 
 ## Files
 
