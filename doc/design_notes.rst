@@ -1,8 +1,10 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was designed, with its cause and the fix that
-was taken. Figures come from schematic simulations at the corner named.
+Each entry is a failure met while the design was built, with its cause and the fix that was
+taken. Figures come from simulations at the corner named: of the schematic until div1 was drawn,
+then with div1 from its extraction and the other blocks from their schematics, unless an entry
+says otherwise.
 
 Preamp gain short of 6
 ----------------------
@@ -147,7 +149,7 @@ Ring gain at ff, 1.62 V, 125 C
 ------------------------------
 Four injected tails still left div2 at +22% and div3 at +28% at ff_hot_low, because their
 injection was small there: the tail gates saw 90 to 96 mV against 145 to 155 mV at tt. Free
-running at that crossing, div1 swung only 52 mV peak differential at code 0 and 16 mV at code 15,
+running at that crossing (a copy of the ``rings`` bench, all three rings from their schematics), div1 swung only 52 mV peak differential at code 0 and 16 mV at code 15,
 and div2 127 mV, against 270 and 260 mV at tt. At its operating point (op at ff_hot_low) a div1
 pair finger of W=5 L=0.15 has gm 0.72 mS and gds 64.5 uS, so the stage gain gm (RL || ro) is
 about 1.5 against the sqrt(2) a four-stage ring needs. Every ring pair is now L=0.18, which cuts
@@ -158,13 +160,13 @@ With these, ``div2_range`` gives -33 / +30% and ``div3_range`` -30 / +32% at ff_
 
 Drawn wiring against the estimate
 ---------------------------------
-The extraction of the drawn div1 puts about 39 fF of wiring on each ring node: 14 fF to vss,
+The extraction of the drawn div1 puts 37 to 40 fF of wiring on each ring node: 14 fF to vss,
 3.4 fF to its complement, 7.1 fF to the switch node of its 8-unit bank (the bottom plates run
 beside the node), 3 fF to each of the 4- and 2-unit switch nodes and 2 to 3 fF to the stage's
 source. The schematic had carried 10 fF a node. The coupling to the switch nodes adds to a bank
 bit when it is on, so the span widens rather than the code 0 frequency falling. Free-running in
 the ``rings`` bench at codes 0, 6 and 15, the extracted div1 (with the L=0.18 pair and 16.16 um
-of gate oxide) against the previous schematic (L=0.15, 19 um, 10 fF estimates) gave:
+of gate oxide, before the trim units were resized as in the next entry) against the previous schematic (L=0.15, 19 um, 10 fF estimates) gave:
 
 .. list-table::
    :header-rows: 1
@@ -314,3 +316,183 @@ extremes to 1.55. A 4-bit bank whose steps stay under 4% spans about 1.6, and th
 spans 1.52 at ss_cold (codes 0 to 15), so the trim still cannot reach 100 MHz at both extremes.
 The dividers' lock range covers the rest: the chain locks at minus and plus 2.5% at both
 extremes in ``make corners-full`` below.
+
+Crossed corners
+---------------
+Besides the three sign-off corners, every block's shortest bench and the chain's ``recover`` and
+``detune`` benches were run once at each crossing of the architecture's table (``make
+blocks-full`` and ``make corners-full``, outside CI, schematic with div1 from its extraction).
+ss_hot_rc and ff_hot_low are also rows of ``signoff/gurlock.toml``.
+
+The chain, trimmed at band centre:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - code
+     - recover edge errors
+     - retimer margin (ps)
+     - duty (%)
+     - power (mW)
+     - lock errors at -2.5 / 0 / +2.5%
+   * - ss_hot_rc
+     - 0
+     - 0
+     - 967
+     - 49.7
+     - 4.80
+     - 0 / 0 / 0
+   * - ff_cold_rc
+     - 15
+     - 0
+     - 886
+     - 49.6
+     - 12.86
+     - 0 / 0 / 0
+   * - ff_hot_low
+     - 8
+     - 0
+     - 879
+     - 49.8
+     - 6.22
+     - 0 / 0 / 0
+   * - ss_cold_low
+     - 15
+     - 0
+     - 886
+     - 48.7
+     - 6.55
+     - 0 / 0 / 0
+   * - ff_hot_high
+     - 0
+     - 0
+     - 1199
+     - 49.8
+     - 9.19
+     - 0 / 0 / 0
+   * - sf
+     - 6
+     - 0
+     - 1035
+     - 49.4
+     - 8.34
+     - 0 / 0 / 0
+   * - fs
+     - 5
+     - 0
+     - 1050
+     - 49.7
+     - 7.67
+     - 0 / 0 / 0
+
+Four crossings trim to an end of the span (code 0 or 15) and lock anyway. The specification
+bounds power at tt alone; at ff, 1.98 V, -40 C with low res and cap the chain draws 12.86 mW.
+
+The block benches. The lock ranges are in percent of each divider's own trimmed frequency, below
+and above it, and the floors are 4.4% for div1 and 30% for div2 and div3. ``free`` is the ring's
+own frequency at its picked code against 400, 200 or 100 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - preamp gain
+     - retimer margin (ps)
+     - div1 code, free, range (%)
+     - div2 code, free, range (%)
+     - div3 code, free, range (%)
+     - largest ring step (%)
+   * - tt
+     - 8.20
+     - 1019
+     - 5, -0.6, -16 / +14.5
+     - 6, -1.0, -47 / +45
+     - 4, +1.3, -43 / +46
+     - 3.27
+   * - ss_cold
+     - 8.48
+     - 1021
+     - 1, 0.0, -24 / +20.5
+     - 1, +0.2, -53 / +51
+     - 0, -0.3, -47 / +50
+     - 3.89
+   * - ff_hot
+     - 7.15
+     - 1057
+     - 9, -0.5, -9 / +8.5
+     - 11, -0.1, -38 / +37
+     - 11, -0.7, -35 / +39
+     - 2.78
+   * - ss_hot_rc
+     - 6.22
+     - 984
+     - 0, -9.0, -11 / +10.5
+     - 0, -9.7, -38 / +35
+     - 0, -13.4, -34 / +35
+     - 3.71
+   * - ff_cold_rc
+     - 9.61
+     - 1018
+     - 15, +4.1, -20 / +17
+     - 15, +9.1, -55 / +53
+     - 15, +6.9, -49 / +55
+     - 2.82
+   * - ff_hot_low
+     - 6.20
+     - 1018
+     - 7, -0.3, -9 / +9
+     - 8, -0.5, -33 / +30
+     - 7, +0.2, -30 / +32
+     - 2.74
+   * - ss_cold_low
+     - 7.93
+     - 1017
+     - 14, +0.4, -17 / +15.5
+     - 15, +1.1, -43 / +40
+     - 14, +0.6, -37 / +40
+     - 2.75
+   * - ff_hot_high
+     - 7.46
+     - 1024
+     - 0, -5.5, -12.5 / +11.5
+     - 0, -3.7, -48 / +47
+     - 0, -5.7, -45 / +48
+     - 3.98
+   * - sf
+     - 8.29
+     - 1019
+     - 5, +0.4, -16 / +14.5
+     - 6, +0.4, -48 / +46
+     - 5, +0.6, -43 / +46
+     - 3.33
+   * - fs
+     - 8.07
+     - 1019
+     - 4, +0.9, -15.5 / +14.5
+     - 5, -0.4, -47 / +45
+     - 4, -0.9, -42 / +45
+     - 3.23
+
+div2 and div3 lock over at least plus and minus 30% everywhere, with ff_hot_low the tightest
+(div2 +30%, div3 -30%). div1 alone is narrowest at the hot corners (plus and minus 8.5 to 9% at
+ff_hot and ff_hot_low), where the preamp's gain is lowest. The ``rings`` bench steps at ff, 1.98 V,
+125 C with high res and cap reach 3.98%, the closest to the 4% that the specification sets at
+its three corners. The first cut's failures at these crossings were div1's ring gain and div2
+and div3's injection at ff_hot_low, the preamp's gain and the retimer's hold at the hot
+low-supply crossings, and the trim reach at both RC extremes (the entries above). The trim
+reach is still short at ss_hot_rc (code 0 runs free at 92.71 MHz, -7.29%) and ff_cold_rc
+(code 15 at 105.62 MHz, -5.62%), from ``python3 -m gurlock.run reach`` at each, and both rows
+stay in ``signoff/pending``.
+
+Delay spread rose after the repairs
+-----------------------------------
+The ``delay_sigma`` row rose from 22.35 ps over 20 samples in the first cut to 32.93 ps in the
+CI run of commit 247db57, still under the specification's 40 ps and further from its 15 ps
+stretch. Three samples trimmed to code 6 gave 1077 to 1138 ps, and the seventeen at code 5 gave
+997 to 1084 ps, so the residual detuning after trim moves the delay through div1's phase offset.
+The retimer and converter are not the cause: the ``retimer`` block bench over 16 mismatch samples
+at tt (seeds 1 to 16) gave a delay sigma of 22.9 ps with the old hold pairs and 22.6 ps with the
+new ones. The rise has not been traced further, because div1's L=0.18 pairs and extraction, the
+trim units and the preamp all changed since the first cut, and the stretch row stays in
+``signoff/pending``.

@@ -25,7 +25,7 @@ def plot_recover(folder, image, vdd):
     clock.axhline(vdd / 2, color="gray", lw=0.5)
     clock.set_ylabel("clk_out (V)")
     clock.set_xlabel("time (ns)")
-    figure.suptitle(f"Comb at the pins and recovered clock, {folder.name}, schematic")
+    figure.suptitle(f"Comb at the pins and recovered clock, {folder.name}, div1 extracted")
     figure.tight_layout()
     image.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(image)

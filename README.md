@@ -29,25 +29,31 @@ the edge in the sampling logic, outside this IP.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), in the `signoff run` of
-`signoff/gurlock.toml` that `make check` made on 2026-12-19. Each chain bench trims first, then
-runs the whole chain with every block as transistors. The worst corner is named.
+Every figure below comes from the `.ci/run` of 2026-12-20 on a clean clone (commit 247db57),
+whose `make check` ran `signoff run` on `signoff/div1.toml` and `signoff/gurlock.toml`. Each
+chain bench trims first, then runs the whole chain with every block as transistors: div1 from
+its extracted layout (capacitance only) and the other blocks from their schematics, which
+carry estimated junction areas and wire loads. The worst corner is named.
 
 | row | limit | value | corner | view |
 |---|---|---|---|---|
-| recover_typical: comb periods without exactly one edge at the median phase | 0 | 0 | tt | schematic |
-| recover_corners: the same at every corner | 0 | 0 | tt, ss_cold, ff_hot | schematic |
-| input_tone: 800 MHz at the pins, peak differential | 29 to 31 mV | 29.98 to 30.03 mV | all three | schematic |
-| detune: lock errors at -2.5%, 0 and +2.5%, code held | 0 | 0 | all three, all three offsets | schematic |
-| delay_sigma: delay modulo 1.25 ns over 20 mismatch samples | at most 40 ps | 22.4 ps | tt | schematic |
-| delay_sigma_stretch | at most 15 ps | 22.4 ps, missed (stretch) | tt | schematic |
-| wake: settling after the comb starts | at most 400 ns | 22.3 ns | tt | schematic |
-| duty: duty cycle into the clkbuf_4 | 45 to 55% | 48.85% | ss_cold | schematic |
-| power | at most 12 mW | 7.93 mW | tt | schematic |
-| trim_step: largest free-running step | at most 4% | 3.60% | ss_cold | schematic |
-| trim_span: target inside the span | at least 0 | 1.79% | ss_cold | schematic |
-| trim_span_slow_hot (project row) | at least 0 | -8.96%, missed | ss, 1.62 V, 125 C | schematic |
-| trim_span_fast_cold (project row) | at least 0 | -10.43%, missed | ff, 1.98 V, -40 C | schematic |
+| recover_typical: comb periods without exactly one edge at the median phase | 0 | 0 | tt | div1 extracted, rest schematic |
+| recover_corners: the same at every corner | 0 | 0 | tt, ss_cold, ff_hot | div1 extracted, rest schematic |
+| input_tone: 800 MHz at the pins, peak differential | 29 to 31 mV | 29.84 to 29.96 mV | all three | div1 extracted, rest schematic |
+| detune: lock errors at -2.5%, 0 and +2.5%, code held | 0 | 0 | all three, all three offsets | div1 extracted, rest schematic |
+| delay_sigma: delay modulo 1.25 ns over 20 mismatch samples | at most 40 ps | 32.9 ps | tt | div1 extracted, rest schematic |
+| delay_sigma_stretch | at most 15 ps | 32.9 ps, missed (stretch) | tt | div1 extracted, rest schematic |
+| wake: settling after the comb starts | at most 400 ns | 19.9 ns | tt | div1 extracted, rest schematic |
+| duty: duty cycle into the clkbuf_4 | 45 to 55% | 48.84% | ss_cold | div1 extracted, rest schematic |
+| power | at most 12 mW | 8.00 mW | tt | div1 extracted, rest schematic |
+| trim_step: largest free-running step | at most 4% | 3.81% | ss_cold | div1 extracted, rest schematic |
+| trim_span: target inside the span | at least 0 | 5.71% | ss_cold | div1 extracted, rest schematic |
+| div1_detune: div1 alone behind the preamp, lock errors at -2.5%, 0 and +2.5% | 0 | 0 | all three, all three offsets | div1 extracted |
+| retime_margin_typical, retime_margin (project rows) | at least 500 ps | 1023 ps at tt, 903 ps worst | ff_hot | div1 extracted, rest schematic |
+| detune_ff_hot_low, retime_margin_ff_hot_low (project rows) | 0, at least 500 ps | 0, 879 ps | ff, 1.62 V, 125 C | div1 extracted, rest schematic |
+| recover_ss_hot_rc, detune_ss_hot_rc, retime_margin_ss_hot_rc (project rows) | 0, 0, at least 500 ps | 0, 0, 967 ps | ss, 1.62 V, 125 C | div1 extracted, rest schematic |
+| trim_span_slow_hot (project row) | at least 0 | -7.29%, missed | ss, 1.62 V, 125 C | div1 extracted, rest schematic |
+| trim_span_fast_cold (project row) | at least 0 | -5.62%, missed | ff, 1.98 V, -40 C | div1 extracted, rest schematic |
 | model_lock_range | at most 20% | not built | tt | model |
 | model_jitter_stretch | at most 300 fs | not built | tt | model |
 
@@ -56,19 +62,23 @@ div3 transition to the nearest sampling edge, 1.25 ns by design.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| trim code | 5 | 1 | 13 |
-| preamp gain at 800 MHz | 16.7 dB | 16.8 dB | 16.1 dB |
-| retime margin | 1131 ps | 1217 ps | 1067 ps |
-| 700 / 900 MHz at the pins | 0.23 / 0.79 mV | 0.23 / 0.78 mV | 0.23 / 0.79 mV |
-| power | 7.93 mW | 5.29 mW | 11.12 mW |
+| trim code | 5 | 1 | 10 |
+| preamp gain at 800 MHz | 18.2 dB | 18.5 dB | 17.1 dB |
+| retime margin | 1023 ps | 1088 ps | 903 ps |
+| 700 / 900 MHz at the pins | 0.23 / 0.78 mV | 0.23 / 0.78 mV | 0.23 / 0.78 mV |
+| power | 8.00 mW | 5.36 mW | 11.16 mW |
+
+The chain also locks at -2.5%, 0 and +2.5% at every crossing of supply, temperature and process
+that the architecture lists (`make corners-full`, with the tables in `doc/design_notes.rst`).
 
 The open rows and parts stand in `signoff/pending`, with their reasons. The trim bank does not
-reach 100 MHz at the two ends of the RC spread (slow silicon at 125 C, fast silicon at -40 C),
-which the three sign-off corners do not visit.
+reach 100 MHz at the two ends of the RC spread (slow silicon with high res and cap at 125 C,
+fast silicon with low res and cap at -40 C). The dividers lock over the shortfall there, so the
+chain still recovers the clock at both ends.
 
 ![Comb at the pins and recovered clock at tt](doc/plots/recover_tt.png)
 
-The plot is written by `make recover` (schematic, tt).
+The plot is written by `make recover` (tt, div1 extracted, the other blocks schematic).
 
 ## Commands
 
@@ -88,9 +98,9 @@ The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3.11 wit
 | `make corners-full` | the chain's recover and detune benches at every crossing |
 | `make spread` | the rings' free-running frequency split into its resistor, capacitor, temperature, supply and transistor parts |
 
-A chain bench takes one to four minutes of one core. A whole `make check` runs every bench at
-every corner, the 20-sample mismatch run and the planted fault, and took 25.4 minutes on
-eight cores in the run above.
+A chain bench takes one to four minutes of one core. A whole `make check` draws and checks div1,
+runs every bench at every corner, the 20-sample mismatch run and the two planted faults, and
+took 28.3 minutes (1698 s) on eight cores in the run above.
 
 ## Ports of `gurlock`
 
@@ -123,8 +133,8 @@ kit's KLayout deck, matches it with netgen against `circuits/gurlock_div1.spice`
 
 | figure | value | source |
 |---|---|---|
-| gurlock_div1.area_um2 | AREA | `signoff run signoff/div1.toml` |
-| gurlock_div1.wiring_fF | WIRING | the same run, all nets |
+| gurlock_div1.area_um2 | 10835 um2 (120.5 by 90.3 um) | `signoff run signoff/div1.toml` in the CI run named under Results |
+| gurlock_div1.wiring_fF | 694 fF, all nets together, 37 to 38 fF on each ring node | the same run |
 
 ![div1 layout](doc/plots/gurlock_div1_layout.png)
 
@@ -136,9 +146,10 @@ and every chain bench simulates div1 from its extraction.
 | path | what it holds |
 |---|---|
 | `circuits/` | one block a file, hand-written SPICE, and the top cell `gurlock.spice` |
+| `layout/` | the Magic script that draws div1, and the KLayout script that plots it |
 | `benches/comb_board.spice` | the board band-pass between the comb source and the pins |
 | `benches/blocks/` | plain ngspice decks of single blocks, run by `make block` from a folder holding the corner's `header.spice` and the kit's `.spiceinit` settings |
-| `gurlock/` | the trim procedure, the chain benches and the measurements |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `gurlock/` | the trim procedure, the chain benches, the measurements, and the runners of `make blocks-full`, `make corners-full` and `make spread` |
+| `signoff/` | the sign-off configurations of the chain and of the drawn div1, the locked limits and the open items |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the design review table, the design notes and the plots |
