@@ -44,7 +44,7 @@ XMF3 vss node vss vss sky130_fd_pr__nfet_01v8 W=4.04 L=1.5 nf=1 ad=1.1716 as=1.1
 * 10.3 fF, about 3.3% of the code 0 node. The other bits' units are 9.3 fF, 2 um square,
 * because drawn wiring couples 3 to 7 fF from the node onto their switch nodes, which adds
 * to a bit that is on; the larger unit keeps the weights binary.
-* 0.5 um of switch a unit keeps the off residual near 1 fF
+* 0.5 um of switch a unit keeps the junction on the switch node small
 XCT00 node t0 sky130_fd_pr__cap_mim_m3_1 W=2.12 L=2.12
 XMS0 t0 trim0 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

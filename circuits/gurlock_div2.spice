@@ -36,9 +36,9 @@ CWG g vss 3f
 XMF vss node vss vss sky130_fd_pr__nfet_01v8 W=22.5 L=1.5 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58
 
 * trim0, 1 unit
-* 10.3 fF, about 3.3% of the code 0 node. The other bits' units are 9.3 fF, 2 um square,
-* because drawn wiring couples 3 to 7 fF from the node onto their switch nodes, which adds
-* to a bit that is on; the larger unit keeps the weights binary.
+* 10.3 fF, about 3.3% of the code 0 node, with 9.3 fF units of 2 um square on the other bits.
+* The sizes are div1's, where drawn wiring couples 3 to 7 fF onto the other bits' switch
+* nodes, so every ring keeps the same trim law.
 * 0.5 um of switch a unit keeps the off residual near 1 fF
 XCT00 node t0 sky130_fd_pr__cap_mim_m3_1 W=2.12 L=2.12
 XMS0 t0 trim0 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 from . import kit
 from .chain import ROOT
@@ -79,7 +80,6 @@ def main(argv=None):
     parser.add_argument("--folder", default=str(ROOT / "build" / "blocks-full"))
     arguments = parser.parse_args(argv)
 
-    from pathlib import Path
     folder = Path(arguments.folder)
     work = [(bench, corner) for corner in arguments.corners for bench in arguments.benches]
     print(f"blocks-full: {len(work)} block runs, {arguments.jobs} at once", flush=True)

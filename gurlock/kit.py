@@ -51,7 +51,9 @@ def corners():
     return entries
 
 
-def header(entry, seed=1, mismatch=False):
+def header(entry, seed=1, mismatch=False, rescap=None, after_models=()):
+    """A corner's model includes and settings. rescap names another pair of the kit's rescap
+    files, and after_models are lines that must follow the model files."""
     models = kit_root() / "libs.tech" / "combined"
     process = entry["process"]
     res = entry.get("res", "typ")
@@ -66,11 +68,12 @@ def header(entry, seed=1, mismatch=False):
                  f"parameters_cap_{LEVELS[cap]}", "models_global", "models_fet", "models_bjt",
                  "models_diodes", "models_resistors", "models_capacitors"):
         lines.append(f".include {models / 'continuous' / part}.spice")
-    rescap = f"res_{RESCAP[res]}__cap_{RESCAP[cap]}"
+    rescap = rescap or f"res_{RESCAP[res]}__cap_{RESCAP[cap]}"
     lines += [f".include {models / 'corners' / process}.spice",
               f".include {models / 'corners' / process / 'specialized_cells.spice'}",
               f".include {models / 'rescap' / rescap}.spice",
               f".include {models / 'rescap' / rescap}__lin.spice",
+              *after_models,
               f".option seed={seed}",
               f".temp {entry['temp']}",
               f".param vdd={entry['vdd']}"]

@@ -55,9 +55,6 @@ FACTORS = (
 )
 ONE_FACTOR = ("resistor", "capacitor", "temperature", "supply", "transistors")
 
-# fixed-seed headers the kit's own writer must reproduce exactly
-KIT_NAMES = ("tt", "ss_hot_rc", "ff_cold_rc")
-
 PROBE = """* corner probes
 .include header.spice
 
@@ -103,46 +100,19 @@ def settings(name):
 
 def header(name):
     values = settings(name)
-    models = kit.kit_root() / "libs.tech" / "combined"
-    process, res, cap = values["process"], values["res"], values["cap"]
 
     # The kit pairs the rescap files only as res and cap together. They hold no parameter that
     # res_high_po, cap_mim_m3_1 or the 1.8 V devices read, so one-factor runs take the typical pair.
     rescap = values.get("rescap")
-    if rescap is None:
-        rescap = f"res_{kit.RESCAP[res]}__cap_{kit.RESCAP[cap]}" if res == cap else "res_typical__cap_typical"
-
-    lines = [f"* {name}",
-             ".param MC_MM_SWITCH=0",
-             ".param MC_PR_SWITCH=0",
-             ".param corner_factor=1",
-             ".param process_mc_factor=1",
-             ".param mismatch_factor=1"]
-    for part in (f"parameters_fet_{process}", f"parameters_res_{kit.LEVELS[res]}",
-                 f"parameters_cap_{kit.LEVELS[cap]}", "models_global", "models_fet", "models_bjt",
-                 "models_diodes", "models_resistors", "models_capacitors"):
-        lines.append(f".include {models / 'continuous' / part}.spice")
-    lines += [f".include {models / 'corners' / process}.spice",
-              f".include {models / 'corners' / process / 'specialized_cells.spice'}",
-              f".include {models / 'rescap' / rescap}.spice",
-              f".include {models / 'rescap' / rescap}__lin.spice"]
+    if rescap is None and values["res"] != values["cap"]:
+        rescap = "res_typical__cap_typical"
 
     # zero the poly body coefficient after the model file sets it
+    after_models = ()
     if not values.get("res_coefficient", True):
-        lines += [".param tc1sky130_fd_pr__res_generic_pobody=0",
-                  ".param tc2sky130_fd_pr__res_generic_pobody=0"]
-
-    lines += [".option seed=1",
-              f".temp {values['temp']}",
-              f".param vdd={values['vdd']}"]
-    return "\n".join(lines) + "\n"
-
-
-def check_headers():
-    corners = kit.corners()
-    for name in KIT_NAMES:
-        if header(name) != kit.header(corners[name]):
-            raise SpreadError(f"the {name} header differs from the kit writer's")
+        after_models = (".param tc1sky130_fd_pr__res_generic_pobody=0",
+                        ".param tc2sky130_fd_pr__res_generic_pobody=0")
+    return kit.header({"name": name, **values}, rescap=rescap, after_models=after_models)
 
 
 def rings_deck():
@@ -290,7 +260,6 @@ def summary(results):
 
 
 def main():
-    check_headers()
     deck = rings_deck()
     FOLDER.mkdir(parents=True, exist_ok=True)
     print(f"ring spread in {FOLDER}: {len(RUNS)} runs of codes {CODES[0]} and {CODES[1]}, "

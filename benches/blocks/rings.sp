@@ -29,8 +29,7 @@ CWN inn vss 20f
 
 .param code=6
 vdd vdd 0 {vdd}
-* the chain's bias with its 1 pF decoupling: on a bare nbias, div2 pulls div1 through the
-* shared tail gates (466 against 530 MHz at tt, code 0), and div1 would not run free
+* the chain's own bias block, with its decoupling
 xbias vdd 0 nbias gurlock_bias
 
 * drive the trim code through 1k
