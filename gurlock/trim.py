@@ -1,76 +1,151 @@
 """Trim code search from free-running transients."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from . import chain, measure
 
 TARGET = 100e6
 CODES = range(16)
-# the rings start from their .ic split within about 30 ns, and 120 ns holds six periods at 65 MHz
-FREE_RUN_STOP = 170e-9
-FREE_RUN_WINDOW = (50e-9, 170e-9)
+
+# free-run length
+# The rings start from their .ic split within 20 ns (code 15 at tt, ss_cold and ss_cold at 125 C),
+# and five whole periods after that fix the frequency to well under 0.1%. A run is sized for the
+# frequency expected at its code, with a margin, so that a 100 MHz code takes about 86 ns rather
+# than a fixed 170 ns.
+FREE_RUN_SETTLE = 20e-9
+FREE_RUN_MINIMUM = 5
+FREE_RUN_PERIODS = FREE_RUN_MINIMUM + 1.1
+EXPECTED_MARGIN = 0.92
+# code 0 is the fastest code, and no corner runs it below 92 MHz (ss at 125 C, high res and cap)
+FIRST_EXPECTED = 90e6
+# The nominal period law, 3.5% of the code 0 period a code, guesses before a second code is known.
+NOMINAL_SLOPE = 0.035
+# the sweep's codes run as this many ngspice processes at once
+SWEEP_JOBS = 4
 
 
-def free_edges(corner, code):
+def free_run_stop(expected):
+    return FREE_RUN_SETTLE + FREE_RUN_PERIODS / (EXPECTED_MARGIN * expected)
+
+
+def free_edges(corner, code, stop):
     """Rising clk_out edges of a free run at one code, with the comb held at zero."""
-    stimulus = chain.Stimulus(code=code, amplitude=0.0, stop=FREE_RUN_STOP)
+    stimulus = chain.Stimulus(code=code, amplitude=0.0, stop=stop)
     data = chain.simulate(corner, stimulus, f"free_code{code:02d}")
     return chain.rising_edges(data, "v(clk_out)", corner.vdd / 2)
 
 
-def free_frequency(corner, code, edges=None):
-    if edges is None:
-        edges = free_edges(corner, code)
-    try:
-        return measure.frequency(edges, *FREE_RUN_WINDOW)
-    except measure.MeasureError as error:
-        raise chain.SimulationError(f"code {code}: {error}") from None
+def free_run(corner, code, expected=FIRST_EXPECTED):
+    """Free-running frequency and clk_out edges at one code.
+
+    A run that holds too few periods because the code runs slower than expected is repeated once,
+    sized for the frequency that its edges show.
+    """
+    stop = free_run_stop(expected)
+    for attempt in range(2):
+        edges = free_edges(corner, code, stop)
+        try:
+            return measure.frequency(edges, FREE_RUN_SETTLE, stop, FREE_RUN_MINIMUM), edges
+        except measure.MeasureError as error:
+            seen = measure.window(edges, FREE_RUN_SETTLE, stop)
+            if attempt or "not started" not in str(error) or seen.size < 3:
+                raise chain.SimulationError(f"code {code}: {error}") from None
+            slower = (seen.size - 1) / (seen[-1] - seen[0])
+            stop = free_run_stop(slower)
 
 
-def search(corner, report=print, frequency_of=None, target=TARGET):
+def free_frequency(corner, code, expected=FIRST_EXPECTED):
+    return free_run(corner, code, expected)[0]
+
+
+def period_line(measured, target=TARGET):
+    """Code-0 period and slope of the period law, from the codes measured so far."""
+    codes = sorted(measured)
+    if len(codes) == 1:
+        code = codes[0]
+        period = 1 / measured[code]
+        base = period / (1 + NOMINAL_SLOPE * code)
+        return base, NOMINAL_SLOPE * base
+    # the two measured codes nearest the target carry the local slope
+    nearest = sorted(codes, key=lambda code: abs(1 / measured[code] - 1 / target))[:2]
+    first, second = sorted(nearest)
+    slope = (1 / measured[second] - 1 / measured[first]) / (second - first)
+    if slope <= 0:
+        slope = NOMINAL_SLOPE / measured[first]
+    return 1 / measured[first] - slope * first, slope
+
+
+def search(corner, report=print, frequency_of=None, target=TARGET, first_code=5):
     """Pick the code whose free-running frequency lies nearest the target.
 
-    The period is close to linear in the code, so the two ends of the bank place a first guess,
-    and the neighbours of each guess are measured until the nearest code is enclosed.
-    frequency_of(code) defaults to the chain's free-running output frequency.
+    The period is close to linear in the code. A first code and the nominal slope place a guess,
+    the line through the measured codes nearest the target places the next, and the search stops
+    once two adjacent codes enclose the target (or an end of the bank lies beyond it).
+    frequency_of(code) defaults to the chain's free-running output frequency, whose run is sized
+    for the frequency that the line expects at that code.
     """
-    if frequency_of is None:
-        def frequency_of(code):
-            return free_frequency(corner, code)
     measured = {}
 
-    def measure_code(code):
-        if code not in measured:
+    def measure_code(code, expected):
+        if frequency_of is None:
+            measured[code] = free_frequency(corner, code, expected)
+        else:
             measured[code] = frequency_of(code)
-            report(f"trim: code {code:2d} runs free at {measured[code] / 1e6:8.3f} MHz")
-        return measured[code]
+        report(f"trim: code {code:2d} runs free at {measured[code] / 1e6:8.3f} MHz")
 
-    low_period = 1 / measure_code(0)
-    high_period = 1 / measure_code(15)
-    guess = round(15 * (1 / target - low_period) / (high_period - low_period))
-    guess = min(max(guess, 0), 15)
+    def decided():
+        faster = [code for code in measured if measured[code] >= target]
+        slower = [code for code in measured if measured[code] < target]
+        if slower and min(slower) == 0:
+            return 0
+        if faster and max(faster) == 15:
+            return 15
+        if faster and slower and min(slower) - max(faster) == 1:
+            return min((max(faster), min(slower)), key=lambda code: abs(measured[code] - target))
+        return None
 
-    # walk to the nearest code, then confirm both neighbours
-    while True:
-        for code in (guess - 1, guess, guess + 1):
-            if 0 <= code <= 15:
-                measure_code(code)
-        best = min(measured, key=lambda code: abs(measured[code] - target))
-        if best == guess:
-            break
-        guess = best
-    report(f"trim: picked code {best} at {measured[best] / 1e6:.3f} MHz")
-    return best, measured
+    measure_code(first_code, FIRST_EXPECTED / (1 + NOMINAL_SLOPE * first_code))
+    for _ in CODES:
+        best = decided()
+        if best is not None:
+            report(f"trim: picked code {best} at {measured[best] / 1e6:.3f} MHz "
+                   f"after {len(measured)} free runs")
+            return best, measured
+
+        # guess from the period line, else step from the nearest measured code
+        base, slope = period_line(measured, target)
+        guess = min(max(round((1 / target - base) / slope), 0), 15)
+        if guess in measured:
+            nearest = min(measured, key=lambda code: abs(measured[code] - target))
+            guess = min(max(nearest + (1 if measured[nearest] >= target else -1), 0), 15)
+        measure_code(guess, 1 / (base + slope * guess))
+    raise chain.SimulationError(f"trim: no code encloses {target / 1e6:.3f} MHz in "
+                                f"{len(measured)} free runs; the law is not monotonic")
 
 
-def sweep(corner, report=print):
-    """Free-running frequency and start-up time at every code."""
+def sweep(corner, report=print, jobs=SWEEP_JOBS):
+    """Free-running frequency and start-up time at every code.
+
+    Code 0 sets the nominal law, from which every other run is sized, and the other fifteen codes
+    run as jobs parallel ngspice processes, each in its own deck.
+    """
+    first, edges = free_run(corner, 0)
+    runs = {0: (first, edges)}
+
+    def run(code):
+        return free_run(corner, code, first / (1 + NOMINAL_SLOPE * code))
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for code, result in zip(CODES[1:], pool.map(run, CODES[1:])):
+            runs[code] = result
+
     frequencies, startups = [], []
     for code in CODES:
-        edges = free_edges(corner, code)
-        frequencies.append(free_frequency(corner, code, edges))
+        frequency, edges = runs[code]
+        frequencies.append(frequency)
         startups.append(measure.startup_time(edges))
-        report(f"trim: code {code:2d} runs free at {frequencies[-1] / 1e6:8.3f} MHz, "
+        report(f"trim: code {code:2d} runs free at {frequency / 1e6:8.3f} MHz, "
                f"steady after {startups[-1] * 1e9:.1f} ns")
     return frequencies, startups
 
