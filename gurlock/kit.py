@@ -105,11 +105,13 @@ def netlist(cells=LEAF_CELLS):
 
 
 def write_setup(name, folder, seed=1, mismatch=False):
-    """Write the ngspice settings and a corner's header into a run folder."""
+    """Write the ngspice settings, a corner's header and the kit's standard cells into a run
+    folder."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICE_INIT)
     (folder / "header.spice").write_text(header(corners()[name], seed, mismatch))
+    (folder / "kit_cells.spice").write_text(kit_cells())
     return folder
 
 

@@ -2,7 +2,8 @@
 .include header.spice
 .include ../../circuits/gurlock_retimer.spice
 .include ../../circuits/gurlock_cml2cmos.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+* clkbuf_4 and dfxtp_1 from the kit under PDK_ROOT, written beside the header
+.include kit_cells.spice
 
 .param dshift=0
 .param dbase=3n
