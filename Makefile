@@ -5,7 +5,8 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all check setup test signoff pending recover detune delay wake trim block clean extract corners-full spread blocks-full
+.PHONY: all check setup test signoff pending recover detune delay wake trim block clean extract corners-full spread blocks-full \
+  edges mismatch-long
 
 all: test
 
@@ -60,6 +61,16 @@ blocks-full: setup extract
 # transistor parts at codes 0 and 15 (the table in doc/design_notes.rst)
 spread: setup extract
 	$(PYTHON) -m gurlock.spread > build/spread.txt; status=$$?; cat build/spread.txt; exit $$status
+
+# the delay of each of the eight output edges at tt, the rings started in each of their states
+edges: setup extract
+	$(PYTHON) -m gurlock.records edges --jobs $(or $(JOBS),4) > build/edges.txt; \
+	  status=$$?; cat build/edges.txt; exit $$status
+
+# the delay bench over 100 fixed seeds at tt, six at a time, with the sigma's 95% interval
+mismatch-long: setup extract
+	$(PYTHON) -m gurlock.records mismatch --jobs $(or $(JOBS),6) > build/mismatch-long.txt; \
+	  status=$$?; cat build/mismatch-long.txt; exit $$status
 
 clean:
 	rm -rf build

@@ -5,6 +5,8 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 from . import measure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -54,6 +56,33 @@ class Corner:
             raise SimulationError(f"environment variable {missing} is not set") from None
 
 
+# constant tone of the model comparison, 30 mV peak differential at the pins through the board's
+# 25 ohm source impedance at 800 MHz
+TONE_FREQUENCY = 800e6
+TONE_AMPLITUDE = 0.015
+TONE_RESISTANCE = 25.0
+
+
+@dataclass
+class Ramp:
+    """A tone at TONE_FREQUENCY x (1 + detuning), held at start for settle and then swept
+    linearly to stop over duration."""
+    start: float
+    stop: float
+    settle: float = 100e-9
+    duration: float = 300e-9
+
+    def detuning(self, time):
+        fraction = np.clip((np.asarray(time, dtype=float) - self.settle) / self.duration, 0, 1)
+        return self.start + (self.stop - self.start) * fraction
+
+    def phase_expression(self):
+        """Tone phase in radians against ngspice's time, valid up to the end of the sweep."""
+        rate = (self.stop - self.start) / (2 * self.duration)
+        return (f"2*pi*{TONE_FREQUENCY:g}*((1+{self.start:.8g})*time"
+                f"+((time>{self.settle:g})?({rate:.8g}*(time-{self.settle:g})*(time-{self.settle:g})):0))")
+
+
 @dataclass
 class Stimulus:
     code: int
@@ -64,6 +93,9 @@ class Stimulus:
     save_from: float = 0.0
     probes: tuple = ("v(clk_out)",)
     extra: list = field(default_factory=list)
+    ramp: Ramp = None
+    # bit i turns the start split of ring i over, which picks one of the output's eight edges
+    start_state: int = 0
 
     def pulse_times(self, begin, end):
         """Centres of the comb pulses in [begin, end)."""
@@ -105,6 +137,25 @@ Cwire clk_out 0 {CLOCK_WIRE:g}
     includes=(ROOT / "circuits" / "gurlock.spice",))
 
 
+def source(stimulus):
+    """The comb behind the board, or the swept tone through the board's source impedance."""
+    if stimulus.ramp is None:
+        pulse = f"{PULSE_RISE:g} {PULSE_RISE:g} {PULSE_TOP:g} {stimulus.period:.6e}"
+        return f"""* comb, antiphase on the two sides of the pin pair
+Vcombp combp 0 PULSE(0 {stimulus.amplitude:.6f} {stimulus.start:.6e} {pulse})
+Vcombn combn 0 PULSE(0 {-stimulus.amplitude:.6f} {stimulus.start:.6e} {pulse})
+xboardp combp inp comb_bandpass
+xboardn combn inn comb_bandpass
+"""
+    phase = stimulus.ramp.phase_expression()
+    return f"""* swept tone, antiphase, through the board's source impedance
+Btonep tonep 0 V={TONE_AMPLITUDE:g}*sin({phase})
+Btonen tonen 0 V={-TONE_AMPLITUDE:g}*sin({phase})
+Rtonep tonep inp {TONE_RESISTANCE:g}
+Rtonen tonen inn {TONE_RESISTANCE:g}
+"""
+
+
 def deck(corner, stimulus, output, circuit=CHAIN):
     """Return the text of one transient deck.
 
@@ -113,15 +164,19 @@ def deck(corner, stimulus, output, circuit=CHAIN):
     """
     vdd = corner.vdd
     bits = trim_bits(stimulus.code)
-    ring_start = "\n".join(
-        f".ic v({node}p)={vdd:.4f} v({node}n)={vdd - START_SPLIT:.4f}" for node in circuit.start_nodes)
+    ring_start = []
+    for index, node in enumerate(circuit.start_nodes):
+        high, low = f"{vdd:.4f}", f"{vdd - START_SPLIT:.4f}"
+        if (stimulus.start_state >> index) & 1:
+            high, low = low, high
+        ring_start.append(f".ic v({node}p)={high} v({node}n)={low}")
+    ring_start = "\n".join(ring_start)
     trim_sources = "\n".join(
         f"Vtrim{bit} tsrc{bit} 0 {vdd * level:.4f}\nRtrim{bit} tsrc{bit} trim{bit} {TRIM_RESISTANCE:g}"
         for bit, level in enumerate(bits))
     includes = "\n".join(f".include {path}" for path in
                          (*circuit.includes, ROOT / "benches" / "comb_board.spice"))
     probes = " ".join(stimulus.probes)
-    pulse = (f"{PULSE_RISE:g} {PULSE_RISE:g} {PULSE_TOP:g} {stimulus.period:.6e}")
     return f"""* gurlock transient
 .include {corner.header}
 .include {corner.netlist}
@@ -132,12 +187,7 @@ Vsupply vdd_board 0 {vdd}
 Rsupply vdd_board vdd {SUPPLY_RESISTANCE:g}
 Vlogic vlogic 0 {vdd}
 
-* comb, antiphase on the two sides of the pin pair
-Vcombp combp 0 PULSE(0 {stimulus.amplitude:.6f} {stimulus.start:.6e} {pulse})
-Vcombn combn 0 PULSE(0 {-stimulus.amplitude:.6f} {stimulus.start:.6e} {pulse})
-xboardp combp inp comb_bandpass
-xboardn combn inn comb_bandpass
-
+{source(stimulus)}
 * trim code from logic through 1 kohm
 {trim_sources}
 

@@ -144,16 +144,31 @@ def duty_cycle(time, value, level, start, stop):
     return 100.0 * high / (rises[-1] - rises[0])
 
 
-def tone_amplitude(time, value, frequency, start, stop):
-    """Peak amplitude of one Fourier component over [start, stop), which should hold whole cycles."""
+def tone_component(time, value, frequency, start, stop):
+    """Complex Fourier component over [start, stop), which should hold whole cycles.
+
+    A value A cos(2 pi f t + phi) gives A exp(j phi).
+    """
     time, value = _check_trace(time, value)
     if stop > time[-1] + 1e-15 or start < time[0] - 1e-15:
         raise MeasureError("tone window lies outside the waveform")
     samples = max(4096, int(round((stop - start) * frequency * 64)))
     grid = np.linspace(start, stop, samples, endpoint=False)
     uniform = np.interp(grid, time, value)
-    component = 2.0 / samples * np.sum(uniform * np.exp(-2j * np.pi * frequency * grid))
-    return abs(component)
+    return 2.0 / samples * np.sum(uniform * np.exp(-2j * np.pi * frequency * grid))
+
+
+def tone_amplitude(time, value, frequency, start, stop):
+    """Peak amplitude of one Fourier component over [start, stop)."""
+    return abs(tone_component(time, value, frequency, start, stop))
+
+
+def tone_peak(time, value, frequency, start, stop):
+    """Time of a positive peak of the tone at frequency, the reference of a delay against it."""
+    component = tone_component(time, value, frequency, start, stop)
+    if abs(component) < 1e-3 * np.max(np.abs(value)):
+        raise MeasureError(f"no tone at {frequency / 1e6:.3f} MHz to take a phase from")
+    return float(-np.angle(component) / (2 * np.pi * frequency))
 
 
 def mean_power(time, current, vdd, start, stop):
@@ -254,3 +269,22 @@ def span_margin_percent(frequencies, target):
     if not (np.all(np.isfinite(frequencies)) and np.isfinite(target)):
         raise MeasureError("a frequency or the target is not finite")
     return 100.0 * min(np.max(frequencies) - target, target - np.min(frequencies)) / target
+
+
+def first_slip(edges, tone_period, start, divide=8, tolerance=EDGE_SLOT / 2):
+    """Midpoint time of the first output period after start that differs from divide tone
+    periods by more than tolerance, or None when every period holds.
+
+    tone_period(time) gives the tone's period at a time, so a swept tone can be followed.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if not np.all(np.isfinite(edges)):
+        raise MeasureError("an edge time is not finite")
+    edges = window(edges, start, np.inf)
+    if edges.size < 3:
+        raise MeasureError(f"{edges.size} output edges after {start * 1e9:.1f} ns, too few to "
+                           "follow the lock")
+    middles = (edges[:-1] + edges[1:]) / 2
+    expected = divide * np.asarray(tone_period(middles), dtype=float)
+    slipped = np.nonzero(np.abs(np.diff(edges) - expected) > tolerance)[0]
+    return float(middles[slipped[0]]) if slipped.size else None

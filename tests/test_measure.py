@@ -133,6 +133,31 @@ def test_tone_amplitude_separates_harmonics():
     assert measure.tone_amplitude(time, value, 700e6, 0, 200e-9) == pytest.approx(0.001, rel=1e-2)
 
 
+def test_tone_peak_of_known_delay():
+    """A cosine delayed by 300 ps peaks 300 ps after each multiple of its period."""
+    time = np.linspace(0, 100e-9, 200001)
+    value = 0.015 * np.cos(2 * np.pi * 820e6 * (time - 300e-12))
+    peak = measure.tone_peak(time, value, 820e6, 0, 80 / 820e6)
+    assert measure.wrap(peak - 300e-12, 1 / 820e6) == pytest.approx(0, abs=0.5e-12)
+
+
+def test_tone_peak_sign_of_inverted_tone():
+    """An inverted tone peaks half a period away, not at the same time."""
+    time = np.linspace(0, 100e-9, 200001)
+    value = -0.015 * np.cos(2 * np.pi * 800e6 * (time - 300e-12))
+    peak = measure.tone_peak(time, value, 800e6, 0, 80e-9)
+    assert measure.wrap(peak - 300e-12 - 625e-12, 1.25e-9) == pytest.approx(0, abs=0.5e-12)
+
+
+def test_tone_peak_without_the_tone_fails():
+    time = np.linspace(0, 100e-9, 200001)
+    value = 0.015 * np.cos(2 * np.pi * 700e6 * time)
+    with pytest.raises(MeasureError):
+        measure.tone_peak(time, value, 800e6, 0, 80e-9)
+    with pytest.raises(MeasureError):
+        measure.tone_peak(time, np.where(time > 50e-9, np.nan, value), 800e6, 0, 80e-9)
+
+
 def test_mean_power():
     time = np.linspace(0, 100e-9, 1001)
     current = -2e-3 - 1e-3 * np.sin(2 * np.pi * 1e8 * time)
@@ -267,3 +292,36 @@ def test_retime_margin_picks_worst_in_both_orders(order):
 def test_retime_margin_without_transitions_fails():
     with pytest.raises(MeasureError):
         measure.retime_margin([], 2.5e-9 * np.arange(10))
+
+
+def test_first_slip_of_a_known_slip():
+    """Eight 1.25 ns periods an edge, then one period 700 ps long, then locked again."""
+    edges = np.concatenate([np.arange(20) * 10e-9, 190e-9 + 10.7e-9 + np.arange(10) * 10e-9])
+    slip = measure.first_slip(edges, lambda time: np.full_like(time, 1.25e-9), 0.0)
+    assert slip == pytest.approx(190e-9 + 10.7e-9 / 2, abs=1e-15)
+
+
+def test_first_slip_below_the_tolerance_holds():
+    """A period 600 ps off is a locked phase drift, not a slip, whichever way it goes."""
+    for offset in (600e-12, -600e-12):
+        edges = np.concatenate([np.arange(20) * 10e-9, 190e-9 + 10e-9 + offset + np.arange(10) * 10e-9])
+        assert measure.first_slip(edges, lambda time: np.full_like(time, 1.25e-9), 0.0) is None
+
+
+def test_first_slip_follows_the_tone():
+    """Edges at eight periods of a tone sweeping from 800 to 880 MHz slip once the sweep is
+    held against a fixed 800 MHz period, and hold when followed."""
+    time = np.arange(40) * 10e-9
+    period = 1.25e-9 / (1 + 0.1 * time / time[-1])
+    edges = np.concatenate([[0.0], np.cumsum(8 * period[:-1])])
+    swept = lambda at: 1.25e-9 / (1 + 0.1 * at / time[-1])
+    assert measure.first_slip(edges, swept, 0.0) is None
+    assert measure.first_slip(edges, lambda at: np.full_like(at, 1.25e-9), 0.0) is not None
+
+
+def test_first_slip_needs_edges():
+    with pytest.raises(MeasureError):
+        measure.first_slip(np.array([1e-9, 11e-9]), lambda at: np.full_like(at, 1.25e-9), 0.0)
+    with pytest.raises(MeasureError):
+        measure.first_slip(np.array([1e-9, np.nan, 21e-9, 31e-9]),
+                           lambda at: np.full_like(at, 1.25e-9), 0.0)

@@ -1,0 +1,150 @@
+"""Records too long for the sign-off run: the eight output edges and the long mismatch run."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+from scipy import stats
+
+from . import bench, chain, kit, measure, trim
+from .chain import ROOT
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+PICKED = re.compile(r"^trim: picked code (\d+) at ([\d.]+) MHz")
+
+
+def edge_delay(corner, code, state):
+    """Delay of the output modulo the comb period and modulo one edge slot, rings started in
+    one of their eight states."""
+    stimulus = chain.Stimulus(code=code, stop=bench.DELAY_STOP, save_from=bench.DELAY_STOP - 110e-9,
+                              start_state=state)
+    data = chain.simulate(corner, stimulus, f"edges_state{state}")
+    start, stop = bench.DELAY_STOP - 100e-9, bench.DELAY_STOP
+    edges = chain.rising_edges(data, "v(clk_out)", corner.vdd / 2)
+    reference = stimulus.start + chain.PULSE_CENTRE
+    errors = measure.edge_errors(edges, reference, chain.COMB_PERIOD, start, stop)
+    edges = measure.window(edges, start, stop)
+    whole = measure.delay_modulo(edges, reference, chain.COMB_PERIOD, chain.COMB_PERIOD / 2)
+    slot = measure.delay_modulo(edges, reference, measure.EDGE_SLOT, bench.DELAY_CENTRE)
+    return errors, whole, slot
+
+
+def edges_record(arguments):
+    corner = kit.prepare("tt", Path(arguments.folder) / "edges" / "tt")
+    code, _ = trim.search(corner)
+    print(f"edges: trim code {code}, eight starts, {arguments.jobs} at once", flush=True)
+    states = range(8)
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        results = list(pool.map(lambda state: edge_delay(corner, code, state), states))
+
+    print("\n| start state | edge errors | delay modulo 10 ns (ps) | edge | delay modulo 1.25 ns (ps) |")
+    print("|---|---|---|---|---|")
+    for state, (errors, whole, slot) in zip(states, results):
+        print(f"| {state} | {errors} | {1e12 * whole:.1f} | {int(whole // measure.EDGE_SLOT)} "
+              f"| {1e12 * slot:.1f} |")
+    slots = np.array([slot for _, _, slot in results])
+    found = sorted({int(whole // measure.EDGE_SLOT) for _, whole, _ in results})
+    print(f"\nedges reached: {found}")
+    print(f"delay modulo 1.25 ns: {1e12 * slots.min():.1f} to {1e12 * slots.max():.1f} ps, "
+          f"spread {1e12 * np.ptp(slots):.1f} ps")
+    return 1 if any(errors for errors, _, _ in results) else 0
+
+
+def delay_sample(seed, folder):
+    """One mismatch sample of the delay bench, trimmed at its own draw."""
+    command = [sys.executable, "-m", "gurlock.run", "delay", "--corner", "tt", "--seed", str(seed),
+               "--mismatch"]
+    environment = dict(os.environ, GURLOCK_RUN=str(Path(folder) / f"seed{seed:03d}"))
+    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+        match = PICKED.match(line.strip())
+        if match:
+            figures["residual_pct"] = 100 * (float(match.group(2)) * 1e6 / trim.TARGET - 1)
+    if result.returncode != 0 or "delay_ps" not in figures or "residual_pct" not in figures:
+        reason = (result.stderr.strip().splitlines() or ["no delay_ps line"])[-1]
+        raise chain.SimulationError(f"seed {seed}: {reason}")
+    return figures
+
+
+def sigma_interval(values, confidence=0.95):
+    """Sample sigma and its chi-squared confidence interval."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 3 or not np.all(np.isfinite(values)):
+        raise measure.MeasureError("a sigma needs at least three finite samples")
+    count = values.size
+    sigma = float(np.std(values, ddof=1))
+    tail = (1 - confidence) / 2
+    low = sigma * np.sqrt((count - 1) / stats.chi2.ppf(1 - tail, count - 1))
+    high = sigma * np.sqrt((count - 1) / stats.chi2.ppf(tail, count - 1))
+    return sigma, float(low), float(high)
+
+
+def residual_split(residuals, delays):
+    """Least-squares slope of delay on the trim residual, and the sigma that the residual
+    explains and the sigma that remains."""
+    residuals = np.asarray(residuals, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if residuals.size != delays.size or residuals.size < 3:
+        raise measure.MeasureError("a split needs at least three pairs of residual and delay")
+    if not (np.all(np.isfinite(residuals)) and np.all(np.isfinite(delays))):
+        raise measure.MeasureError("a residual or delay is not finite")
+    if np.ptp(residuals) == 0:
+        raise measure.MeasureError("every sample has the same residual, so no slope exists")
+    slope, offset = np.polyfit(residuals, delays, 1)
+    explained = abs(slope) * np.std(residuals, ddof=1)
+    remaining = np.std(delays - (offset + slope * residuals), ddof=2)
+    return float(slope), float(explained), float(remaining)
+
+
+def mismatch_record(arguments):
+    folder = Path(arguments.folder) / "mismatch"
+    seeds = range(1, arguments.samples + 1)
+    print(f"mismatch-long: {len(seeds)} seeds at tt, {arguments.jobs} at once", flush=True)
+    delays, residuals, failures = {}, {}, {}
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        futures = {seed: pool.submit(delay_sample, seed, folder) for seed in seeds}
+        for seed, future in futures.items():
+            try:
+                figures = future.result()
+                delays[seed] = figures["delay_ps"]
+                residuals[seed] = figures["residual_pct"]
+                print(f"mismatch-long: seed {seed:3d} code {figures['trim_code']:.0f} "
+                      f"residual {residuals[seed]:+.3f}% delay {delays[seed]:.2f} ps", flush=True)
+            except chain.SimulationError as error:
+                failures[seed] = str(error)
+                print(f"mismatch-long: FAILED {error}", flush=True)
+
+    if len(delays) >= 3:
+        sigma, low, high = sigma_interval(list(delays.values()))
+        print(f"\nmismatch-long: {len(delays)} samples, sigma {sigma:.2f} ps, "
+              f"95% interval {low:.2f} to {high:.2f} ps")
+        slope, explained, remaining = residual_split(
+            [residuals[seed] for seed in delays], list(delays.values()))
+        print(f"mismatch-long: delay against trim residual {slope:.2f} ps/%, the residual "
+              f"explains {explained:.2f} ps and {remaining:.2f} ps remains")
+    print(f"mismatch-long: {len(failures)} runs failed")
+    return 1 if failures or len(delays) < 3 else 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Records of the Gurlock chain at tt")
+    parser.add_argument("record", choices=("edges", "mismatch"))
+    parser.add_argument("--jobs", type=int, default=6, help="ngspice runs at once")
+    parser.add_argument("--samples", type=int, default=100)
+    parser.add_argument("--folder", default=str(ROOT / "build" / "records"))
+    arguments = parser.parse_args(argv)
+    record = edges_record if arguments.record == "edges" else mismatch_record
+    return record(arguments)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
