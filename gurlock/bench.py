@@ -1,8 +1,10 @@
 """Command benches of the Gurlock chain: trim first, then one transient, then the figures."""
 
 import argparse
+import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -20,6 +22,15 @@ WINDOW = 200e-9
 # centre of the delay fold, near the delay of the typical corner, so that mismatch spreads
 # around it rather than across the 1.25 ns wrap
 DELAY_CENTRE = 970e-12
+# model comparison: sweeps from 70% to 130% of the model's static edge, judged once the chain
+# has locked to the tone
+RAMP_FROM = 0.7
+RAMP_TO = 1.3
+MODEL_LOCK_TIME = 60e-9
+
+# centre of the fold of the delay against the tone at the pins, near its value at tt (935 ps at
+# +2.5%), so that the phase offset over the lock range stays clear of the wrap
+TONE_DELAY_CENTRE = 900e-12
 
 
 # first divider alone, driven by the preamp and loaded as in the top cell
@@ -65,7 +76,9 @@ def retimer_probes():
 
 
 def progress(text):
-    print(text, flush=True)
+    # write the line whole, because the model's two sweeps report from two threads
+    sys.stdout.write(text + "\n")
+    sys.stdout.flush()
 
 
 def figure(name, value, digits=4):
@@ -127,13 +140,25 @@ def detune(corner):
     code = trimmed(corner)
     period = chain.COMB_PERIOD / (1 + percent / 100)
     stimulus = chain.Stimulus(code=code, period=period, stop=DETUNE_STOP,
-                              save_from=DETUNE_STOP - WINDOW - 20e-9)
+                              save_from=DETUNE_STOP - WINDOW - 20e-9,
+                              probes=("v(clk_out)", "v(inp)", "v(inn)"))
     progress(f"detune: comb at {period * 1e9:.3f} ns period ({percent:+.1f}%), code {code}")
     data = chain.simulate(corner, stimulus, "detune")
+    start, stop = DETUNE_STOP - WINDOW, DETUNE_STOP
     edges = chain.rising_edges(data, "v(clk_out)", corner.vdd / 2)
-    errors = measure.edge_errors(edges, stimulus.start + chain.PULSE_CENTRE, period,
-                                 DETUNE_STOP - WINDOW, DETUNE_STOP)
+    errors = measure.edge_errors(edges, stimulus.start + chain.PULSE_CENTRE, period, start, stop)
     figure("lock_errors", errors)
+
+    # output delay against the tone at the pins, for the model's phase-offset curve
+    if errors:
+        progress("detune: no delay against the tone, because the output is not locked")
+        return
+    tone = 8 / period
+    whole = start + math.floor((stop - start) * tone) / tone
+    peak = measure.tone_peak(data["time"], data["v(inp)"] - data["v(inn)"], tone, start, whole)
+    delay = measure.delay_modulo(measure.window(edges, start, stop), peak, 1 / tone,
+                                 TONE_DELAY_CENTRE)
+    figure("delay_ps", 1e12 * delay)
 
 
 def delay(corner):
@@ -171,7 +196,9 @@ def trim_sweep(corner):
 
 
 def reach(corner):
-    ends = [trim.free_frequency(corner, code) for code in (0, 15)]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        ends = list(pool.map(lambda code: trim.free_frequency(
+            corner, code, trim.FIRST_EXPECTED / (1 + trim.NOMINAL_SLOPE * code)), (0, 15)))
     for code, frequency in zip((0, 15), ends):
         progress(f"reach: code {code} runs free at {frequency / 1e6:.3f} MHz")
         figure(f"free_code{code:02d}_mhz", frequency / 1e6, 6)
@@ -208,8 +235,78 @@ def div1(corner):
     figure("lock_errors", errors)
 
 
+def ramp_edge(corner, code, ramp, name):
+    """Detuning at the transistor chain's first slip along a swept tone.
+
+    Returns (detuning, bound): bound is None for a measured edge, "start" for a chain already
+    unlocked before the sweep begins and "end" for one still locked at its end.
+    """
+    stimulus = chain.Stimulus(code=code, stop=ramp.settle + ramp.duration, ramp=ramp,
+                              save_from=MODEL_LOCK_TIME - 20e-9)
+    progress(f"model: {name} sweep from {100 * ramp.start:+.2f}% to {100 * ramp.stop:+.2f}% "
+             f"over {ramp.duration * 1e9:.0f} ns at code {code}")
+    data = chain.simulate(corner, stimulus, name)
+    edges = chain.rising_edges(data, "v(clk_out)", corner.vdd / 2)
+    slip = measure.first_slip(edges, lambda time: 1 / (chain.TONE_FREQUENCY * (1 + ramp.detuning(time))),
+                              MODEL_LOCK_TIME)
+    if slip is None:
+        return ramp.stop, "end"
+    if slip < ramp.settle:
+        return ramp.start, "start"
+    return float(ramp.detuning(slip)), None
+
+
+def edge_error(model_edge, chain_edge, bound):
+    """|model - transistor| / |transistor| in percent, or the least error that a bound allows."""
+    if bound is None:
+        return 100 * abs(model_edge - chain_edge) / abs(chain_edge)
+    if bound == "end":
+        return max(0.0, 100 * (1 - abs(model_edge) / abs(chain_edge)))
+    return max(0.0, 100 * (abs(model_edge) / abs(chain_edge) - 1))
+
+
+def model_bench(corner):
+    from . import adler, model, noise
+
+    code = trimmed(corner)
+    rings = adler.parameters(corner, code, report=progress)
+    for ring in rings:
+        figure(f"{ring.name}_f_free_mhz", ring.f_free / 1e6, 6)
+        figure(f"{ring.name}_f_li_low_mhz", ring.lock_low / 1e6)
+        figure(f"{ring.name}_f_li_high_mhz", ring.lock_high / 1e6)
+    static = model.chain_lock_range(rings)
+    figure("model_static_low_pct", 100 * static[0])
+    figure("model_static_high_pct", 100 * static[1])
+
+    # sweep each edge from 70% to 130% of the model's static edge, the two sides side by side
+    ramps = [chain.Ramp(RAMP_FROM * edge, RAMP_TO * edge) for edge in static]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        chain_edges = list(pool.map(lambda pair: ramp_edge(corner, code, *pair),
+                                    zip(ramps, ("ramp_low", "ramp_high"))))
+
+    errors = []
+    for side, ramp, (chain_edge, bound) in zip(("low", "high"), ramps, chain_edges):
+        model_edge = model.ramp_edge(rings, ramp.start, ramp.stop, ramp.settle, ramp.duration)
+        if model_edge is None:
+            raise chain.SimulationError(f"the model holds lock over the whole {side} sweep")
+        figure(f"model_ramp_{side}_pct", 100 * model_edge)
+        if bound:
+            progress(f"model: the transistor chain is {'unlocked at the start' if bound == 'start' else 'locked at the end'} "
+                     f"of the {side} sweep, so its edge lies beyond {100 * chain_edge:+.2f}% and the error "
+                     "printed is the least that the sweep supports")
+        figure(f"chain_ramp_{side}_pct", 100 * chain_edge)
+        errors.append(edge_error(model_edge, chain_edge, bound))
+        figure(f"lock_range_error_{side}_pct", errors[-1])
+    figure("lock_range_error_pct", max(errors))
+
+    # additive jitter, an estimate from .noise at operating points
+    estimate = noise.estimate(corner, rings[0], code=code, report=progress)
+    for name, value in estimate.items():
+        figure(f"{name}_fs", 1e15 * value)
+
+
 BENCHES = {"recover": recover, "detune": detune, "delay": delay, "wake": wake, "trim": trim_sweep,
-           "reach": reach, "div1": div1}
+           "reach": reach, "div1": div1, "model": model_bench}
 
 
 def main(argv=None):

@@ -1,0 +1,100 @@
+* retimer, converter and clkbuf_4 edge noise
+.include header.spice
+.include ../../circuits/gurlock_retimer.spice
+.include ../../circuits/gurlock_cml2cmos.spice
+.include kit_cells.spice
+
+.param dshift=0
+.param dbase=3n
+
+* supply and bias copy
+Vmain vdd 0 {vdd}
+XRbias vdd nbias 0 sky130_fd_pr__res_high_po W=0.69 L=13.74
+XMbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* div3 output stage as data source
+* The dc values hold the data high for the operating point.
+Vdgp dgp 0 dc {vdd} pulse({vdd-0.7} {vdd} {dbase+dshift} 0.5n 0.5n 4.5n 10n)
+Vdgn dgn 0 dc {vdd-0.7} pulse({vdd} {vdd-0.7} {dbase+dshift} 0.5n 0.5n 4.5n 10n)
+XRdp vdd dp 0 sky130_fd_pr__res_high_po W=0.69 L=10.14
+XRdn vdd dn 0 sky130_fd_pr__res_high_po W=0.69 L=10.14
+XMdp dn dgp dsrc 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdn dp dgn dsrc 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdt dsrc nbias 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Cdp dp 0 350f
+Cdn dn 0 350f
+
+* div1 tap as clock source
+* The dc values put the clock at its crossing for the operating point.
+Vcgp cgp 0 dc {vdd-0.35} ac 1 pulse({vdd-0.7} {vdd} 0 0.5n 0.5n 0.75n 2.5n)
+Vcgn cgn 0 dc {vdd-0.35} pulse({vdd} {vdd-0.7} 0 0.5n 0.5n 0.75n 2.5n)
+XRcp vdd ckp 0 sky130_fd_pr__res_high_po W=1.41 L=4.57
+XRcn vdd ckn 0 sky130_fd_pr__res_high_po W=1.41 L=4.57
+XMcp ckn cgp csrc 0 sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMcn ckp cgn csrc 0 sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMct csrc nbias 0 0 sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Cckp ckp 0 350f
+Cckn ckn 0 350f
+
+* blocks under test
+Xret vdd 0 dp dn ckp ckn qp qn nbias gurlock_retimer
+Xconv vdd 0 qp qn clkin nbias gurlock_cml2cmos
+
+* output driver and its load
+Xbuf clkin 0 0 vdd vdd clkout sky130_fd_sc_hd__clkbuf_4
+Xff clkout 0 0 0 vdd vdd ffq sky130_fd_sc_hd__dfxtp_1
+Cwire clkout 0 100f
+
+* settled retimer state for the operating point, master and slave holding the data
+.nodeset v(xret.mp)={vdd} v(xret.mn)={vdd-0.4} v(qp)={vdd} v(qn)={vdd-0.4}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+* align data crossing 1.25 ns before a rising clock crossing
+save dp dn ckp ckn
+tran 5p 30n 0 5p
+let dd = v(dp)-v(dn)
+let cd = v(ckp)-v(ckn)
+let tdata = -1
+let tclock = -1
+meas tran tdata when dd=0 rise=2
+meas tran tclock when cd=0 rise=1 td=$&tdata
+let dcal = tclock - tdata - 1.25e-9
+set dcal = $&dcal
+alterparam dshift = $dcal
+reset
+
+* record the edges at a fine step
+save xret.ckgp xret.ckgn qp qn clkin clkout
+tran 1p 30n 15n 1p
+let clock_gates = v(xret.ckgp) - v(xret.ckgn)
+let q = v(qp) - v(qn)
+let clkin = v(clkin)
+let clkout = v(clkout)
+wrdata noise_retimer_edges.txt clock_gates q clkin clkout
+
+* take the operating point at the clock crossing with the data held
+* The slave holds the new state here. At the real crossing its tail noise is common mode and
+* the clock pair's own noise moves the decision, which no operating point shows, so the output
+* term overstates the tail and leaves out the clock pair.
+op
+let clock_gates_mv = 1000*(v(xret.ckgp) - v(xret.ckgn))
+let q_v = v(qp) - v(qn)
+echo "retimer_clock_gates_mv = $&clock_gates_mv"
+echo "retimer_q_v = $&q_v"
+
+* take noise at the clock pair gates and at the output pair
+* Clear the save list first, because it would also drop the per-device noise vectors.
+delete all
+noise v(xret.ckgp, xret.ckgn) Vcgp dec 20 1meg 100g 1
+setplot previous
+wrdata noise_retimer_clock.txt all
+noise v(qp, qn) Vcgp dec 20 1meg 100g 1
+setplot previous
+wrdata noise_retimer_q.txt all
+.endc
+.end

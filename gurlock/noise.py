@@ -1,0 +1,433 @@
+"""Noise terms of the additive-jitter estimate from .noise runs."""
+
+import argparse
+import math
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import kit, measure, model
+from .chain import ROOT
+
+DECKS = ROOT / "benches" / "blocks"
+EXTRACTED = ROOT / "build" / "extracted" / "gurlock_div1.spice"
+FIGURE = re.compile(r"^([\w.]+) = (\S+)\s*$")
+# codes the chain's trim search picks at the locked corners (architecture, Budgets)
+CODES = {"tt": 5, "ss_cold": 1, "ff_hot": 10}
+TONE_AT_PINS = 0.03
+TONE = 800e6
+RING_NODES = ("o0p", "o0n", "o1p", "o1n", "o2p", "o2n", "o3p", "o3n")
+# top-level instances whose devices make each term's own noise
+OWN = {
+    "div1": ("xdut", "xdutbankp", "xdutbankn", "xdutinjp", "xdutinjn", "xdutclock"),
+    "retimer": ("xret",),
+    "converter": ("xconv",),
+    "clkbuf_4": ("xbuf",),
+}
+# res_high_po must make 4kTR in .noise within this, or every term is suspect
+RESISTOR_TOLERANCE_PCT = 3.0
+# the device totals must add up to ngspice's own total within this
+SUM_TOLERANCE = 1e-3
+
+
+class NoiseError(Exception):
+    pass
+
+
+def say(line):
+    print(line, flush=True)
+
+
+def read_figures(text, names):
+    """The `name = value` figures a deck printed; a missing or non-finite one is an error."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    for name in names:
+        if name not in figures:
+            raise NoiseError(f"no {name} line in the deck's output")
+        if not math.isfinite(figures[name]):
+            raise NoiseError(f"{name} is {figures[name]}")
+    return figures
+
+
+def read_noise(path):
+    """Spectra that `wrdata FILE all` wrote from a noise plot, by vector name."""
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseError(f"noise file {path} is missing")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise NoiseError(f"noise file {path} holds no rows")
+    names = lines[0].split()
+    if not names or names[0] != "frequency":
+        raise NoiseError(f"noise file {path} has no 'frequency' header")
+    if "onoise_spectrum" not in names:
+        raise NoiseError(f"noise file {path} has no onoise_spectrum")
+
+    # parse every row, refusing a short or non-numeric one
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise NoiseError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise NoiseError(f"{path}:{number}: {error}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise NoiseError(f"noise file {path} holds a non-finite value")
+    if np.any(data[:, 1:] < 0):
+        raise NoiseError(f"noise file {path} holds a negative density")
+    if data.shape[0] > 1 and np.any(np.diff(data[:, 0]) <= 0):
+        raise NoiseError(f"noise file {path} has frequencies that do not rise")
+
+    # keep one copy of the scale, which comes as the scale and as a vector
+    spectra = {}
+    for index, name in enumerate(names):
+        if name in spectra:
+            if not np.array_equal(spectra[name], data[:, index]):
+                raise NoiseError(f"noise file {path} has two different columns {name}")
+            continue
+        spectra[name] = data[:, index]
+    return spectra
+
+
+def device_densities(spectra):
+    """Output noise density (V^2/Hz) of each device, its parts dropped.
+
+    ngspice names a device's total onoise.m.PATH or onoise_r.PATH and each part of it with a
+    further `.part` or `_part`, so a name that extends another name is a part.
+    """
+    names = [name for name in spectra
+             if name.startswith("onoise") and name not in ("onoise_spectrum", "onoise_total")]
+    known = set(names)
+    totals = {}
+    for name in names:
+        stems = [name[:index] for index, char in enumerate(name) if char in "._"]
+        if any(stem in known for stem in stems):
+            continue
+        totals[name] = spectra[name] ** 2
+    if not totals:
+        raise NoiseError("the noise file names no device")
+
+    # check that the devices add up to ngspice's total
+    total = spectra["onoise_spectrum"] ** 2
+    summed = sum(totals.values())
+    if np.any(np.abs(summed - total) > SUM_TOLERANCE * total + 1e-300):
+        worst = float(np.max(np.abs(summed - total) / np.maximum(total, 1e-300)))
+        raise NoiseError(f"device densities add up to {100 * worst:.3g}% off the total")
+    return totals
+
+
+def instance(name):
+    """Top-level instance of a device's noise vector."""
+    body = name.split("onoise", 1)[1][1:]
+    if "." not in body:
+        return body
+    return body.split(".", 2)[1]
+
+
+def block_density(spectra, blocks):
+    """Summed output noise density of the devices under the given top-level instances."""
+    totals = device_densities(spectra)
+    selected = [density for name, density in totals.items() if instance(name) in blocks]
+    if not selected:
+        raise NoiseError(f"no device of {', '.join(blocks)} in the noise file")
+    return sum(selected)
+
+
+def at_frequency(spectra, density, frequency):
+    grid = spectra["frequency"]
+    if not grid[0] <= frequency <= grid[-1]:
+        raise NoiseError(f"{frequency:.4g} Hz lies outside the noise run's "
+                         f"{grid[0]:.4g} to {grid[-1]:.4g} Hz")
+    return float(np.interp(frequency, grid, density))
+
+
+def integrated(spectra, density):
+    """Rms voltage of a density over the whole noise run."""
+    return math.sqrt(model.integrate_density(spectra["frequency"], density))
+
+
+def wiring_capacitance(path=EXTRACTED, nodes=RING_NODES):
+    """Mean extracted wiring capacitance of a ring node in differential mode, in farads.
+
+    Every Cw line on the node counts once and the coupling to its complement once more, because
+    the complement moves the other way.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseError(f"{path} is missing: run make extract")
+    couplings = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 4 and re.fullmatch(r"Cw\d+", fields[0]):
+            try:
+                couplings.append((fields[1], fields[2], float(fields[3])))
+            except ValueError:
+                raise NoiseError(f"{path}: unreadable capacitor line {line!r}") from None
+    values = []
+    for node in nodes:
+        complement = node[:-1] + ("n" if node.endswith("p") else "p")
+        total = 0.0
+        for first, second, value in couplings:
+            if node in (first, second):
+                total += value
+                if complement in (first, second):
+                    total += value
+        if total <= 0:
+            raise NoiseError(f"{path} holds no wiring on {node}")
+        values.append(total)
+    return float(np.mean(values))
+
+
+def slope_at(time, value, crossing, half_width=3e-12):
+    """Slope (V/s) of a straight line through the samples within half_width of a crossing."""
+    near = np.abs(time - crossing) <= half_width
+    if np.count_nonzero(near) < 3:
+        raise NoiseError(f"fewer than three samples around the crossing at {crossing * 1e9:.4f} ns")
+    return float(np.polyfit(time[near], value[near], 1)[0])
+
+
+def last_crossing(time, value, level, before):
+    times = np.concatenate([measure.crossings(time, value, level, True),
+                            measure.crossings(time, value, level, False)])
+    times = times[times < before]
+    if times.size == 0:
+        raise NoiseError(f"no crossing before {before * 1e9:.4f} ns")
+    return float(np.max(times))
+
+
+def edge_slopes(path, vdd):
+    """Slopes at the crossings that make one rising clk_out edge, traced back through the
+    converter output, the retimer output and the retimer's clock pair gates."""
+    data = measure.read_wrdata(path)
+    for name in ("clock_gates", "q", "clkin", "clkout"):
+        if name not in data:
+            raise NoiseError(f"{path} has no {name} trace")
+    time = data["time"]
+    rises = measure.crossings(time, data["clkout"], vdd / 2, True)
+    rises = rises[rises > time[0] + 2e-9]
+    if rises.size == 0:
+        raise NoiseError(f"{path} holds no rising clk_out edge")
+
+    # trace the first rising output edge back to its sampling clock edge
+    output = float(rises[0])
+    converter = last_crossing(time, data["clkin"], vdd / 2, output)
+    retimer = last_crossing(time, data["q"], 0.0, converter)
+    clock = last_crossing(time, data["clock_gates"], 0.0, retimer)
+    if output - clock > 2e-9:
+        raise NoiseError(f"clk_out rises {1e9 * (output - clock):.3f} ns after the clock edge, "
+                         "too late to be its own")
+    return {"clock_gates": abs(slope_at(time, data["clock_gates"], clock)),
+            "q": abs(slope_at(time, data["q"], retimer)),
+            "clkin": abs(slope_at(time, data["clkin"], converter)),
+            "clkout": abs(slope_at(time, data["clkout"], output))}
+
+
+def deck_text(name, code):
+    """A block deck with absolute includes and the given trim code."""
+    path = DECKS / f"{name}.sp"
+    if not path.is_file():
+        raise NoiseError(f"{path} is missing")
+    text = path.read_text().replace("../../", f"{ROOT}/")
+    if code is not None:
+        text, count = re.subn(r"^\.param code=\d+$", f".param code={code}", text, flags=re.M)
+        if count != 1:
+            raise NoiseError(f"{path} sets no single trim code")
+    return text
+
+
+def run_deck(name, folder, code=None, report=say):
+    """Run one deck in folder and return its output, refusing a failed run."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text(name, code))
+    log = folder / f"{name}.log"
+    report(f"noise: running {name} in {folder}")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise NoiseError(f"{name}: ngspice exited {result.returncode}, see {log}")
+    errors = [line for line in text.splitlines() if line.lower().startswith("error")]
+    if errors:
+        raise NoiseError(f"{name}: {errors[0]} (see {log})")
+    return text
+
+
+def check_resistor(text, report=say):
+    figures = read_figures(text, ("res_ohm", "res_expected_nv", "res_noise_nv",
+                                  "res_noise_error_pct"))
+    error = figures["res_noise_error_pct"]
+    report(f"noise: res_high_po {figures['res_ohm']:.1f} ohm makes {figures['res_noise_nv']:.4f} "
+           f"nV/rtHz against 4kTR {figures['res_expected_nv']:.4f} ({error:+.4f}%)")
+    if abs(error) > RESISTOR_TOLERANCE_PCT:
+        raise NoiseError(f"res_high_po noise is {error:+.2f}% off 4kTR in .noise")
+    return figures
+
+
+def setup(folder, corner_name, header=None):
+    """Write a run folder's settings, header and kit cells; header names a ready corner header,
+    such as the sign-off run's, to include in place of the kit's own."""
+    if header is None:
+        return kit.write_setup(corner_name, folder)
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(kit.SPICE_INIT)
+    (folder / "header.spice").write_text(f".include {Path(header).resolve()}\n")
+    (folder / "kit_cells.spice").write_text(kit.kit_cells())
+    return folder
+
+
+def terms(corner_name, folder, code=None, header=None, vdd=None, report=say):
+    """Run the noise decks at one corner and return the inputs of additive_jitter_estimate."""
+    if code is None:
+        if corner_name not in CODES:
+            raise NoiseError(f"no trim code known for {corner_name}: pass one")
+        code = CODES[corner_name]
+    folder = setup(folder, corner_name, header)
+    if vdd is None:
+        vdd = float(kit.corners()[corner_name]["vdd"])
+
+    # run the free-running swing, the longest, beside the rest
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        swing_run = pool.submit(run_deck, "noise_div1_swing", folder, code, report)
+        check_resistor(run_deck("noise_resistor", folder, report=report), report)
+        preamp_text = run_deck("noise_preamp", folder, report=report)
+        div1_text = run_deck("noise_div1", folder, code, report)
+        retimer_text = run_deck("noise_retimer", folder, report=report)
+        output_text = run_deck("noise_output", folder, report=report)
+        swing_text = swing_run.result()
+
+    # take the preamp's whole output density, the 25 ohm source included
+    gain = read_figures(preamp_text, ("gain_800",))["gain_800"]
+    spectra = read_noise(folder / "noise_preamp.txt")
+    preamp_noise = at_frequency(spectra, spectra["onoise_spectrum"] ** 2, TONE)
+    own = at_frequency(spectra, block_density(spectra, ("xpreamp",)), TONE)
+    source = at_frequency(spectra, block_density(spectra, ("rsourcep", "rsourcen")), TONE)
+    report(f"noise: preamp {1e9 * math.sqrt(preamp_noise):.3f} nV/rtHz at its output, "
+           f"{100 * own / preamp_noise:.1f}% its own, {100 * source / preamp_noise:.1f}% "
+           f"the 25 ohm source, gain {gain:.3f}")
+
+    # take one div1 stage's short-circuit current, its node and its swing
+    figures = read_figures(div1_text, ("div1_node_ff", "div1_out_offset_mv"))
+    if abs(figures["div1_out_offset_mv"]) > 1:
+        raise NoiseError(f"the div1 stage sits {figures['div1_out_offset_mv']:.3f} mV off "
+                         "its balanced point")
+    spectra = read_noise(folder / "noise_div1.txt")
+    current = at_frequency(spectra, block_density(spectra, OWN["div1"]), TONE / 2)
+    wiring = wiring_capacitance()
+    node = 1e-15 * figures["div1_node_ff"] + wiring
+    swing_figures = read_figures(swing_text, ("div1_swing_v", "div1_free_mhz"))
+    swing = swing_figures["div1_swing_v"]
+    if not 0.05 < swing < vdd:
+        raise NoiseError(f"div1 swings {swing:.4f} V, so the ring has not started")
+    if abs(swing_figures["div1_free_mhz"] - TONE / 2e6) > 0.25 * TONE / 2e6:
+        raise NoiseError(f"div1 runs free at {swing_figures['div1_free_mhz']:.2f} MHz, "
+                         "not a ring near 400 MHz")
+    report(f"noise: div1 stage {1e12 * math.sqrt(current):.3f} pA/rtHz, node "
+           f"{1e15 * node:.1f} fF ({1e15 * wiring:.1f} fF extracted wiring), swing {swing:.4f} V "
+           f"at {swing_figures['div1_free_mhz']:.2f} MHz, code {code}")
+
+    # take the retimer's noise at its clock pair gates and at its output
+    slopes = edge_slopes(folder / "noise_retimer_edges.txt", vdd)
+    state = read_figures(retimer_text, ("retimer_clock_gates_mv", "retimer_q_v"))
+    if abs(state["retimer_clock_gates_mv"]) > 5 or state["retimer_q_v"] < 0.1:
+        raise NoiseError(f"the retimer's operating point is not the settled one at the clock "
+                         f"crossing: gates {state['retimer_clock_gates_mv']:.3f} mV, "
+                         f"output {state['retimer_q_v']:.4f} V")
+    clock = read_noise(folder / "noise_retimer_clock.txt")
+    output = read_noise(folder / "noise_retimer_q.txt")
+    edges = {"retimer_clock": (integrated(clock, block_density(clock, OWN["retimer"])),
+                               slopes["clock_gates"]),
+             "retimer_output": (integrated(output, block_density(output, OWN["retimer"])),
+                                slopes["q"])}
+
+    # refer the converter and clkbuf_4 output noise to their inputs
+    gains = read_figures(output_text, ("converter_gain", "buffer_gain", "converter_out_v",
+                                       "buffer_out_v"))
+    for name in ("converter_out_v", "buffer_out_v"):
+        if not 0.25 * vdd < gains[name] < 0.75 * vdd:
+            raise NoiseError(f"{name} is {gains[name]:.4f} V, off the stage's threshold")
+    for name, file, gain_name, slope_name in (("converter", "noise_converter.txt",
+                                               "converter_gain", "q"),
+                                              ("clkbuf_4", "noise_buffer.txt", "buffer_gain",
+                                               "clkin")):
+        spectra = read_noise(folder / file)
+        volts = integrated(spectra, block_density(spectra, OWN[name])) / gains[gain_name]
+        edges[name] = (volts, slopes[slope_name])
+    for name, (volts, slope) in edges.items():
+        report(f"noise: {name} {1e3 * volts:.4f} mV rms over {1e-9 * slope:.3f} V/ns")
+
+    return {"preamp_noise": preamp_noise, "tone_amplitude": gain * TONE_AT_PINS,
+            "stage_noise_current": current, "node_capacitance": node, "swing": swing,
+            "edge_noise_terms": edges}
+
+
+def estimate(corner, div1, code=None, report=say):
+    """Additive-jitter estimate for a chain bench: {figure name: seconds rms}, the parts as
+    jitter_estimate_PART and the total as jitter. corner is the bench's chain.Corner, whose
+    header the decks include."""
+    inputs = terms(corner.name, Path(corner.folder) / "noise", code, corner.header, corner.vdd,
+                   report)
+    parts = model.additive_jitter_estimate(div1, **inputs)
+    figures = {f"jitter_estimate_{name}": value for name, value in parts.items() if name != "total"}
+    figures["jitter"] = parts["total"]
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Noise terms and the additive-jitter estimate")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--code", type=int, help="trim code, else the corner's known code")
+    parser.add_argument("--folder", type=Path)
+    parser.add_argument("--f-free", type=float, default=400e6, help="div1 f_free in Hz")
+    parser.add_argument("--lock-low", type=float, default=0.1 * TONE,
+                        help="div1 f_Li below centre in Hz of injection")
+    parser.add_argument("--lock-high", type=float, default=0.1 * TONE,
+                        help="div1 f_Li above centre in Hz of injection")
+    arguments = parser.parse_args(argv)
+
+    folder = arguments.folder or ROOT / "build" / "model" / "noise" / arguments.corner
+    try:
+        inputs = terms(arguments.corner, folder, arguments.code)
+        div1 = model.Ring("div1", TONE, arguments.f_free, arguments.lock_low, arguments.lock_high)
+        parts = model.additive_jitter_estimate(div1, **inputs)
+    except (NoiseError, model.ModelError, measure.MeasureError) as error:
+        print(f"noise failed: {error}", file=sys.stderr)
+        return 1
+
+    # print the inputs and the estimate
+    print(f"preamp_noise_v2_per_hz = {inputs['preamp_noise']:.6g}")
+    print(f"tone_amplitude_v = {inputs['tone_amplitude']:.6g}")
+    print(f"stage_noise_current_a2_per_hz = {inputs['stage_noise_current']:.6g}")
+    print(f"node_capacitance_ff = {1e15 * inputs['node_capacitance']:.6g}")
+    print(f"swing_v = {inputs['swing']:.6g}")
+    for name, (volts, slope) in inputs["edge_noise_terms"].items():
+        print(f"{name}_noise_mv = {1e3 * volts:.6g}")
+        print(f"{name}_slope_v_per_ns = {1e-9 * slope:.6g}")
+    print(f"div1 for the estimate: f_free {arguments.f_free / 1e6:g} MHz, f_Li "
+          f"{arguments.lock_low / 1e6:g} MHz low and {arguments.lock_high / 1e6:g} MHz high; "
+          "the defaults are placeholders, not adler bench figures")
+    for name, value in parts.items():
+        if name != "total":
+            print(f"jitter_estimate_{name}_fs = {1e15 * value:.4g}")
+    print(f"jitter_fs = {1e15 * parts['total']:.4g}")
+    print("jitter_fs is a model estimate from .noise at operating points, 10 kHz to 10 MHz")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
