@@ -74,8 +74,11 @@ xd3c2 vdd vss c2p c2n nbias gurlock_data_dummy
 xd3c3 vdd vss c3p c3n nbias gurlock_data_dummy
 
 * wire estimates between blocks
+* a1 to the retimer clock carries the 20 fF that each clock dummy puts on the other div1 pairs
 Cwinjp injp vss 20f
 Cwinjn injn vss 20f
+Cwa1p a1p vss 20f
+Cwa1n a1n vss 20f
 Cwc0p c0p vss 20f
 Cwc0n c0n vss 20f
 Cwqp qp vss 10f

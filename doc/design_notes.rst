@@ -221,8 +221,8 @@ tracks the same R, so the load drop and the gain scale with vdd - VGS, and the p
 0.08 dB without it rose to 0.06 to 0.19 dB). It is removed, and the pair is W=98 L=0.25 in
 7 um fingers, whose model bin has a 15 to 27 mV lower threshold. The gain is now 6.19 at
 ff_hot_low, 6.22 at ss_hot_rc and 7.15 to 9.61 elsewhere, and the tt supply current rose by
-0.03 mA (preamp block bench at every corner and crossing, schematic). The architecture's block
-table still names a light degeneration; this design has none.
+0.03 mA (preamp block bench at every corner and crossing, schematic). The degeneration has since
+returned (Preamp degeneration restored, below).
 
 Retimer hold at ff, 1.62 V, 125 C
 ---------------------------------
@@ -390,100 +390,158 @@ Four crossings trim to an end of the span (code 0 or 15) and lock anyway. The sp
 bounds power at tt alone; at ff, 1.98 V, -40 C with low res and cap the chain draws 12.86 mW.
 
 The block benches. The lock ranges are in percent of each divider's own trimmed frequency, below
-and above it, and the floors are 4.4% for div1 and 30% for div2 and div3. ``free`` is the ring's
-own frequency at its picked code against 400, 200 or 100 MHz.
+and above it, and ``free`` is the ring's own frequency at its picked code against 400, 200 or
+100 MHz. The retimer, div2, div3 and the ring steps come from ``make blocks-full``, and the floor
+for div2 and div3 is 30%:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - retimer margin (ps)
+     - div2 code, free, range (%)
+     - div3 code, free, range (%)
+     - largest ring step (%)
+   * - tt
+     - 1019
+     - 6, -1.0, -47 / +45
+     - 4, +1.3, -43 / +46
+     - 3.27
+   * - ss_cold
+     - 1021
+     - 1, +0.2, -53 / +51
+     - 0, -0.3, -47 / +50
+     - 3.89
+   * - ff_hot
+     - 1057
+     - 11, -0.1, -38 / +37
+     - 11, -0.7, -35 / +39
+     - 2.78
+   * - ss_hot_rc
+     - 984
+     - 0, -9.7, -38 / +35
+     - 0, -13.4, -34 / +35
+     - 3.71
+   * - ff_cold_rc
+     - 1018
+     - 15, +9.1, -55 / +53
+     - 15, +6.9, -49 / +55
+     - 2.82
+   * - ff_hot_low
+     - 1018
+     - 8, -0.5, -33 / +30
+     - 7, +0.2, -30 / +32
+     - 2.74
+   * - ss_cold_low
+     - 1017
+     - 15, +1.1, -43 / +40
+     - 14, +0.6, -37 / +40
+     - 2.75
+   * - ff_hot_high
+     - 1024
+     - 0, -3.7, -48 / +47
+     - 0, -5.7, -45 / +48
+     - 3.98
+   * - sf
+     - 1019
+     - 6, +0.4, -48 / +46
+     - 5, +0.6, -43 / +46
+     - 3.33
+   * - fs
+     - 1019
+     - 5, -0.4, -47 / +45
+     - 4, -0.9, -42 / +45
+     - 3.23
+
+The preamp and div1 come from ``python3 -m gurlock.blocks --benches preamp div1_range`` with the
+degenerated preamp (schematic, div1 from its extraction). The load drop is the mean drop across
+a load resistor, and gm Rs / 2 is the pair's gm at its operating point times half the
+degeneration resistance. div1's floor is 4.4% where the trim reaches 400 MHz, and where it does
+not (code 0 at ss_hot_rc and ff_hot_high, code 15 at ff_cold_rc) the shortfall plus the 2.5% of
+the detune row on that side. ``gurlock.blocks`` marks a row short against 4.4% alone, so the last
+column gives the other three floors.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - preamp gain
-     - retimer margin (ps)
+     - load drop (V)
+     - gm Rs / 2
      - div1 code, free, range (%)
-     - div2 code, free, range (%)
-     - div3 code, free, range (%)
-     - largest ring step (%)
+     - div1 floor (%)
    * - tt
-     - 8.20
-     - 1019
-     - 5, -0.6, -16 / +14.5
-     - 6, -1.0, -47 / +45
-     - 4, +1.3, -43 / +46
-     - 3.27
+     - 7.43
+     - 0.89
+     - 0.128
+     - 5, -0.6, -14.5 / +13
+     - -4.4 / +4.4
    * - ss_cold
-     - 8.48
-     - 1021
-     - 1, 0.0, -24 / +20.5
-     - 1, +0.2, -53 / +51
-     - 0, -0.3, -47 / +50
-     - 3.89
+     - 7.50
+     - 0.73
+     - 0.134
+     - 1, 0.0, -21 / +18.5
+     - -4.4 / +4.4
    * - ff_hot
-     - 7.15
-     - 1057
-     - 9, -0.5, -9 / +8.5
-     - 11, -0.1, -38 / +37
-     - 11, -0.7, -35 / +39
-     - 2.78
+     - 6.80
+     - 1.01
+     - 0.110
+     - 9, -0.5, -8.5 / +8.5
+     - -4.4 / +4.4
    * - ss_hot_rc
-     - 6.22
-     - 984
-     - 0, -9.0, -11 / +10.5
-     - 0, -9.7, -38 / +35
-     - 0, -13.4, -34 / +35
-     - 3.71
+     - 5.68
+     - 0.71
+     - 0.090
+     - 0, -9.0, -10 / +9.5
+     - -4.4 / +12.6, missed
    * - ff_cold_rc
-     - 9.61
-     - 1018
-     - 15, +4.1, -20 / +17
-     - 15, +9.1, -55 / +53
-     - 15, +6.9, -49 / +55
-     - 2.82
+     - 8.78
+     - 1.07
+     - 0.165
+     - 15, +4.1, -18 / +15.5
+     - -6.6 / +4.4
    * - ff_hot_low
-     - 6.20
-     - 1018
-     - 7, -0.3, -9 / +9
-     - 8, -0.5, -33 / +30
-     - 7, +0.2, -30 / +32
-     - 2.74
+     - 5.71
+     - 0.68
+     - 0.084
+     - 7, -0.3, -8.5 / +8
+     - -4.4 / +4.4
    * - ss_cold_low
-     - 7.93
-     - 1017
-     - 14, +0.4, -17 / +15.5
-     - 15, +1.1, -43 / +40
-     - 14, +0.6, -37 / +40
-     - 2.75
+     - 7.12
+     - 0.68
+     - 0.119
+     - 14, +0.4, -15 / +14
+     - -4.4 / +4.4
    * - ff_hot_high
-     - 7.46
-     - 1024
-     - 0, -5.5, -12.5 / +11.5
-     - 0, -3.7, -48 / +47
-     - 0, -5.7, -45 / +48
-     - 3.98
+     - 7.14
+     - 1.09
+     - 0.125
+     - 0, -5.5, -12 / +11
+     - -4.4 / +8.4
    * - sf
-     - 8.29
-     - 1019
-     - 5, +0.4, -16 / +14.5
-     - 6, +0.4, -48 / +46
-     - 5, +0.6, -43 / +46
-     - 3.33
+     - 7.56
+     - 0.91
+     - 0.129
+     - 5, +0.4, -14.5 / +13
+     - -4.4 / +4.4
    * - fs
-     - 8.07
-     - 1019
-     - 4, +0.9, -15.5 / +14.5
-     - 5, -0.4, -47 / +45
-     - 4, -0.9, -42 / +45
-     - 3.23
+     - 7.29
+     - 0.86
+     - 0.125
+     - 4, +0.9, -14 / +13
+     - -4.4 / +4.4
 
 div2 and div3 lock over at least plus and minus 30% everywhere, with ff_hot_low the tightest
-(div2 +30%, div3 -30%). div1 alone is narrowest at the hot corners (plus and minus 8.5 to 9% at
-ff_hot and ff_hot_low), where the preamp's gain is lowest. The ``rings`` bench steps at ff, 1.98 V,
-125 C with high res and cap reach 3.98%, the closest to the 4% that the specification sets at
-its three corners. The first cut's failures at these crossings were div1's ring gain and div2
-and div3's injection at ff_hot_low, the preamp's gain and the retimer's hold at the hot
-low-supply crossings, and the trim reach at both RC extremes (the entries above). The trim
-reach is still short at ss_hot_rc (code 0 runs free at 92.71 MHz, -7.29%) and ff_cold_rc
-(code 15 at 105.62 MHz, -5.62%), from ``python3 -m gurlock.run reach`` at each, and both rows
-stay in ``signoff/pending``.
+(div2 +30%, div3 -30%). div1 meets its floor at every corner and crossing but ss_hot_rc, where it
+locks up to +9.5% against +12.6% (+10.5% before the degeneration, also short). Alone, it is
+narrowest at the hot corners (-8.5 / +8.5% at ff_hot, -8.5 / +8% at ff_hot_low), where the
+preamp's gain is lowest. The ``rings`` bench steps at ff, 1.98 V, 125 C with high res and cap
+reach 3.98%, the closest to the 4% that the specification sets at its three corners. The first
+cut's failures at these crossings were div1's ring gain and div2 and div3's injection at
+ff_hot_low, the preamp's gain and the retimer's hold at the hot low-supply crossings, and the
+trim reach at both RC extremes (the entries above). The trim reach is still short at ss_hot_rc
+(code 0 runs free at 92.71 MHz, -7.29%) and ff_cold_rc (code 15 at 105.62 MHz, -5.62%), from
+``python3 -m gurlock.run reach`` at each, and both rows stay in ``signoff/pending``.
 
 Delay spread rose after the repairs
 -----------------------------------
@@ -496,3 +554,101 @@ at tt (seeds 1 to 16) gave a delay sigma of 22.9 ps with the old hold pairs and 
 new ones. The rise has not been traced further, because div1's L=0.18 pairs and extraction, the
 trim units and the preamp all changed since the first cut, and the stretch row stays in
 ``signoff/pending``.
+
+Trim bench past the bench time limit
+------------------------------------
+On a machine about 1.7 times slower than this one, with the rest of the sign-off run sharing it,
+the trim bench's sixteen sequential 170 ns free runs at tt did not finish inside signoff's
+30-minute bench limit, so ``trim_step`` and ``trim_span`` went unmeasured and the chain's
+sign-off ended in SIGNOFF FAIL. Every chain bench also spent about two thirds of its time in a
+search of five 170 ns free runs. The rings start within 20 ns (code 15 at tt, ss_cold and ss_cold
+at 125 C) and hold their period to 0.05% from the first edge, so a free run now settles for
+20 ns and is sized to hold five whole periods at the frequency that the period law expects at its
+code, with a second, longer run where a code runs slower than expected. The search starts at
+code 5, places its next code on the nominal law and then on the line through the codes measured,
+and stops once two adjacent codes enclose 100 MHz. At tt it took two free runs (codes 5 and 6,
+101.000 and 97.980 MHz), and the sweep of the trim bench runs its sixteen codes as four
+processes, which took 7 minutes of wall time and 18 CPU minutes while six other simulations
+shared the machine. It gave a largest step of 3.21% and a span margin of 15.61% at tt.
+
+The repeat test's decks differed by 15 ppm over the shorter window
+------------------------------------------------------------------
+``test_free_frequency_repeats_under_mismatch`` was shortened with the trim runs, and the deck with
+other comb source values then gave 101.519 MHz against 101.518 MHz (15 ppm), over its 10 ppm
+bound, because the time-step noise at the pulse breakpoints weighs more over a 66 ns window than
+over 120 ns. The test keeps its bound and its 170 ns runs with a 120 ns window, which gave
+1.7 ppm, and now runs its four simulations side by side, in 140 s instead of 5.6 minutes.
+The difference stays several hundred times below the 1% that another mismatch draw moves the
+frequency, so the search and the main transient still pick the same code.
+
+Preamp degeneration restored
+----------------------------
+The specification names a degenerated pair, but the preamp had none (Preamp gain at the hot,
+low-supply crossings), and its load drop reached 1.16 V at ff_cold_rc and 1.18 V at ff_hot_high
+against the 1.1 V of the architecture. The tail is now two halves of 7.5 units, one on each
+source, and the sources are joined by four res_high_po units (W=5.73 L=0.5) in parallel, 25 ohm
+at tt and 29 ohm at ss_hot_rc, which carry no DC current. The loads went from L=5 to L=4.5, which
+gives a drop of 0.89 V at tt and 1.09 V at ff_hot_high, the highest of every corner. The
+coupling capacitors went from 3.2 to 5 pF, so at tt the gates keep 94% of the pin signal at
+800 MHz instead of 90%.
+
+gm Rs / 2 is 0.128 at tt, 0.090 at ss_hot_rc and 0.165 at ff_cold_rc, the highest. In the
+preamp bench (schematic, ``python3 -m gurlock.blocks --benches preamp div1_range`` before and
+after the change) the gain at 800 MHz fell from 8.20 to 7.43 at tt, from 6.22 to 5.68 at
+ss_hot_rc and from 6.20 to 5.71 at ff_hot_low, and the compression of the 30 mV tone at tt from
+0.074 to 0.046 dB. The noise at tt, referred to the pins, rose from 2.88 to 2.96 nV/rtHz, of which
+the degeneration makes 6.9% of the output noise power. div1's range fell from -16 / +14.5% to -14.5 / +13% at tt and from
+-11 / +10.5% to -10 / +9.5% at ss_hot_rc, and it meets its floor everywhere but at ss_hot_rc,
+where it was short before as well (Crossed corners). ``recover`` at tt
+(``python3 -m gurlock.run recover --corner tt``, div1 extracted) trimmed to code 5 and gave 0
+edge errors, a duty of 49.55%, 7.995 mW, a retime margin of 1026 ps and a preamp gain of
+17.37 dB.
+
+The +12.6% floor at ss_hot_rc is out of the preamp's reach. With the tone raised to 36 mV, a
+bisection of the upper edge in the ``div1_range`` deck at ss_hot_rc and code 0 gave 12.5 to
+12.875%, so the floor needs a gain near 7.4 there. At a 1.1 V drop the pair gives 6.04 without
+degeneration and 6.20 with the 5 pF coupling. Neither device size nor bias buys back the rest at
+800 MHz. With the four units, 3.2 pF coupling and a 1.1 V drop, the preamp bench at ss_hot_rc gave
+5.54 for 14 fingers of L=0.25, 5.43 and 5.06 for 20 and 28 fingers, at most 5.38, 5.13 and 5.02 for
+L=0.18, 0.35 and 0.15, 5.51 for 9 tail units a side on a lower load, and 5.57 with the gate common
+mode 35 mV higher. A wider pair adds drain and Miller capacitance faster than it adds gm / Id. A
+cascode on the pair brings the degenerated gain back to about 6.2 at ss_hot_rc with about 0.1 V of
+pair headroom left there, still short of 7.4, and it is not the block that the specification names.
+So ss_hot_rc allows no degeneration at all, and the four units keep it light, with gm Rs / 2 under
+0.17 at every corner.
+
+The chain's ``detune`` row at ss_cold with temp 125 and +2.5% passed before only because the top
+cell carries no wire estimate on div1's a1 pair (next entry). div1 alone behind the comb board,
+with its a1 pair loaded as in the top cell, runs free at 370.13 MHz at ss_hot_rc and code 0,
+within 0.2% of the chain's div1, and at +2.5% it gave 0 lock errors with the previous preamp and
+38 with this one (own runs of the ``div1`` chain deck, div1 extracted). That row is therefore
+expected to fail in CI until div1's range at ss_hot_rc grows by means outside the preamp.
+
+div1's range at ss_hot_rc against the chain's detune row
+--------------------------------------------------------
+The block table gave div1 -11 / +10.5% at ss_hot_rc, where code 0 leaves div1 9.0% slow, so the
+detune row at +2.5% needs +12.6%. The chain's ``detune`` row at ss_cold with temp 125 and +2.5%
+passed all the same. The ``div1_range`` bench takes its range against twice the ring's own
+free-running frequency at the code nearest 400 MHz, not against 800 MHz, and at ss_hot_rc that
+code is 0, as in the chain's trim, so neither the reference nor the code explains the gap.
+
+The load does. The block bench and the ``div1`` chain bench put a retimer clock dummy on every
+div1 tap pair, and the dummy carries 20 fF of wire on each ring node. In the top cell the a1
+pair drives the retimer's clock input with no wire estimate on it, so the chain's div1 runs
+faster. At ss_hot_rc and code 0 it runs free at 370.84 MHz in a chain free run (92.71 MHz at
+clk_out, as ``reach`` gives), at 364.71 MHz in the same run with 20 fF added on a1p and a1n, and
+at 363.99 MHz in the ``div1`` chain bench (``python3 -m gurlock.run div1 --corner ss_hot_rc
+--detune 2.5``). From 370.84 MHz the +2.5% row needs only +10.6%, which the block bench's edge
+of +10.5 to +11% just covers.
+
+The block table is right. The ``div1`` chain bench gave 39 lock errors at +2.5%, and a 600 ns
+chain transient at code 0 and +2.5% with the 20 fF added gave 19 lock errors, with div1 at a
+mean of 378.4 MHz against the 410 MHz that the comb asks for (own runs on the chain deck, div1
+extracted). The top cell now carries the 20 fF wire estimate on a1p and a1n that the other
+taps' dummies carry, which also keeps the quadrature phases of div1 equal. With it and the
+degenerated preamp, the chain trims to code 0 at ss_hot_rc (91.175 MHz at clk_out), and a
+``detune`` run at +2.5% gave 20 lock errors (``python3 -m gurlock.run detune --corner ss_hot_rc
+--detune 2.5``). The row stays in ``signoff/pending`` until div1's range at ss_hot_rc reaches its
+floor. A faster trim bank cannot close it alone, because every 1% that code 0 gains at ss_hot_rc
+raises the largest step at ss_cold by about 1%, and that step is already 3.81% against the
+specification's 4%.

@@ -69,7 +69,7 @@ let lockwindow = 80n
 let limit = 4.4
 let span = 32
 set name = div1
-set gate = xdut.xstage0.g
+set gate = xdut.xstage0_g
 .endc
 .include lock_range.inc
 
