@@ -649,6 +649,8 @@ taps' dummies carry, which also keeps the quadrature phases of div1 equal. With 
 degenerated preamp, the chain trims to code 0 at ss_hot_rc (91.175 MHz at clk_out), and a
 ``detune`` run at +2.5% gave 20 lock errors (``python3 -m gurlock.run detune --corner ss_hot_rc
 --detune 2.5``). The row stays in ``signoff/pending`` until div1's range at ss_hot_rc reaches its
-floor. A faster trim bank cannot close it alone, because every 1% that code 0 gains at ss_hot_rc
-raises the largest step at ss_cold by about 1%, and that step is already 3.81% against the
-specification's 4%.
+floor. div1 runs free at about 364.7 MHz there and needs about 374.4 MHz to reach 820 MHz with
+its +9.5%, so a bank whose fixed part is about 3% smaller would close the row on paper. The
+same cut raises every unit's share of the node, which takes the largest step at ss_cold from
+3.81% to about 3.92% against the specification's 4%, and it means redrawing div1's fixed
+gate-oxide capacitors. That change was not tried.
