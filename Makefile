@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all check setup test signoff pending recover detune delay wake trim block clean extract corners-full spread blocks-full \
-  edges mismatch-long
+  edges mismatch-long model adler datasheet
 
 all: test
 
@@ -38,8 +38,12 @@ recover: setup extract
 detune: setup extract
 	$(PYTHON) -m gurlock.run detune --corner $(CORNER) --detune $(or $(DETUNE),0)
 
-delay wake trim: setup extract
+delay wake trim model: setup extract
 	$(PYTHON) -m gurlock.run $@ --corner $(CORNER)
+
+# the model alone, from its block simulations at CORNER
+adler: setup extract
+	$(PYTHON) -m gurlock.adler --corner $(CORNER)
 
 # one block bench at one corner, e.g. make block BLOCK=preamp CORNER=ss_cold
 # The ring benches include div1's extraction, as the chain benches do.
@@ -71,6 +75,13 @@ edges: setup extract
 mismatch-long: setup extract
 	$(PYTHON) -m gurlock.records mismatch --jobs $(or $(JOBS),6) > build/mismatch-long.txt; \
 	  status=$$?; cat build/mismatch-long.txt; exit $$status
+
+# the datasheet's tables and plots from a whole sign-off run, e.g. the one that .ci/run made in
+# a clean clone: make datasheet RUN=../clean/build/signoff RUN_NAME="the .ci/run of ..."
+RUN ?= build/signoff
+datasheet:
+	$(PYTHON) -m gurlock.datasheet $(RUN)/gurlock --div1 $(RUN)/div1 --edges build/edges.txt \
+	  --run-name "$(or $(RUN_NAME),$(RUN))"
 
 clean:
 	rm -rf build

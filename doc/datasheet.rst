@@ -1,0 +1,324 @@
+Gurlock clock recovery for SKY130
+=================================
+
+Gurlock recovers a 100 MHz sampling clock from the reference pulse comb that the radar chips of
+one module share. It locks to the comb's eighth harmonic at 800 MHz, so every chip in the module
+gets a clock whose delay from the comb matches the other chips' to within the delay sigma below,
+without a PLL. A preamp lifts the 800 MHz tone, three divide-by-two injection-locked ring
+oscillators bring it down to 400, 200 and 100 MHz, and a CML flip-flop retimes the 100 MHz ring on
+an edge of the 400 MHz ring. A CML-to-CMOS converter and a ``sky130_fd_sc_hd__clkbuf_4`` drive
+``clk_out``. A 4-bit pin code switches the same bank of MIM capacitors on every ring node, and one
+code trims all three rings together.
+
+The IP is built from the PDK's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 devices and
+needs no external components. It contains no logic, and no feedback amplifier, so it has no
+stability or start-up condition beyond the rings' own oscillation.
+
+Block diagram
+-------------
+
+::
+
+                         injp: stage 0 tail   a0, a2: all four tails   b0, b2: all four tails
+    inp/inn --MIM-- preamp ==+==> div1 400 MHz =====> div2 200 MHz =====> div3 100 MHz
+    (pins, high Z)           injn: stage 2 tail   |                            |
+                                                  | a1n/a1p               c0p/c0n
+                                                  +--> clock  retimer  data <--+
+                                                              |
+                                                    cml2cmos -> clkbuf_4 -> clk_out
+
+    trim0..trim3 -> the same MIM bank on all 24 ring nodes;  nbias -> every tail
+
+div1 takes the tone on the tails of its stages 0 and 2, which switch half an injection period
+apart. div2 and div3 take their source ring's taps 0 and 2 on all four tails. The retimer samples
+div3 on the div1 edge that falls 1.25 ns from each div3 transition, so the output edge follows
+div1 alone and the phase errors of div2 and div3 do not reach ``clk_out``.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 30 46
+
+   * - Pin
+     - Direction
+     - Level
+     - Description
+   * - inp, inn
+     - input
+     - comb whose 800 MHz tone is 30 mV peak differential at the pins
+     - AC-coupled on chip through MIM capacitors with on-chip bias, so the board may hold any DC
+       level. High impedance and not terminated, because the comb is multi-drop.
+   * - trim0..trim3
+     - input
+     - static CMOS, 0 or vdd
+     - Trim code, trim3 the MSB. A higher code loads more capacitance and lowers every ring's
+       frequency.
+   * - clk_out
+     - output
+     - CMOS, 0 to vdd, 100 MHz
+     - Recovered clock from the clkbuf_4. The testbenches load it with one
+       ``sky130_fd_sc_hd__dfxtp_1`` clock pin and 100 fF of wire.
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+     - Supply of every block.
+   * - vss
+     - ground
+     - 0 V
+     - Ground and substrate.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply, vdd
+     - 1.62
+     - 1.80
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - 800 MHz tone at the pins, peak differential
+     - 29
+     - 30
+     - 31
+     - mV
+   * - Comb rate
+     - –
+     - 100
+     - –
+     - MHz
+   * - Comb detuning from 100 MHz, trim code held
+     - -2.5
+     - 0
+     - 2.5
+     - %
+
+The characteristics were simulated with a comb of 100 ps pulses with 20 ps edges from a 50 ohm
+source, through a third-order band-pass on the board that ends in a 50 ohm shunt at each pin. The
+tone limits are those of the testbenches, which set the comb once for a 30 mV tone, and the input
+tone row holds every run within 29 to 31 mV. Behind that board the tone falls as the comb is
+detuned (21 mV at 3.75%), and past 7.5% the seventh or ninth harmonic captures the chain. The
+board, not the IP, therefore limits the comb rate beyond the range above.
+
+Electrical characteristics
+--------------------------
+
+Every characteristic is taken after trim, at the code that the trim procedure picks at the same
+corner. The chain benches simulate div1 from its extracted layout (capacitance only) and the other
+blocks from their schematics, which carry estimated junction areas and wire loads. The model's
+figures come from the Adler model with parameters from block simulations at the same corner, and
+the jitter is an estimate from ``.noise`` at operating points, because ngspice has no periodic
+noise analysis.
+
+.. list-table:: Corners
+   :header-rows: 1
+   :widths: 16 14 14 18 20
+
+   * - Corner
+     - Process
+     - vdd (V)
+     - Temperature (C)
+     - res and cap
+   * - tt
+     - tt
+     - 1.80
+     - 27
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62
+     - -40
+     - high
+   * - ff_hot
+     - ff
+     - 1.98
+     - 125
+     - low
+
+A point such as ``ss_cold temp=125`` is a corner with one condition moved. Min and max name the
+point at which they occur, and a value outside its limit is marked missed. The limits of the
+retime margin, of the model's chain lock range and of every moved condition are the project's own
+rows. The others are the specification's. A stretch row gates nothing.
+
+.. generated tables begin
+
+The tables are written here by ``python3 -m gurlock.datasheet`` from a sign-off run. They have
+not been written in this tree yet.
+
+.. generated tables end
+
+Trim procedure
+--------------
+
+Because the trim code is static, it must be picked for each instance at the supply and
+temperature at which it will run. The characteristics above hold for a code picked at the corner's own conditions.
+A code picked at one temperature and used at another was not simulated.
+
+The product's procedure, ``gurlock/trim.py``, runs short free-running transients of the whole
+chain with the comb held at zero and measures the frequency at ``clk_out``. Each run is sized for
+the frequency that its code should give: 20 ns for the rings to start, then about six periods. A
+frequency is refused unless at least five whole periods fall in the window and the mean period
+agrees to 0.2% between the window's two halves. The search begins at code 5 and places each next
+code on the straight line of period against code through the measured codes nearest 100 MHz. It
+stops once two adjacent codes enclose 100 MHz, or an end of the bank lies beyond it, and picks the
+nearer code. A search usually takes 2 to 4 free runs. The search and the testbench's own transient
+run on the same netlist and seed, so they see the same mismatch draw.
+
+On silicon you do the same with the comb switched off. Set each code on trim0..trim3, measure the
+free-running frequency of ``clk_out`` with a counter, and keep the code whose frequency lies
+nearest 100 MHz. Following the period line as above takes two to four measurements. Then switch
+the comb on. The output locks within the wake settling time.
+
+The span of the bank reaches 100 MHz at all three corners (the table of free-running span at each
+point above). It does not at the two ends of the RC spread, which the three corners pair away. In
+the last recorded sign-off run (commit 247db57, div1 extracted, rest schematic), code 0 ran free at
+92.71 MHz at ss, 1.62 V and 125 C with high res and cap (trim_span_slow_hot, -7.29%), and code 15
+ran at 105.62 MHz at ff, 1.98 V and -40 C with low res and cap (trim_span_fast_cold, -5.62%). Both
+rows stand open in ``signoff/pending``. At those two points the search picks the end code, and the
+dividers' lock range covers the rest. The chain recovers the clock and stays locked at -2.5, 0 and
++2.5% at the slow end (rows recover_ss_hot_rc and detune_ss_hot_rc) and at the fast end
+(``make corners-full``).
+
+Edge ambiguity
+--------------
+
+The chain divides the 800 MHz tone by eight, so ``clk_out`` may settle on any of eight rising
+edges 1.25 ns apart within a comb period. Which one a chip takes depends on the state in which its
+rings start. The delay sigma above is taken modulo 1.25 ns, and it holds whichever edge a chip
+takes as long as every edge has the same delay modulo 1.25 ns, which the record below shows. The
+module's frame start picks the edge in the sampling logic, outside this IP.
+
+``make edges`` runs the delay testbench at tt with the rings started in each of their eight states
+and records the delay of each edge (tt, div1 extracted, rest schematic). The table below is written
+from its record, ``build/edges.txt``, by ``python3 -m gurlock.datasheet`` with ``--edges``.
+
+.. edges table begin
+
+.. list-table:: Delay of each output edge at tt
+   :header-rows: 1
+   :widths: 12 12 22 8 22
+
+   * - Start state
+     - Edge errors
+     - Delay modulo 10 ns (ps)
+     - Edge
+     - Delay modulo 1.25 ns (ps)
+   * - not in this run
+     - not in this run
+     - not in this run
+     - not in this run
+     - not in this run
+
+The record of ``make edges`` is not in this run.
+
+.. edges table end
+
+Area
+----
+
+The first divider is drawn by ``layout/gurlock_div1.tcl``. The sign-off run of the div1
+configuration reports its bounding box as ``gurlock_div1.area_um2``, 10835 um2 (120.5 by 90.3 um)
+in the last recorded run. The table of electrical characteristics gives the figure of the run that
+it was written from.
+
+The other blocks are not drawn yet. The areas below are an estimate from their devices in the
+schematics, not from a layout. Each transistor's and resistor's W times L is summed and multiplied
+by a factor, and each MIM capacitor adds its plate with 1.5 um on every side. The factor is the one
+at which the same sum gives div1's drawn area, so the estimate assumes that the other blocks pack
+like div1. It leaves out the clkbuf_4 and the wiring between blocks.
+
+.. area table begin
+
+.. list-table:: Area
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Block
+     - Transistors and resistors, W times L (um2)
+     - MIM plates (um2)
+     - Area (um2)
+   * - gurlock_bias
+     - 10
+     - 484
+     - 800, estimate
+   * - gurlock_preamp
+     - 120
+     - 5000
+     - 7800, estimate
+   * - gurlock_div1
+     - 394
+     - 773
+     - 10835, drawn
+   * - gurlock_div2
+     - 517
+     - 773
+     - 13100, estimate
+   * - gurlock_div3
+     - 590
+     - 773
+     - 14400, estimate
+   * - gurlock_retimer
+     - 109
+     - 37
+     - 2100, estimate
+   * - gurlock_cml2cmos
+     - 15
+     - 0
+     - 300, estimate
+   * - dummy loads in the top cell
+     - 334
+     - 689
+     - 7600, estimate
+   * - gurlock
+     - 2089
+     - 8529
+     - 57000, estimate
+
+Written by ``python3 -m gurlock.datasheet`` from the schematics in ``circuits``, with the factor 18.5 taken from div1's drawn area of 10835 um2 (the last recorded sign-off run of the div1 configuration, commit 247db57).
+
+.. area table end
+
+Plots
+-----
+
+The first three plots are written by ``python3 -m gurlock.datasheet`` from the run named in their
+titles.
+
+.. figure:: plots/trim_law.png
+
+   Free-running frequency at ``clk_out`` against the trim code at the three corners, with the comb
+   off (trim testbench, div1 extracted, rest schematic).
+
+.. figure:: plots/delay_detune.png
+
+   Change of the output delay against comb detuning, each corner against its own delay at 0%.
+   The points are the detune testbench (div1 extracted, rest schematic), and the curve is the
+   model at tt over its lock range, from block simulations at the code that the chain picked.
+
+.. figure:: plots/jitter_transfer.png
+
+   Jitter transfer of div1 in the model at tt. The comb's jitter reaches ``clk_out`` through
+   ``|H|``, and div1's own phase noise through ``|1 - H|``.
+
+.. figure:: plots/recover_tt.png
+
+   Comb at the pins and recovered clock at tt, written by ``make recover`` (an own run at tt,
+   div1 extracted, rest schematic).
+
+.. figure:: plots/gurlock_div1_layout.png
+
+   Layout of div1, written by ``make layout-plot`` from the drawn cell.

@@ -1,0 +1,830 @@
+"""Datasheet tables and plots from a sign-off run."""
+
+import argparse
+import csv
+import json
+import math
+import re
+import sys
+import textwrap
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import model
+from .chain import ROOT
+
+DATASHEET = ROOT / "doc" / "datasheet.rst"
+PLOTS = ROOT / "doc" / "plots"
+CHAIN_CONFIG = ROOT / "signoff" / "gurlock.toml"
+DIV1_CONFIG = ROOT / "signoff" / "div1.toml"
+
+TABLES = (".. generated tables begin", ".. generated tables end")
+EDGES = (".. edges table begin", ".. edges table end")
+AREAS = (".. area table begin", ".. area table end")
+CIRCUITS = ROOT / "circuits"
+BLOCKS = ("gurlock_bias", "gurlock_preamp", "gurlock_div1", "gurlock_div2", "gurlock_div3",
+          "gurlock_retimer", "gurlock_cml2cmos")
+# clearance around a MIM plate in the area estimate, in um
+MIM_MARGIN = 1.5
+CORNERS = ("tt", "ss_cold", "ff_hot")
+COLUMNS = ["row", "where", "value", "unit", "netlist"]
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+CONDITION = re.compile(r"(\w+)=(\S+)")
+DETUNES = (-2.5, 0.0, 2.5)
+SLOT_PS = 1250.0
+INJECTIONS = {"div1": 8 * model.COMB, "div2": 4 * model.COMB, "div3": 2 * model.COMB}
+NOT_IN_RUN = "not in this run"
+DASH = "–"
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def progress(text):
+    print(f"datasheet: {text}", flush=True)
+
+
+# run contents
+
+@dataclass(frozen=True)
+class Value:
+    row: str
+    where: str
+    value: float
+    unit: str
+    netlist: str
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    bench: str
+    minimum: float = None
+    maximum: float = None
+    stretch: bool = False
+
+    def limit(self):
+        if self.minimum is not None and self.maximum is not None:
+            text = f"{number(self.minimum)} to {number(self.maximum)}"
+        elif self.maximum == 0:
+            text = "0"
+        elif self.maximum is not None:
+            text = f"at most {number(self.maximum)}"
+        elif self.minimum is not None:
+            text = f"at least {number(self.minimum)}"
+        else:
+            text = "none"
+        return text + " (stretch)" * self.stretch
+
+    def misses(self, value):
+        return (self.minimum is not None and value < self.minimum
+                or self.maximum is not None and value > self.maximum)
+
+
+def finite(text, place):
+    try:
+        value = float(text)
+    except ValueError:
+        raise DatasheetError(f"{place}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{place}: {text} is not finite")
+    return value
+
+
+def read_values(run):
+    """Every line of a run's spec/values.csv; a missing file or a garbled line is an error."""
+    path = Path(run) / "spec" / "values.csv"
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    values = []
+    with open(path, newline="") as stream:
+        lines = csv.reader(stream)
+        header = next(lines, None)
+        if header != COLUMNS:
+            raise DatasheetError(f"{path}: the header is {header}, expected {COLUMNS}")
+        for count, line in enumerate(lines, start=2):
+            place = f"{path}:{count}"
+            if len(line) != len(COLUMNS):
+                raise DatasheetError(f"{place}: {len(line)} fields, expected {len(COLUMNS)}")
+            row, where, text, unit, netlist = (field.strip() for field in line)
+            if not row or not where or not netlist:
+                raise DatasheetError(f"{place}: an empty row, where or netlist")
+            values.append(Value(row, where, finite(text, place), unit, netlist))
+    if not values:
+        raise DatasheetError(f"{path} holds no values")
+    return values
+
+
+def read_rows(config):
+    """The [[spec]] rows of a sign-off configuration and its included limits."""
+    config = Path(config)
+    rows = {}
+    if not config.is_file():
+        raise DatasheetError(f"{config} is missing")
+    include = tomllib.loads(config.read_text()).get("include")
+    for path in (config, *([ROOT / include] if include else [])):
+        if not path.is_file():
+            raise DatasheetError(f"{path} is missing")
+        for entry in tomllib.loads(path.read_text()).get("spec", []):
+            bench = entry.get("figure", "").rpartition(".")[0]
+            rows[entry["name"]] = Row(entry["name"], bench, entry.get("min"), entry.get("max"),
+                                      entry.get("stretch", False))
+    return rows
+
+
+def folder_of(where):
+    """A point's run folder under spec/BENCH, as the sign-off command names it."""
+    return re.sub(r"[^\w.+-]", "_", where)
+
+
+def read_figures(path):
+    """The `name = value` lines of a bench log; an unreadable value is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    figures = {}
+    for count, line in enumerate(path.read_text().splitlines(), start=1):
+        match = FIGURE.match(line.strip())
+        if match:
+            name, value = match.group(1), finite(match.group(2), f"{path}:{count}")
+            if name in figures and figures[name] != value:
+                raise DatasheetError(f"{path}:{count}: {name} printed twice, "
+                                     f"{figures[name]} and {value}")
+            figures[name] = value
+    return figures
+
+
+def corner_of(where):
+    return re.match(r"[^\s,]+", where).group(0)
+
+
+def conditions_of(where):
+    return dict(CONDITION.findall(where))
+
+
+def label_of(where):
+    """A point without its detuning, e.g. `ss_cold temp=125`."""
+    return re.sub(r"\s*\bdetune_pct=\S+", "", where).strip()
+
+
+def base_of(where):
+    """A point without its detuning or its statistic."""
+    return label_of(where.split(",")[0])
+
+
+def nominal(where):
+    conditions = conditions_of(where)
+    return corner_of(where) == "tt" and all(
+        name == "detune_pct" and float(value) == 0 for name, value in conditions.items())
+
+
+def point_order(where):
+    corner = corner_of(where)
+    rank = CORNERS.index(corner) if corner in CORNERS else len(CORNERS)
+    detune = float(conditions_of(where).get("detune_pct", 0))
+    return (bool(set(conditions_of(where)) - {"detune_pct"}), rank, base_of(where), detune)
+
+
+class Run:
+    """One sign-off run folder with its configuration's rows."""
+
+    def __init__(self, folder, config, name=None):
+        self.folder = Path(folder)
+        if not self.folder.is_dir():
+            raise DatasheetError(f"run folder {self.folder} is missing")
+        self.name = name or f"the run in {shown(self.folder)}"
+        self.rows = read_rows(config)
+        self.values = read_values(self.folder)
+        unknown = sorted({value.row for value in self.values} - set(self.rows))
+        if unknown:
+            raise DatasheetError(f"{self.folder}: rows {', '.join(unknown)} are not in {config}")
+        self.figures = {}
+
+    def row_values(self, row):
+        found = [value for value in self.values if value.row == row]
+        if not found:
+            raise DatasheetError(f"{self.folder}: row {row} has no value in spec/values.csv")
+        return found
+
+    def points(self, bench):
+        """Every point at which some row ran the bench, mismatch samples left out."""
+        wheres = {value.where for value in self.values
+                  if self.rows[value.row].bench == bench and "sample" not in value.where}
+        if not wheres:
+            raise DatasheetError(f"{self.folder}: no row ran the {bench} bench")
+        return sorted(wheres, key=point_order)
+
+    def figure(self, bench, where, name):
+        path = self.folder / "spec" / bench / folder_of(where) / "command.log"
+        if path not in self.figures:
+            self.figures[path] = read_figures(path)
+        if name not in self.figures[path]:
+            raise DatasheetError(f"{path} holds no figure {name}")
+        return self.figures[path][name]
+
+    def has_log(self, bench, where):
+        return (self.folder / "spec" / bench / folder_of(where) / "command.log").is_file()
+
+    def chain_view(self):
+        """The view of the chain benches, from the div1 netlist that the run simulated."""
+        netlists = self.folder / "netlists"
+        extracted = netlists / "gurlock_div1.spice"
+        if extracted.is_file():
+            first = extracted.read_text().partition("\n")[0]
+            if "extracted" not in first:
+                raise DatasheetError(f"{extracted} does not begin as an extraction: {first!r}")
+            return "div1 extracted, rest schematic"
+        if (netlists / "gurlock_div1.schematic.spice").is_file():
+            return "schematic"
+        raise DatasheetError(f"{netlists} holds no netlist of gurlock_div1")
+
+
+# characteristics
+
+@dataclass(frozen=True)
+class Characteristic:
+    name: str
+    conditions: str
+    unit: str
+    rows: tuple = ()
+    figure: str = ""
+    view: str = "chain"
+    run: str = "chain"
+
+
+CHARACTERISTICS = (
+    Characteristic("Recovered clock edge errors",
+                   "comb periods without exactly one output edge, last 200 ns of 400 ns",
+                   "periods", rows=("recover_typical", "recover_corners", "recover_ss_hot_rc")),
+    Characteristic("Input tone", "800 MHz at the pins, peak differential", "mV",
+                   rows=("input_tone",)),
+    Characteristic("Detune lock errors",
+                   "comb at -2.5, 0 and +2.5%, code held, last 200 ns of 600 ns", "periods",
+                   rows=("detune", "detune_ff_hot_low", "detune_ss_hot_rc")),
+    Characteristic("div1 lock errors, alone",
+                   "preamp and div1 trimmed to 400 MHz, comb at -2.5, 0 and +2.5%", "periods",
+                   rows=("div1_detune",), view="extracted", run="div1"),
+    Characteristic("Delay sigma", "input to output, modulo 1.25 ns, over mismatch", "ps",
+                   rows=("delay_sigma",)),
+    Characteristic("Delay sigma, stretch", "as above", "ps", rows=("delay_sigma_stretch",)),
+    Characteristic("Wake settling", "comb start to the settled phase, within 2% of the period",
+                   "ns", rows=("wake",)),
+    Characteristic("Duty cycle", "at the clkbuf_4 input", "%", rows=("duty",)),
+    Characteristic("Power", "comb on, last 200 ns", "mW", rows=("power",),
+                   figure="recover.power_mw"),
+    Characteristic("Trim step", "largest step between adjacent codes, over the lower frequency",
+                   "%", rows=("trim_step",)),
+    Characteristic("Trim span margin", "distance of 100 MHz inside the free-running span", "%",
+                   rows=("trim_span", "trim_span_slow_hot", "trim_span_fast_cold")),
+    Characteristic("Model lock range error", "model against the chain, constant 30 mV tone",
+                   "%", rows=("model_lock_range",), view="model"),
+    Characteristic("Model chain lock range, low edge",
+                   "constant 30 mV tone, block simulations at the point", "%",
+                   rows=("adler_range_typical_low", "adler_range_fast_cold"),
+                   figure="adler.chain_lock_low_pct", view="model"),
+    Characteristic("Model chain lock range, high edge",
+                   "constant 30 mV tone, block simulations at the point", "%",
+                   rows=("adler_range_typical_high", "adler_range_slow_hot"),
+                   figure="adler.chain_lock_high_pct", view="model"),
+    Characteristic("Additive jitter", "10 kHz to 10 MHz, estimate from .noise", "fs",
+                   rows=("model_jitter_stretch",), view="estimate"),
+    Characteristic("Retime margin", "div3 transition to the nearest sampling edge", "ps",
+                   rows=("retime_margin_typical", "retime_margin", "retime_margin_ff_hot_low",
+                         "retime_margin_ss_hot_rc")),
+    Characteristic("Preamp gain", "800 MHz, pins to div1 injection", "dB",
+                   figure="recover.preamp_gain_db"),
+    Characteristic("Trim code", "picked by the trim search", "", figure="recover.trim_code"),
+)
+VIEWS = {"model": "model", "estimate": "model, estimate from .noise", "extracted": "extracted"}
+
+
+@dataclass
+class Line:
+    """One characteristic as the table shows it."""
+    name: str
+    conditions: str
+    minimum: str
+    typical: str
+    maximum: str
+    unit: str
+    limit: str
+    source: str
+
+
+def number(value):
+    if value == int(value) and abs(value) < 1e6:
+        return str(int(value))
+    if abs(value) >= 1e4:
+        return f"{value:.0f}"
+    return f"{value:.4g}"
+
+
+def collect(run, characteristic):
+    """{where: (value, row or None)} over the characteristic's rows and printed figure."""
+    points = {}
+    for name in characteristic.rows:
+        if name not in run.rows:
+            raise DatasheetError(f"row {name} is not in the configuration of {run.folder}")
+        for value in run.row_values(name):
+            held = points.get(value.where)
+            if held and held[0] != value.value:
+                raise DatasheetError(f"{value.where}: rows {held[1].name} and {name} disagree, "
+                                     f"{held[0]} and {value.value}")
+            points.setdefault(value.where, (value.value, run.rows[name]))
+    if characteristic.figure:
+        bench, _, figure = characteristic.figure.partition(".")
+        for where in run.points(bench):
+            if where not in points:
+                points[where] = (run.figure(bench, where, figure), None)
+    return points
+
+
+def extreme(points, where, several):
+    value, row = points[where]
+    notes = [where] if several else []
+    if row and row.misses(value):
+        notes.append("missed")
+    return number(value) + (f" ({', '.join(notes)})" if notes else "")
+
+
+def summarise(characteristic, points, source):
+    """Min, typical and max with the point of each; a value outside its row's limit is marked."""
+    if not points:
+        raise DatasheetError(f"{characteristic.name} has no value")
+    order = sorted(points, key=point_order)
+    typical = [where for where in order if nominal(where)]
+    if len({points[where][0] for where in typical}) > 1:
+        raise DatasheetError(f"{characteristic.name} has several typical values: {typical}")
+
+    cells = [DASH, DASH, DASH]
+    if typical:
+        value, row = points[typical[0]]
+        cells[1] = number(value) + " (missed)" * bool(row and row.misses(value))
+    if len(order) > 1:
+        several = len({points[where][0] for where in order}) > 1
+        low = min(order, key=lambda where: points[where][0])
+        high = max(order, key=lambda where: points[where][0])
+        cells[0], cells[2] = extreme(points, low, several), extreme(points, high, several)
+
+    # name each distinct limit with its points where it does not hold everywhere
+    limits = {}
+    for where in order:
+        row = points[where][1]
+        if row:
+            limits.setdefault(row.limit(), []).append(base_of(where))
+    judged = sum(len(bases) for bases in limits.values())
+    if not limits:
+        limit = "none"
+    elif len(limits) == 1 and judged == len(order):
+        limit = next(iter(limits))
+    else:
+        limit = ", ".join(f"{text} at {', '.join(dict.fromkeys(bases))}"
+                          for text, bases in limits.items())
+
+    labels = ", ".join(dict.fromkeys(label_of(where) for where in order))
+    return Line(characteristic.name, f"{characteristic.conditions}; at {labels}", *cells,
+                characteristic.unit, limit, source)
+
+
+def absent(characteristic):
+    return Line(characteristic.name, characteristic.conditions, NOT_IN_RUN, NOT_IN_RUN,
+                NOT_IN_RUN, characteristic.unit, DASH, NOT_IN_RUN)
+
+
+def div1_area(folder):
+    """gurlock_div1.area_um2 from the div1 run's report."""
+    path = Path(folder) / "report.json"
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    try:
+        figures = json.loads(path.read_text())["figures"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise DatasheetError(f"{path} holds no figures: {error}") from None
+    if "gurlock_div1.area_um2" not in figures:
+        raise DatasheetError(f"{path} holds no gurlock_div1.area_um2")
+    return finite(figures["gurlock_div1.area_um2"], f"{path} gurlock_div1.area_um2")
+
+
+def lines(run, div1=None):
+    chain_view = run.chain_view()
+    table = []
+    for characteristic in CHARACTERISTICS:
+        if characteristic.run == "div1":
+            if div1 is None:
+                table.append(absent(characteristic))
+                continue
+            netlists = {value.netlist for value in div1.values}
+            if netlists != {"layout"}:
+                raise DatasheetError(f"{div1.folder}: rows on {', '.join(sorted(netlists))}, "
+                                     "not on the layout")
+            owner = div1
+        else:
+            owner = run
+        view = VIEWS.get(characteristic.view, chain_view)
+        table.append(summarise(characteristic, collect(owner, characteristic),
+                               f"{owner.name}, {view}"))
+
+    area = Characteristic("div1 area", "bounding box of the drawn cell", "um2")
+    if div1 is None:
+        table.append(absent(area))
+    else:
+        table.append(Line(area.name, area.conditions, DASH, number(div1_area(div1.folder)), DASH,
+                          area.unit, "none", f"{div1.name}, layout"))
+    return table
+
+
+def trim_rows(run):
+    """The free-running span at each point that the trim or reach bench ran."""
+    rows = []
+    for bench in ("trim", "reach"):
+        for where in run.points(bench):
+            ends = [run.figure(bench, where, f"free_code{code:02d}_mhz") for code in (0, 15)]
+            margin = run.figure(bench, where, "span_margin_pct")
+            step = "not swept"
+            if bench == "trim":
+                step = number(run.figure(bench, where, "step_max_pct"))
+            code = (number(run.figure("recover", where, "trim_code"))
+                    if run.has_log("recover", where) else "no recover run")
+            rows.append([where, *(f"{value:.2f}" for value in ends), number(margin), step, code])
+    return rows
+
+
+def left_out(run):
+    shown_rows = {name for characteristic in CHARACTERISTICS for name in characteristic.rows}
+    return sorted({value.row for value in run.values} - shown_rows)
+
+
+# area estimate
+
+@dataclass
+class Devices:
+    """Device areas of a cell in um2: transistors and resistors as W times L, MIM plates, and
+    MIM plates with their margin."""
+    drawn: float = 0.0
+    plates: float = 0.0
+    footprint: float = 0.0
+
+    def add(self, other, count=1):
+        self.drawn += count * other.drawn
+        self.plates += count * other.plates
+        self.footprint += count * other.footprint
+
+    def estimate(self, factor):
+        return self.footprint + factor * self.drawn
+
+
+def read_subcircuits(folder=CIRCUITS):
+    """{name: (default parameters, instance lines)} of every .subckt under folder."""
+    cells = {}
+    for path in sorted(Path(folder).glob("*.spice")):
+        name = None
+        for count, line in enumerate(path.read_text().splitlines(), start=1):
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                name = words[1]
+                cells[name] = (dict(word.split("=", 1) for word in words[2:] if "=" in word), [])
+            elif words[0].lower() == ".ends":
+                name = None
+            elif name and words[0][0] in "Xx":
+                cells[name][1].append((f"{path.name}:{count}", words))
+    if not cells:
+        raise DatasheetError(f"{folder} holds no .subckt")
+    return cells
+
+
+def size(text, parameters, place):
+    """A W or L value, a number or a {parameter}."""
+    match = re.fullmatch(r"\{(\w+)\}", text)
+    if match:
+        if match.group(1) not in parameters:
+            raise DatasheetError(f"{place}: {text} names no parameter of its cell")
+        text = parameters[match.group(1)]
+    return finite(text, place)
+
+
+def devices(cells, name, parameters=None):
+    """Device areas of a cell with its subcells flattened."""
+    if name not in cells:
+        raise DatasheetError(f"no .subckt {name} in the circuits")
+    defaults, instances = cells[name]
+    parameters = {**defaults, **(parameters or {})}
+    total = Devices()
+    for place, words in instances:
+        settings = {key.lower(): value for key, value in
+                    (word.split("=", 1) for word in words if "=" in word)}
+        model_name = [word for word in words if "=" not in word][-1]
+        count = size(settings.get("m", "1"), parameters, place)
+        if model_name.startswith("sky130_fd_pr__"):
+            width = size(settings.get("w", "nan"), parameters, place)
+            length = size(settings.get("l", "nan"), parameters, place)
+            if "cap_mim" in model_name:
+                margin = (width + 2 * MIM_MARGIN) * (length + 2 * MIM_MARGIN)
+                total.add(Devices(0.0, width * length, margin), count)
+            else:
+                total.add(Devices(width * length), count)
+        elif model_name.startswith("sky130_fd_sc_"):
+            continue
+        else:
+            passed = {key: value for key, value in settings.items() if key != "m"}
+            total.add(devices(cells, model_name, passed), count)
+    return total
+
+
+def area_rows(cells, drawn):
+    """One row a block, the top cell's own dummies and the whole IP. drawn is div1's drawn area,
+    which sets the factor on transistors and resistors, or None."""
+    parts = {block: devices(cells, block) for block in BLOCKS}
+    whole = devices(cells, "gurlock")
+    own = Devices(whole.drawn - sum(part.drawn for part in parts.values()),
+                  whole.plates - sum(part.plates for part in parts.values()),
+                  whole.footprint - sum(part.footprint for part in parts.values()))
+    factor = None
+    if drawn is not None:
+        factor = (drawn - parts["gurlock_div1"].footprint) / parts["gurlock_div1"].drawn
+
+    def area(name, part):
+        if factor is None:
+            return NOT_IN_RUN
+        if name == "gurlock_div1":
+            return f"{number(drawn)}, drawn"
+        return f"{round(part.estimate(factor), -2):.0f}, estimate"
+
+    rows = [[name, f"{part.drawn:.0f}", f"{part.plates:.0f}", area(name, part)]
+            for name, part in (*parts.items(), ("dummy loads in the top cell", own),
+                               ("gurlock", whole))]
+    return rows, factor
+
+
+def area_text(drawn, source, folder=CIRCUITS):
+    rows, factor = area_rows(read_subcircuits(folder), drawn)
+    header = ["Block", "Transistors and resistors, W times L (um2)", "MIM plates (um2)",
+              "Area (um2)"]
+    text = list_table("Area", header, rows, (30, 20, 20, 30)) + [""]
+    if factor is None:
+        return text + [f"div1's drawn area is {NOT_IN_RUN}, so no block is estimated."]
+    return text + [f"Written by ``python3 -m gurlock.datasheet`` from the schematics in "
+                   f"``{shown(folder)}``, with the factor {factor:.1f} taken from div1's drawn "
+                   f"area of {number(drawn)} um2 ({source})."]
+
+
+# reStructuredText
+
+def list_table(title, header, body, widths):
+    text = [f".. list-table:: {title}", "   :header-rows: 1",
+            f"   :widths: {' '.join(map(str, widths))}", ""]
+    for cells in [header, *body]:
+        text.append(f"   * - {cells[0]}")
+        text += [f"     - {cell}" for cell in cells[1:]]
+    return text
+
+
+def table_text(table, run, div1):
+    header = ["Characteristic", "Conditions", "Min", "Typ (tt)", "Max", "Unit", "Limit", "Source"]
+    body = [[line.name, line.conditions, line.minimum, line.typical, line.maximum,
+             line.unit or DASH, line.limit, line.source] for line in table]
+    text = list_table("Electrical characteristics", header, body, (14, 22, 11, 8, 11, 5, 12, 17))
+    header = ["Point", "Code 0 (MHz)", "Code 15 (MHz)", "Span margin (%)", "Largest step (%)",
+              "Code picked"]
+    text += [""] + list_table("Free-running span at each point", header, trim_rows(run),
+                              (20, 12, 12, 12, 12, 14))
+    folders = " and ".join(f"``{shown(owner.folder)}``" for owner in (run, div1) if owner)
+    text += ["", f"The table was written by ``python3 -m gurlock.datasheet`` from {run.name} "
+             f"({folders})."]
+    if div1 is None:
+        text += ["The div1 configuration's run was not given, so its lines read "
+                 f"\"{NOT_IN_RUN}\"."]
+    hidden = left_out(run)
+    if hidden:
+        text += [f"Rows of the run that the table leaves out: {', '.join(hidden)}."]
+    return text
+
+
+def read_edges(path):
+    """The eight start states of a `make edges` record."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    rows = []
+    for count, line in enumerate(path.read_text().splitlines(), start=1):
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 5 or not re.fullmatch(r"\d+", cells[0]):
+            continue
+        state, errors, edge = (int(finite(cells[index], f"{path}:{count}")) for index in (0, 1, 3))
+        whole, slot = (finite(cells[index], f"{path}:{count}") for index in (2, 4))
+        rows.append((state, errors, whole, edge, slot))
+    if sorted(row[0] for row in rows) != list(range(8)):
+        raise DatasheetError(f"{path} does not hold the eight start states")
+    return sorted(rows)
+
+
+def edges_text(path):
+    header = ["Start state", "Edge errors", "Delay modulo 10 ns (ps)", "Edge",
+              "Delay modulo 1.25 ns (ps)"]
+    if path is None:
+        body = [[NOT_IN_RUN] * 5]
+        note = f"The record of ``make edges`` is {NOT_IN_RUN}."
+    else:
+        body = [[str(state), str(errors), f"{whole:.1f}", str(edge), f"{slot:.1f}"]
+                for state, errors, whole, edge, slot in read_edges(path)]
+        note = (f"Written by ``python3 -m gurlock.datasheet`` from {shown(Path(path))} "
+                "(``make edges``, tt, div1 extracted, rest schematic).")
+    table = list_table("Delay of each output edge at tt", header, body, (12, 12, 22, 8, 22))
+    return table + ["", note]
+
+
+def replace_between(text, markers, body):
+    begin, end = markers
+    found = text.split("\n")
+    starts = [index for index, line in enumerate(found) if line.strip() == begin]
+    stops = [index for index, line in enumerate(found) if line.strip() == end]
+    if len(starts) != 1 or len(stops) != 1 or stops[0] < starts[0]:
+        raise DatasheetError(f"the datasheet needs one '{begin}' line before one '{end}' line")
+    return "\n".join(found[:starts[0] + 1] + [""] + body + [""] + found[stops[0]:])
+
+
+def shown(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+# plots
+
+def rings_at(run, bench, where):
+    rings = []
+    for name, injection in INJECTIONS.items():
+        values = [run.figure(bench, where, f"{name}_{part}_mhz") * 1e6
+                  for part in ("f_free", "f_li_low", "f_li_high")]
+        try:
+            rings.append(model.Ring(name, injection, *values))
+        except model.ModelError as error:
+            raise DatasheetError(f"{bench} at {where}: {error}") from None
+    return rings
+
+
+def relative_delays(delays):
+    """Delay change against the 0% point in ps, unwrapped modulo one edge slot."""
+    centre = delays[0.0]
+    return {detune: math.remainder(value - centre, SLOT_PS) for detune, value in delays.items()}
+
+
+def model_curve(rings, points=201):
+    low, high = model.chain_lock_range(rings)
+    span = high - low
+    detunings = low + span * np.linspace(1e-6, 1 - 1e-6, points)
+    delays = [1e12 * model.output_delay(rings[0], d) for d in detunings]
+    return 100 * detunings, np.array(delays)
+
+
+def plot_start():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt, *plt.subplots(figsize=(7, 4), dpi=100)
+
+
+def plot_title(axes, *parts):
+    lines = [line for part in parts for line in textwrap.wrap(part, 90)]
+    axes.set_title("\n".join(lines), fontsize=9)
+
+
+def plot_save(plt, figure, axes, path):
+    axes.grid(True, lw=0.3)
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+    plt.close(figure)
+    progress(f"wrote {shown(path)}")
+
+
+def plot_trim_law(run, path):
+    codes = range(16)
+    curves = {corner: [run.figure("trim", corner, f"free_code{code:02d}_mhz") for code in codes]
+              for corner in CORNERS}
+    plt, figure, axes = plot_start()
+    for corner, frequencies in curves.items():
+        axes.plot(codes, frequencies, "o-", ms=3, lw=1, label=corner)
+    axes.axhline(100, color="gray", lw=0.8, ls="--", label="100 MHz target")
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("free-running clk_out (MHz)")
+    axes.set_xticks(list(codes))
+    plot_title(axes, f"Trim law, comb off, {run.chain_view()}", run.name)
+    axes.legend(fontsize=8)
+    plot_save(plt, figure, axes, path)
+
+
+def detune_points(run, corner):
+    """{detuning in percent: where} of the detune bench at one corner."""
+    points = {float(conditions_of(where)["detune_pct"]): where for where in run.points("detune")
+              if base_of(where) == corner and "detune_pct" in conditions_of(where)}
+    if sorted(points) != list(DETUNES):
+        raise DatasheetError(f"{run.folder}: the detune bench ran at {sorted(points)}% at "
+                             f"{corner}, not at {list(DETUNES)}%")
+    return points
+
+
+def plot_delay_detune(run, path):
+    plt, figure, axes = plot_start()
+    colours = dict(zip(CORNERS, ("tab:blue", "tab:orange", "tab:green")))
+    markers = dict(zip(CORNERS, ("o", "s", "^")))
+    for corner in CORNERS:
+        delays = {detune: run.figure("detune", where, "delay_ps")
+                  for detune, where in detune_points(run, corner).items()}
+        relative = relative_delays(delays)
+        axes.plot(list(relative), list(relative.values()), markers[corner], color=colours[corner],
+                  ms=7, mfc="none", mew=1.5, label=f"{corner}, transistors")
+
+        # take the model at tt from the model bench, elsewhere from the adler bench if it ran
+        if corner == "tt":
+            rings = rings_at(run, "model", "tt")
+        elif run.has_log("adler", corner):
+            rings = rings_at(run, "adler", corner)
+        else:
+            progress(f"no model curve at {corner}: the adler bench did not run there")
+            continue
+        detunings, curve = model_curve(rings)
+        axes.plot(detunings, curve, "-", color=colours[corner], lw=1, label=f"{corner}, model")
+    axes.set_xlabel("comb detuning (%)")
+    axes.set_ylabel("output delay change (ps)")
+    plot_title(axes, f"Output delay against detuning, transistors {run.chain_view()}, "
+               "model from block simulations", run.name)
+    axes.legend(fontsize=8)
+    plot_save(plt, figure, axes, path)
+
+
+def plot_jitter_transfer(run, path):
+    div1 = rings_at(run, "model", "tt")[0]
+    frequencies = np.geomspace(1e4, 1e9, 400)
+    transfer = model.jitter_transfer(div1, frequencies)
+    complement = model.jitter_complement(div1, frequencies)
+    plt, figure, axes = plot_start()
+    axes.semilogx(frequencies, 20 * np.log10(np.abs(transfer)), label="|H|, comb to output")
+    axes.semilogx(frequencies, 20 * np.log10(np.abs(complement)),
+                  label="|1 - H|, div1 own noise to output")
+    axes.set_ylim(-80, 5)
+    axes.set_xlabel("offset frequency (Hz)")
+    axes.set_ylabel("transfer (dB)")
+    plot_title(axes, "div1 jitter transfer, model at tt", run.name)
+    axes.legend(fontsize=8)
+    plot_save(plt, figure, axes, path)
+
+
+# the datasheet
+
+def generate(folder, div1_folder=None, run_name=None, edges=None, datasheet=DATASHEET,
+             plots=PLOTS, chain_config=CHAIN_CONFIG, div1_config=DIV1_CONFIG):
+    run = Run(folder, chain_config, run_name)
+    progress(f"read {len(run.values)} values of {len(run.rows)} rows from {shown(run.folder)}")
+    div1 = None
+    if div1_folder is not None:
+        div1 = Run(div1_folder, div1_config, run_name and f"{run_name}, div1 configuration")
+        progress(f"read {len(div1.values)} values from {shown(div1.folder)}")
+    table = lines(run, div1)
+    progress(f"{len(table)} characteristics")
+
+    datasheet = Path(datasheet)
+    if not datasheet.is_file():
+        raise DatasheetError(f"{datasheet} is missing")
+    text = replace_between(datasheet.read_text(), TABLES, table_text(table, run, div1))
+    text = replace_between(text, EDGES, edges_text(edges))
+    if div1 is None:
+        text = replace_between(text, AREAS, area_text(None, None))
+    else:
+        text = replace_between(text, AREAS, area_text(div1_area(div1.folder), div1.name))
+
+    # draw every plot before the datasheet changes, so a failure leaves it whole
+    plots = Path(plots)
+    plot_trim_law(run, plots / "trim_law.png")
+    plot_delay_detune(run, plots / "delay_detune.png")
+    plot_jitter_transfer(run, plots / "jitter_transfer.png")
+    datasheet.write_text(text)
+    progress(f"wrote {shown(datasheet)}")
+    return table
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the datasheet's tables and plots from a "
+                                                 "sign-off run of signoff/gurlock.toml")
+    parser.add_argument("run", type=Path, help="the run folder, e.g. build/signoff/gurlock")
+    parser.add_argument("--div1", type=Path, help="the run folder of signoff/div1.toml")
+    parser.add_argument("--run-name", help="the run as the datasheet names it")
+    parser.add_argument("--edges", type=Path, help="the record of make edges (build/edges.txt)")
+    parser.add_argument("--datasheet", type=Path, default=DATASHEET)
+    parser.add_argument("--plots", type=Path, default=PLOTS)
+    arguments = parser.parse_args(argv)
+    try:
+        generate(arguments.run, arguments.div1, arguments.run_name, arguments.edges,
+                 arguments.datasheet, arguments.plots)
+    except (DatasheetError, model.ModelError) as error:
+        print(f"datasheet failed: {error}", file=sys.stderr, flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

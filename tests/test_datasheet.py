@@ -1,0 +1,371 @@
+"""Tests of the datasheet generator."""
+
+import shutil
+import struct
+from pathlib import Path
+
+import pytest
+
+from gurlock import datasheet
+from gurlock.datasheet import Characteristic, DatasheetError, Row
+
+CASES = Path(__file__).parent / "cases"
+SKELETON = """Gurlock
+=======
+
+Text before the table.
+
+.. generated tables begin
+
+old table
+
+.. generated tables end
+
+Text between.
+
+.. edges table begin
+.. edges table end
+
+.. area table begin
+.. area table end
+
+Text after.
+"""
+
+
+@pytest.fixture
+def run_folder(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(CASES / "datasheet_run", folder)
+    (folder / "netlists").mkdir()
+    (folder / "netlists" / "gurlock_div1.spice").write_text("* gurlock_div1, extracted by Magic\n")
+    return folder
+
+
+def chain(folder):
+    return datasheet.Run(folder, datasheet.CHAIN_CONFIG, "the test run")
+
+
+def table_line(table, name):
+    found = [line for line in table if line.name == name]
+    assert len(found) == 1, name
+    return found[0]
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+
+
+def png_size(path):
+    header = path.read_bytes()[:24]
+    assert header[:8] == b"\x89PNG\r\n\x1a\n"
+    return struct.unpack(">II", header[16:24])
+
+
+# reading a run
+
+def test_values_are_read(run_folder):
+    values = datasheet.read_values(run_folder)
+    assert len(values) == 52
+    assert datasheet.Value("duty", "ss_cold", 48.84, "%", "schematic") in values
+
+
+def test_a_missing_values_file_fails(run_folder):
+    (run_folder / "spec" / "values.csv").unlink()
+    with pytest.raises(DatasheetError, match="values.csv is missing"):
+        chain(run_folder)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("duty,ss_cold,48.84,%,schematic", "duty,ss_cold,48.8x,%,schematic"),
+    ("duty,ss_cold,48.84,%,schematic", "duty,ss_cold,nan,%,schematic"),
+    ("duty,ss_cold,48.84,%,schematic", "duty,ss_cold,48.84,%"),
+    ("duty,ss_cold,48.84,%,schematic", "duty,,48.84,%,schematic"),
+    ("row,where,value,unit,netlist", "row,where,value,unit"),
+], ids=["letters", "nan", "short line", "no where", "header"])
+def test_a_garbled_values_line_fails(run_folder, old, new):
+    edit(run_folder / "spec" / "values.csv", old, new)
+    with pytest.raises(DatasheetError):
+        chain(run_folder)
+
+
+def test_a_row_unknown_to_the_configuration_fails(run_folder):
+    with open(run_folder / "spec" / "values.csv", "a") as stream:
+        stream.write("made_up_row,tt,1.0,ps,schematic\n")
+    with pytest.raises(DatasheetError, match="made_up_row"):
+        chain(run_folder)
+
+
+def test_a_missing_row_fails(run_folder):
+    path = run_folder / "spec" / "values.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith("duty,")))
+    with pytest.raises(DatasheetError, match="row duty has no value"):
+        datasheet.lines(chain(run_folder))
+
+
+def test_a_missing_figure_fails(run_folder):
+    edit(run_folder / "spec" / "recover" / "ss_cold" / "command.log", "power_mw = 5.36\n", "")
+    with pytest.raises(DatasheetError, match="no figure power_mw"):
+        datasheet.lines(chain(run_folder))
+
+
+def test_a_garbled_figure_fails(run_folder):
+    edit(run_folder / "spec" / "recover" / "ss_cold" / "command.log", "power_mw = 5.36",
+         "power_mw = 5.3x")
+    with pytest.raises(DatasheetError, match="5.3x"):
+        datasheet.lines(chain(run_folder))
+
+
+def test_a_missing_bench_log_fails(run_folder):
+    shutil.rmtree(run_folder / "spec" / "recover" / "ff_hot_vdd_1.62")
+    with pytest.raises(DatasheetError, match="command.log is missing"):
+        datasheet.lines(chain(run_folder))
+
+
+def test_the_view_follows_the_div1_netlist(run_folder):
+    assert chain(run_folder).chain_view() == "div1 extracted, rest schematic"
+    (run_folder / "netlists" / "gurlock_div1.spice").unlink()
+    (run_folder / "netlists" / "gurlock_div1.schematic.spice").write_text("* gurlock_div1\n")
+    assert chain(run_folder).chain_view() == "schematic"
+    (run_folder / "netlists" / "gurlock_div1.schematic.spice").unlink()
+    with pytest.raises(DatasheetError, match="no netlist of gurlock_div1"):
+        chain(run_folder).chain_view()
+
+
+# min, typical and max
+
+def test_min_typ_max_of_unequal_values(run_folder):
+    table = datasheet.lines(chain(run_folder))
+    duty = table_line(table, "Duty cycle")
+    assert (duty.minimum, duty.typical, duty.maximum) == ("48.84 (ss_cold)", "50.12",
+                                                          "51.3 (ff_hot)")
+
+    # the slowest corner is the highest here, the reverse of the duty's order
+    wake = table_line(table, "Wake settling")
+    assert (wake.minimum, wake.typical, wake.maximum) == ("12.4 (ff_hot)", "19.9", "35.2 (ss_cold)")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_extremes_do_not_depend_on_order(order):
+    row = Row("duty", "recover", 45.0, 55.0)
+    points = {"tt": (50.1, row), "ss_cold": (48.8, row), "ff_hot": (51.3, row)}
+    points = dict(list(points.items())[::order])
+    line = datasheet.summarise(Characteristic("Duty", "into the buffer", "%"), points, "a run")
+    assert (line.minimum, line.typical, line.maximum) == ("48.8 (ss_cold)", "50.1", "51.3 (ff_hot)")
+    assert line.limit == "45 to 55"
+
+
+def test_typical_is_tt_at_band_centre():
+    row = Row("detune", "detune", maximum=0.0)
+    points = {"tt detune_pct=-2.5": (3.0, row), "tt detune_pct=0.0": (1.0, row),
+              "tt detune_pct=2.5": (2.0, row)}
+    line = datasheet.summarise(Characteristic("Errors", "comb detuned", ""), points, "a run")
+    assert line.typical == "1 (missed)"
+    assert line.minimum == "1 (tt detune_pct=0.0, missed)"
+    assert line.maximum == "3 (tt detune_pct=-2.5, missed)"
+
+
+def test_a_value_outside_its_limit_is_marked(run_folder):
+    table = datasheet.lines(chain(run_folder))
+    span = table_line(table, "Trim span margin")
+    assert span.minimum == "-7.29 (ss_cold temp=125, missed)"
+    assert span.maximum == "15.61 (tt)"
+    assert span.limit == "at least 0"
+    sigma = table_line(table, "Delay sigma")
+    assert sigma.typical == "32.93"
+    assert sigma.conditions.endswith("at tt, sigma of 20 samples")
+    stretch = table_line(table, "Delay sigma, stretch")
+    assert (stretch.typical, stretch.limit) == ("32.93 (missed)", "at most 15 (stretch)")
+
+
+def test_a_figure_adds_the_points_without_a_row(run_folder):
+    power = table_line(datasheet.lines(chain(run_folder)), "Power")
+    assert (power.minimum, power.typical, power.maximum) == ("5.36 (ss_cold)", "8",
+                                                             "11.16 (ff_hot)")
+    assert power.limit == "at most 12 at tt"
+    assert "ss_cold temp=125, ff_hot vdd=1.62" in power.conditions
+
+
+def test_limits_that_differ_name_their_points(run_folder):
+    low = table_line(datasheet.lines(chain(run_folder)), "Model chain lock range, low edge")
+    assert low.limit == "at most -10 at tt, at most -2.5 at ff_hot temp=-40"
+    assert low.maximum == "-3.1 (ss_cold temp=125)"
+    assert low.source == "the test run, model"
+
+
+def test_the_div1_run_and_its_area(run_folder):
+    run = chain(run_folder)
+    table = datasheet.lines(run)
+    assert table_line(table, "div1 area").typical == datasheet.NOT_IN_RUN
+    assert table_line(table, "div1 lock errors, alone").typical == datasheet.NOT_IN_RUN
+
+    div1 = datasheet.Run(CASES / "datasheet_div1", datasheet.DIV1_CONFIG, "the div1 run")
+    table = datasheet.lines(run, div1)
+    area = table_line(table, "div1 area")
+    assert (area.typical, area.unit, area.source) == ("10835", "um2", "the div1 run, layout")
+    assert table_line(table, "div1 lock errors, alone").source == "the div1 run, extracted"
+
+
+def test_a_div1_report_without_the_area_fails(tmp_path):
+    shutil.copytree(CASES / "datasheet_div1", tmp_path / "div1")
+    edit(tmp_path / "div1" / "report.json", "gurlock_div1.area_um2", "other.area_um2")
+    with pytest.raises(DatasheetError, match="no gurlock_div1.area_um2"):
+        datasheet.div1_area(tmp_path / "div1")
+
+
+def test_trim_rows_at_each_point(run_folder):
+    rows = datasheet.trim_rows(chain(run_folder))
+    assert [row[0] for row in rows] == ["tt", "ss_cold", "ff_hot", "ss_cold temp=125",
+                                        "ff_hot temp=-40"]
+    assert rows[1] == ["ss_cold", "101.79", "67.41", "1.79", "3.4", "1"]
+    assert rows[3] == ["ss_cold temp=125", "92.71", "62.80", "-7.29", "not swept", "0"]
+    assert rows[4][-1] == "no recover run"
+
+
+def test_a_missing_reach_log_fails(run_folder):
+    shutil.rmtree(run_folder / "spec" / "reach" / "ff_hot_temp_-40")
+    with pytest.raises(DatasheetError, match="ff_hot_temp_-40"):
+        datasheet.trim_rows(chain(run_folder))
+
+
+# plot inputs
+
+def test_relative_delay_unwraps_across_the_slot():
+    # the 0% point sits 10 ps under the 1250 ps wrap and +2.5% lands 15 ps past it
+    assert datasheet.relative_delays({-2.5: 1215.0, 0.0: 1240.0, 2.5: 15.0}) == pytest.approx(
+        {-2.5: -25.0, 0.0: 0.0, 2.5: 25.0})
+    assert datasheet.relative_delays({-2.5: 905.0, 0.0: 880.0, 2.5: 850.0}) == pytest.approx(
+        {-2.5: 25.0, 0.0: 0.0, 2.5: -30.0})
+
+
+def test_rings_from_the_model_bench(run_folder):
+    div1, div2, div3 = datasheet.rings_at(chain(run_folder), "model", "tt")
+    assert (div1.injection, div1.f_free) == (800e6, pytest.approx(397.422e6))
+    assert (div1.lock_low, div1.lock_high) == (pytest.approx(138.33e6), pytest.approx(131.88e6))
+    assert (div2.injection, div3.injection) == (400e6, 200e6)
+
+    # a tone above band centre pulls the output later
+    detunings, delays = datasheet.model_curve([div1, div2, div3])
+    assert detunings[0] == pytest.approx(-17.935, abs=0.01)
+    assert delays[-1] > 0 > delays[0]
+
+
+def test_detune_points_must_hold_three_offsets(run_folder):
+    shutil.rmtree(run_folder / "spec" / "detune" / "tt_detune_pct_2.5")
+    with pytest.raises(DatasheetError, match="tt_detune_pct_2.5"):
+        datasheet.plot_delay_detune(chain(run_folder), run_folder / "plot.png")
+
+
+def test_edges_record_is_read():
+    rows = datasheet.read_edges(CASES / "datasheet_edges.txt")
+    assert [row[0] for row in rows] == list(range(8))
+    assert rows[3] == (3, 0, 4719.8, 3, 969.8)
+
+
+def test_an_edges_record_short_of_a_state_fails(tmp_path):
+    path = tmp_path / "edges.txt"
+    path.write_text((CASES / "datasheet_edges.txt").read_text().replace("| 7 | 0 |", "| x | 0 |"))
+    with pytest.raises(DatasheetError, match="eight start states"):
+        datasheet.read_edges(path)
+
+
+# area estimate
+
+def test_device_areas_of_known_cells():
+    cells = datasheet.read_subcircuits(CASES / "datasheet_circuits")
+    unit = datasheet.devices(cells, "unit")
+    assert (unit.drawn, unit.plates, unit.footprint) == pytest.approx((1.0 + 6.9, 40.0, 13 * 7))
+
+    # a second unit at width 4, twice over, and a kit cell left out
+    pair = datasheet.devices(cells, "pair")
+    assert (pair.drawn, pair.plates, pair.footprint) == pytest.approx(
+        (7.9 + 2 * (2.0 + 6.9), 3 * 40.0, 3 * 91.0))
+    assert pair.estimate(10.0) == pytest.approx(273.0 + 10 * 25.7)
+
+
+def test_a_device_size_that_cannot_be_read_fails(tmp_path):
+    cells = datasheet.read_subcircuits(CASES / "datasheet_circuits")
+    with pytest.raises(DatasheetError, match="depth"):
+        datasheet.devices(cells, "broken")
+    with pytest.raises(DatasheetError, match="no .subckt missing"):
+        datasheet.devices(cells, "missing")
+    (tmp_path / "cells.spice").write_text(
+        (CASES / "datasheet_circuits" / "cells.spice").read_text().replace("W=10 L=4", "W=1O L=4"))
+    with pytest.raises(DatasheetError, match="1O"):
+        datasheet.devices(datasheet.read_subcircuits(tmp_path), "unit")
+
+
+def test_area_estimate_of_the_project_takes_div1_as_drawn():
+    rows, factor = datasheet.area_rows(datasheet.read_subcircuits(), 10835.0)
+    areas = {row[0]: row[3] for row in rows}
+    assert areas["gurlock_div1"] == "10835, drawn"
+    assert factor > 1
+    estimated = [float(area.split(",")[0]) for name, area in areas.items() if name != "gurlock"]
+    whole = float(areas["gurlock"].split(",")[0])
+    assert whole == pytest.approx(sum(estimated), abs=100 * len(estimated))
+    assert datasheet.area_rows(datasheet.read_subcircuits(), None)[0][0][3] == datasheet.NOT_IN_RUN
+
+
+# the whole datasheet
+
+def test_generate_writes_between_the_markers(run_folder, tmp_path):
+    sheet = tmp_path / "datasheet.rst"
+    sheet.write_text(SKELETON)
+    plots = tmp_path / "plots"
+    datasheet.generate(run_folder, CASES / "datasheet_div1", "the test run",
+                       CASES / "datasheet_edges.txt", sheet, plots)
+    text = sheet.read_text()
+    for kept in ("Text before the table.", "Text between.", "Text after."):
+        assert text.count(kept) == 1
+    assert "old table" not in text
+    assert "   * - Duty cycle" in text
+    assert "python3 -m gurlock.datasheet`` from the test run" in text
+    assert "     - 969.8" in text
+    assert "     - 10835, drawn" in text
+    for name in ("trim_law", "delay_detune", "jitter_transfer"):
+        assert png_size(plots / f"{name}.png") == (700, 400)
+
+    # a second run replaces its own output
+    datasheet.generate(run_folder, CASES / "datasheet_div1", "the test run",
+                       CASES / "datasheet_edges.txt", sheet, plots)
+    assert sheet.read_text() == text
+
+
+def test_without_edges_the_record_is_not_in_this_run(run_folder, tmp_path):
+    sheet = tmp_path / "datasheet.rst"
+    sheet.write_text(SKELETON)
+    datasheet.generate(run_folder, None, None, None, sheet, tmp_path / "plots")
+    text = sheet.read_text()
+    assert "The record of ``make edges`` is not in this run." in text
+    assert "div1 configuration's run was not given" in text
+    assert "so no block is estimated" in text
+
+
+def test_a_failed_plot_leaves_the_datasheet_alone(run_folder, tmp_path):
+    sheet = tmp_path / "datasheet.rst"
+    sheet.write_text(SKELETON)
+    edit(run_folder / "spec" / "trim" / "ff_hot" / "command.log", "free_code07_mhz", "free_code7")
+    with pytest.raises(DatasheetError, match="free_code07_mhz"):
+        datasheet.generate(run_folder, None, None, None, sheet, tmp_path / "plots")
+    assert sheet.read_text() == SKELETON
+
+
+def test_the_project_datasheet_holds_the_markers():
+    text = datasheet.DATASHEET.read_text()
+    for marker in (*datasheet.TABLES, *datasheet.EDGES, *datasheet.AREAS):
+        assert text.count(f"\n{marker}\n") == 1, marker
+
+
+def test_a_datasheet_without_markers_fails(run_folder, tmp_path):
+    sheet = tmp_path / "datasheet.rst"
+    sheet.write_text(SKELETON.replace(".. generated tables end\n", ""))
+    with pytest.raises(DatasheetError, match="generated tables"):
+        datasheet.generate(run_folder, None, None, None, sheet, tmp_path / "plots")
+
+
+def test_the_command_exits_non_zero_on_a_missing_run(tmp_path, capsys):
+    assert datasheet.main([str(tmp_path / "nowhere"), "--datasheet", str(tmp_path / "x.rst")]) == 1
+    assert "run folder" in capsys.readouterr().err

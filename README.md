@@ -91,12 +91,16 @@ The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3.11 wit
 |---|---|
 | `make check` | installs the Python packages, runs the tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` (the CI entry, `.ci/run`, calls it) |
 | `make recover` | trims and runs the chain at tt, prints the recovery figures and writes `doc/plots/recover_tt.png` |
-| `make detune DETUNE=2.5`, `make delay`, `make wake`, `make trim` | one chain bench at `CORNER=tt` (or `ss_cold`, `ff_hot`) |
+| `make detune DETUNE=2.5`, `make delay`, `make wake`, `make trim`, `make model` | one chain bench at `CORNER=tt` (or `ss_cold`, `ff_hot`) |
+| `make adler` | the Adler model alone at `CORNER`, from its block simulations, with every parameter and the model's chain lock range |
 | `make block BLOCK=preamp` | one block bench of `benches/blocks/` (`preamp`, `rings`, `div1_lock`, `div1_range`, `div2_range`, `div3_range`, `retimer`) at `CORNER`, which may also name a crossing (`ss_hot_rc`, `ff_cold_rc`, `ff_hot_low`, `ss_cold_low`, `ff_hot_high`, `sf`, `fs`) |
 | `make layout`, `make extract`, `make layout-plot` | draws div1 with Magic into `build/layout/`, extracts it (capacitance only) into `build/extracted/`, and writes `doc/plots/gurlock_div1_layout.png` |
 | `make blocks-full` | each block's shortest bench at every corner and crossing, one table a bench |
 | `make corners-full` | the chain's recover and detune benches at every crossing |
 | `make spread` | the rings' free-running frequency split into its resistor, capacitor, temperature, supply and transistor parts |
+| `make datasheet RUN=... RUN_NAME=...` | writes the tables and plots of `doc/datasheet.rst` from a whole sign-off run's folder and `build/edges.txt` |
+| `make edges` | the delay bench at tt with the rings started in each of their eight states, a row an edge |
+| `make mismatch-long` | the delay bench over 100 fixed seeds at tt, six at a time, with the sigma, its 95% interval and the part that the trim residual explains |
 
 A chain bench takes one to four minutes of one core. A whole `make check` draws and checks div1,
 runs every bench at every corner, the 20-sample mismatch run and the two planted faults, and
@@ -113,13 +117,16 @@ took 28.3 minutes (1698 s) on eight cores in the run above.
 
 ## Trim procedure
 
-Every figure is taken after trim. `gurlock/trim.py` runs 170 ns free-running transients of the
-whole chain with the comb held at zero, refuses a frequency unless the oscillation at `clk_out` is
-steady over its last 120 ns, and picks the code whose frequency lies nearest 100 MHz. It measures
-codes 0 and 15 first, places a guess on the straight line of period against code, and then
-measures the neighbours until the nearest code is enclosed, so a search takes five transients.
-The search and the main transient use the same netlist and seed, so they see the same mismatch
-draw.
+Every figure is taken after trim. `gurlock/trim.py` runs free-running transients of the whole
+chain with the comb held at zero and picks the code whose frequency at `clk_out` lies nearest
+100 MHz. Each free run settles for 20 ns and is sized to hold five whole periods at the
+frequency that the period law expects at its code, and a frequency is refused unless the
+oscillation is steady over that window. The search measures code 5, places its next code on the
+nominal period law and then on the line through the codes measured, and stops once two adjacent
+codes enclose 100 MHz, which takes two to four free runs. The search and the main transient use
+the same netlist and seed, so they see the same mismatch draw. On silicon you do the same: with
+the comb off, measure the free-running frequency at `clk_out` and keep the code nearest 100 MHz.
+The datasheet, `doc/datasheet.rst`, gives the span at each corner.
 
 ## Layout
 
