@@ -190,11 +190,84 @@ earlier reading of the plan for the model.
        comb board.
      - The ``div1_detune`` row of ``signoff/div1.toml``.
    * - 20
-     - The model's lock-range bisection looks for lock edges near 10% detuning through a fixed
-       board filter, which is already 3 dB down at 4%. A chain with a true range of 10% then
-       unlocks near 4.8%, and a model whose divider range is 50% high still agrees within 20%.
-       Above 6.7% the seventh harmonic at the pins is stronger than the eighth.
+     - Behind the fixed band-pass the eighth harmonic at the pins falls to 21 mV at 3.75%
+       detuning and to 8 to 10 mV at 5%, so a lock-range search through the board measures the
+       board. A model whose range is 50% high then still agrees within 12%.
+     - high
+     - The model and its transistor comparison both take a constant 30 mV tone at the pins
+       through the board's 25 ohm source impedance.
+     - The ``model`` bench and the ``model_lock_range`` row, which print both edges of both.
+   * - 21
+     - The preamp had no source degeneration, though the specification names a degenerated pair.
+     - high
+     - The tail is split in two halves and the sources are joined by a res_high_po resistor. The
+       preamp file gives what it buys and the largest gm Rs / 2 that the gain at ss_hot_rc allows.
+     - The preamp block bench at every corner and crossing (``make blocks-full``), and every row
+       that was met before.
+   * - 22
+     - In a divide-by-two stage the locking term is sin 2 theta of the output phase. A model in
+       theta reads f_L 1.93 times too high from a phase at half the range, starts the transistor
+       sweep past the true edge and misses a preamp slip that cuts the range from 13% to 9%. Its
+       jitter-transfer corner is half the true one.
+     - high
+     - The model works in psi, the injection's phase against the output's second harmonic.
+     - ``tests/test_model.py`` on a synthetic divider with a known lock range, and the
+       ``model_lock_range`` row.
+   * - 23
+     - Phase points centred on 800 MHz while the ring sits off centre by the trim residual give
+       sin(psi - psi0) in place of sin psi, so the near edge at ss_cold reads 4.24% against 5.1%,
+       and a step taken from tt leaves the upper point out of lock.
      - medium
-     - The bisection must scale the band-pass centre with the comb, so that the tone near 800 MHz
-       stays 30 mV at the pins, and the model must take the same constant tone.
-     - Not built yet. The ``model_lock_range`` row stands in ``signoff/pending`` with this rule.
+     - The points are centred on twice the ring's own free-running frequency, the step is scaled
+       to the corner, and a point whose phase is not steady is refused.
+     - ``tests/test_model.py`` and ``tests/test_adler.py`` (a residual, a lopsided range, an
+       unsteady point), and the ``adler`` bench.
+   * - 24
+     - div2's phase points at 15% need div1 to carry a 15% tone, which it cannot, so div2 sees a
+       beating injection with no steady phase.
+     - medium
+     - div2 and div3 are measured about 4% from centre, their phase is resolved to a fraction of
+       a degree, and their f_L is printed as extrapolated.
+     - The ``adler`` bench prints every parameter.
+   * - 25
+     - The floors at the RC extremes exceed the tt target. Code 0 leaves div1 9.0% slow at
+       ss_hot_rc, so the detune row at +2.5% needs about +12.6% while the block table gave
+       +10.5%. Degeneration costs range that tail current does not buy back.
+     - high
+     - The worst crossing sets the preamp. Project rows hold the model's chain range to the
+       detune row's 2.5% on the short side at both RC extremes.
+     - The rows ``adler_range_slow_hot``, ``adler_range_fast_cold`` and ``detune_ss_hot_rc``.
+   * - 26
+     - A chain bench trimmed with five 170 ns free runs of about 100 s each under full load, so
+       one bench run cost about 12 CPU minutes, and CI took 41 minutes before the model.
+     - medium
+     - The trim search starts from code 5 and the period law, sizes each free run for the
+       frequency it expects, and stops once two adjacent codes enclose the target. The sweep of
+       16 codes runs as four processes.
+     - ``tests/test_trim.py`` (the nearest code from a poor first guess, a slow code rerun
+       longer), and the CI wall time and CPU minutes in the closing note of each change.
+   * - 27
+     - A chain still locked at 130% of the model's edge bounds the error at 23%, not 30%.
+     - low
+     - The ``model`` bench prints the least error that the sweep supports on each side.
+     - The ``model`` bench.
+   * - 28
+     - The delay sigma of 32.9 ps over 20 samples has a 95% upper bound near 45 ps, above the
+       40 ps limit.
+     - medium
+     - The design aims at 25 ps, and a 100-sample run is recorded with its interval.
+     - The ``delay_sigma`` row and ``make mismatch-long``.
+   * - 29
+     - The retimer block bench included the standard-cell library by an absolute path, so it
+       failed on a machine whose kit is elsewhere.
+     - low
+     - The run folder gets the kit's cells from under ``PDK_ROOT`` beside its header.
+     - ``make block BLOCK=retimer`` on a clean clone.
+   * - 30
+     - On a slower machine with eight runs sharing it, the trim bench's sixteen sequential
+       170 ns free runs passed signoff's 30-minute bench limit, so the chain's sign-off ended in
+       SIGNOFF FAIL.
+     - high
+     - Shorter free runs sized for each code, and the sweep in four processes. No time limit was
+       raised.
+     - The trim bench's time in the CI run, given in the closing note of each change.

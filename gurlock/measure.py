@@ -272,8 +272,8 @@ def span_margin_percent(frequencies, target):
 
 
 def first_slip(edges, tone_period, start, divide=8, tolerance=EDGE_SLOT / 2):
-    """Midpoint time of the first output period after start that differs from divide tone
-    periods by more than tolerance, or None when every period holds.
+    """End time of the first output period after start that differs from divide tone periods
+    by more than tolerance, or None when every period holds.
 
     tone_period(time) gives the tone's period at a time, so a swept tone can be followed.
     """
@@ -287,4 +287,4 @@ def first_slip(edges, tone_period, start, divide=8, tolerance=EDGE_SLOT / 2):
     middles = (edges[:-1] + edges[1:]) / 2
     expected = divide * np.asarray(tone_period(middles), dtype=float)
     slipped = np.nonzero(np.abs(np.diff(edges) - expected) > tolerance)[0]
-    return float(middles[slipped[0]]) if slipped.size else None
+    return float(edges[slipped[0] + 1]) if slipped.size else None

@@ -298,7 +298,7 @@ def test_first_slip_of_a_known_slip():
     """Eight 1.25 ns periods an edge, then one period 700 ps long, then locked again."""
     edges = np.concatenate([np.arange(20) * 10e-9, 190e-9 + 10.7e-9 + np.arange(10) * 10e-9])
     slip = measure.first_slip(edges, lambda time: np.full_like(time, 1.25e-9), 0.0)
-    assert slip == pytest.approx(190e-9 + 10.7e-9 / 2, abs=1e-15)
+    assert slip == pytest.approx(190e-9 + 10.7e-9, abs=1e-15)
 
 
 def test_first_slip_below_the_tolerance_holds():
