@@ -1,64 +1,15 @@
 """Tests of the Adler parameter runs."""
 
 import math
-import sys
-import types
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from gurlock import chain, measure
+from gurlock import adler, chain, measure, model
 from gurlock.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases"
-
-
-def stand_in_model():
-    """A small model with the API of gurlock.model, for a tree that does not hold it yet."""
-    module = types.ModuleType("gurlock.model")
-
-    class ModelError(Exception):
-        pass
-
-    @dataclass
-    class Ring:
-        name: str
-        injection: float
-        f_free: float
-        lock_low: float
-        lock_high: float
-        extrapolated: bool = False
-
-    def lock_half_ranges(delta, psi_low, psi_centre, psi_high):
-        low = -delta / math.sin(psi_low - psi_centre)
-        high = delta / math.sin(psi_high - psi_centre)
-        if not (low > 0 and high > 0):
-            raise ModelError("a half-range is not positive")
-        return low, high
-
-    def ring_lock_edges(ring):
-        return ((2 * ring.f_free - ring.lock_low) / ring.injection - 1,
-                (2 * ring.f_free + ring.lock_high) / ring.injection - 1)
-
-    def chain_lock_range(rings):
-        edges = [ring_lock_edges(ring) for ring in rings]
-        return max(low for low, _ in edges), min(high for _, high in edges)
-
-    for item in (ModelError, Ring, lock_half_ranges, ring_lock_edges, chain_lock_range):
-        setattr(module, item.__name__, item)
-    return module
-
-
-try:
-    from gurlock import model
-except ImportError:
-    model = stand_in_model()
-    sys.modules["gurlock.model"] = model
-
-from gurlock import adler  # noqa: E402
-
 DIV1, DIV2, DIV3 = adler.RINGS
 INJECTION = 800e6
 
