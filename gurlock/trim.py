@@ -9,8 +9,9 @@ TARGET = 100e6
 CODES = range(16)
 
 # free-run length
-# The rings start from their .ic split within 20 ns (code 15 at tt, ss_cold and ss_cold at 125 C),
-# and five whole periods after that fix the frequency to well under 0.1%. A run is sized for the
+# The rings' period is steady from their first or second edge (code 15 from 24 ns at ff_hot), and
+# the window takes whole periods from 20 ns on, so five of them fix the frequency to well under
+# 0.1%. A run is sized for the
 # frequency expected at its code, with a margin, so that a 100 MHz code takes about 86 ns rather
 # than a fixed 170 ns.
 FREE_RUN_SETTLE = 20e-9
