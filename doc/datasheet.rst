@@ -156,8 +156,213 @@ rows. The others are the specification's. A stretch row gates nothing.
 
 .. generated tables begin
 
-The tables are written here by ``python3 -m gurlock.datasheet`` from a sign-off run. They have
-not been written in this tree yet.
+.. list-table:: Electrical characteristics
+   :header-rows: 1
+   :widths: 14 22 11 8 11 5 12 17
+
+   * - Characteristic
+     - Conditions
+     - Min
+     - Typ (tt)
+     - Max
+     - Unit
+     - Limit
+     - Source
+   * - Recovered clock edge errors
+     - comb periods without exactly one output edge, last 200 ns of 400 ns; at tt, ss_cold, ff_hot, ss_cold temp=125
+     - 0
+     - 0
+     - 0
+     - periods
+     - 0
+     - the .ci/run of 2026-12-20 on a clean clone (commit 33402cc), div1 extracted, rest schematic
+   * - Input tone
+     - 800 MHz at the pins, peak differential; at tt, ss_cold, ff_hot
+     - 29.87 (ss_cold)
+     - 29.9
+     - 29.95 (ff_hot)
+     - mV
+     - 29 to 31
+     - the .ci/run of 2026-12-20 on a clean clone (commit 33402cc), div1 extracted, rest schematic
+   * - Detune lock errors
+     - comb at -2.5, 0 and +2.5%, code held, last 200 ns of 600 ns; at tt, ss_cold, ff_hot, ss_cold temp=125, ff_hot vdd=1.62
+     - 0 (tt detune_pct=-2.5)
+     - 0
+     - 20 (ss_cold detune_pct=2.5 temp=125, missed)
+     - periods
+     - 0
+     - the .ci/run of 2026-12-20 on a clean clone (commit 33402cc), div1 extracted, rest schematic
+   * - div1 lock errors, alone
+     - preamp and div1 trimmed to 400 MHz, comb at -2.5, 0 and +2.5%; at tt, ss_cold, ff_hot
+     - 0
+     - 0
+     - 0
+     - periods
+     - 0
+     - the .ci/run of 2026-12-20 on a clean clone (commit 33402cc), div1 configuration, extracted
+   * - Delay sigma
+     - input to output, modulo 1.25 ns, over mismatch; at tt, sigma of 20 samples
+     - –
+     - 22.46
+     - –
+     - ps
+     - at most 40
+     - the .ci/run of 2026-12-20 on a clean clone (commit 33402cc), div1 extracted, rest schematic
+   * - Delay sigma, stretch
+     - as above; at tt, sigma of 20 samples
+     - –
+     - 22.46 (missed)
+     - –
+     - ps
+     - at most 15 (stretch)
+     - the .ci/run of 2026-12-20 on a clean clone (commit 33402cc), div1 extracted, rest schematic
+   * - Wake settling
+     - comb start to the settled phase, within 2% of the period; at tt, ss_cold, ff_hot
+     - 11.6 (ss_cold)
+     - 12.34
+     - 22.14 (ff_hot)
+     - ns
+     - at most 400
+     - the .ci/run of 2026-12-20 on a clean clone (commit 33402cc), div1 extracted, rest schematic
+   * - Duty cycle
+     - at the clkbuf_4 input; at tt, ss_cold, ff_hot
+     - 48.84 (ss_cold)
+     - 49.56
+     - 49.9 (ff_hot)
+     - %
+     - 45 to 55
+     - the .ci/run of 2026-12-20 on a clean clone (commit 33402cc), div1 extracted, rest schematic
+   * - Power
+     - comb on, last 200 ns; at tt, ss_cold, ff_hot, ss_cold temp=125, ff_hot vdd=1.62
+     - 4.801 (ss_cold temp=125)
+     - 7.995
+     - 11.16 (ff_hot)
+     - mW
+     - at most 12 at tt
+     - the .ci/run of 2026-12-20 on a clean clone (commit 33402cc), div1 extracted, rest schematic
+   * - Trim step
+     - largest step between adjacent codes, over the lower frequency; at tt, ss_cold, ff_hot
+     - 2.688 (ff_hot)
+     - 3.162
+     - 3.753 (ss_cold)
+     - %
+     - at most 4
+     - the .ci/run of 2026-12-20 on a clean clone (commit 33402cc), div1 extracted, rest schematic
+   * - Trim span margin
+     - distance of 100 MHz inside the free-running span; at tt, ss_cold, ff_hot, ss_cold temp=125, ff_hot temp=-40
+     - -8.825 (ss_cold temp=125, missed)
+     - 13.69
+     - 13.69 (tt)
+     - %
+     - at least 0
+     - the .ci/run of 2026-12-20 on a clean clone (commit 33402cc), div1 extracted, rest schematic
+   * - Model lock range error
+     - model against the chain, constant 30 mV tone; at tt
+     - –
+     - 10.5
+     - –
+     - %
+     - at most 20
+     - the .ci/run of 2026-12-20 on a clean clone (commit 33402cc), model
+   * - Model chain lock range, low edge
+     - constant 30 mV tone, block simulations at the point; at tt, ss_cold temp=125, ff_hot temp=-40
+     - -18.79 (ss_cold temp=125)
+     - -16.18
+     - -16.18 (tt)
+     - %
+     - at most -10 at tt, at most -2.5 at ff_hot temp=-40
+     - the .ci/run of 2026-12-20 on a clean clone (commit 33402cc), model
+   * - Model chain lock range, high edge
+     - constant 30 mV tone, block simulations at the point; at tt, ss_cold temp=125, ff_hot temp=-40
+     - 0.6783 (ss_cold temp=125, missed)
+     - 14.24
+     - 23.08 (ff_hot temp=-40)
+     - %
+     - at least 10 at tt, at least 2.5 at ss_cold temp=125
+     - the .ci/run of 2026-12-20 on a clean clone (commit 33402cc), model
+   * - Additive jitter
+     - 10 kHz to 10 MHz, estimate from .noise; at tt
+     - –
+     - 324.7 (missed)
+     - –
+     - fs
+     - at most 300 (stretch)
+     - the .ci/run of 2026-12-20 on a clean clone (commit 33402cc), model, estimate from .noise
+   * - Retime margin
+     - div3 transition to the nearest sampling edge; at tt, ss_cold, ff_hot, ss_cold temp=125, ff_hot vdd=1.62
+     - 809.2 (ff_hot vdd=1.62)
+     - 1015
+     - 1081 (ss_cold)
+     - ps
+     - at least 500
+     - the .ci/run of 2026-12-20 on a clean clone (commit 33402cc), div1 extracted, rest schematic
+   * - Preamp gain
+     - 800 MHz, pins to div1 injection; at tt, ss_cold, ff_hot, ss_cold temp=125, ff_hot vdd=1.62
+     - 14.98 (ss_cold temp=125)
+     - 17.37
+     - 17.43 (ss_cold)
+     - dB
+     - none
+     - the .ci/run of 2026-12-20 on a clean clone (commit 33402cc), div1 extracted, rest schematic
+   * - Trim code
+     - picked by the trim search; at tt, ss_cold, ff_hot, ss_cold temp=125, ff_hot vdd=1.62
+     - 0 (ss_cold temp=125)
+     - 5
+     - 9 (ff_hot)
+     - –
+     - none
+     - the .ci/run of 2026-12-20 on a clean clone (commit 33402cc), div1 extracted, rest schematic
+   * - div1 area
+     - bounding box of the drawn cell
+     - –
+     - 10835
+     - –
+     - um2
+     - none
+     - the .ci/run of 2026-12-20 on a clean clone (commit 33402cc), div1 configuration, layout
+
+.. list-table:: Free-running span at each point
+   :header-rows: 1
+   :widths: 20 12 12 12 12 14
+
+   * - Point
+     - Code 0 (MHz)
+     - Code 15 (MHz)
+     - Span margin (%)
+     - Largest step (%)
+     - Code picked
+   * - tt
+     - 113.69
+     - 79.30
+     - 13.69
+     - 3.162
+     - 5
+   * - ss_cold
+     - 103.95
+     - 68.21
+     - 3.954
+     - 3.753
+     - 1
+   * - ff_hot
+     - 121.56
+     - 89.74
+     - 10.26
+     - 2.688
+     - 9
+   * - ss_cold temp=125
+     - 91.17
+     - 60.24
+     - -8.825
+     - not swept
+     - 0
+   * - ff_hot temp=-40
+     - 141.64
+     - 104.30
+     - -4.303
+     - not swept
+     - no recover run
+
+The table was written by ``python3 -m gurlock.datasheet`` from the .ci/run of 2026-12-20 on a clean clone (commit 33402cc) (``/work/clean/build/signoff/gurlock`` and ``/work/clean/build/signoff/div1``).
 
 .. generated tables end
 
@@ -184,14 +389,14 @@ nearest 100 MHz. Following the period line as above takes two to four measuremen
 the comb on. The output locks within the wake settling time.
 
 The span of the bank reaches 100 MHz at all three corners (the table of free-running span at each
-point above). It does not at the two ends of the RC spread, which the three corners pair away. In
-the last recorded sign-off run (commit 247db57, div1 extracted, rest schematic), code 0 ran free at
-92.71 MHz at ss, 1.62 V and 125 C with high res and cap (trim_span_slow_hot, -7.29%), and code 15
-ran at 105.62 MHz at ff, 1.98 V and -40 C with low res and cap (trim_span_fast_cold, -5.62%). Both
-rows stand open in ``signoff/pending``. At those two points the search picks the end code, and the
-dividers' lock range covers the rest. The chain recovers the clock and stays locked at -2.5, 0 and
-+2.5% at the slow end (rows recover_ss_hot_rc and detune_ss_hot_rc) and at the fast end
-(``make corners-full``).
+point above). It does not at the two ends of the RC spread, which the three corners pair away:
+slow silicon at 1.62 V and 125 C with high res and cap (trim_span_slow_hot), and fast silicon at
+1.98 V and -40 C with low res and cap (trim_span_fast_cold). The table above gives both, and both
+rows stand open in ``signoff/pending``. At those two points the search picks the end code, and
+the dividers' lock range covers part of the rest. At the slow end the chain recovers the clock at
+band centre (recover_ss_hot_rc) but does not hold lock with the comb 2.5% fast
+(detune_ss_hot_rc, open in ``signoff/pending``), because div1 runs about 9% slow at code 0 there
+and its lock range above centre is about 9.5%.
 
 Edge ambiguity
 --------------
@@ -217,23 +422,60 @@ from its record, ``build/edges.txt``, by ``python3 -m gurlock.datasheet`` with `
      - Delay modulo 10 ns (ps)
      - Edge
      - Delay modulo 1.25 ns (ps)
-   * - not in this run
-     - not in this run
-     - not in this run
-     - not in this run
-     - not in this run
+   * - 0
+     - 0
+     - 1064.3
+     - 0
+     - 1064.3
+   * - 1
+     - 0
+     - 9815.9
+     - 7
+     - 1065.9
+   * - 2
+     - 0
+     - 8567.2
+     - 6
+     - 1067.2
+   * - 3
+     - 0
+     - 7318.7
+     - 5
+     - 1068.7
+   * - 4
+     - 0
+     - 6069.6
+     - 4
+     - 1069.6
+   * - 5
+     - 0
+     - 4819.3
+     - 3
+     - 1069.3
+   * - 6
+     - 0
+     - 3567.5
+     - 2
+     - 1067.5
+   * - 7
+     - 0
+     - 2315.2
+     - 1
+     - 1065.2
 
-The record of ``make edges`` is not in this run.
+Written by ``python3 -m gurlock.datasheet`` from build/edges.txt (``make edges``, tt, div1 extracted, rest schematic).
 
 .. edges table end
+
+The record comes from an own run of ``make edges`` on the circuits of commit 33402cc. Every start
+locked, the eight starts reached all eight edges, and the delay modulo 1.25 ns spans 5.3 ps.
 
 Area
 ----
 
 The first divider is drawn by ``layout/gurlock_div1.tcl``. The sign-off run of the div1
 configuration reports its bounding box as ``gurlock_div1.area_um2``, 10835 um2 (120.5 by 90.3 um)
-in the last recorded run. The table of electrical characteristics gives the figure of the run that
-it was written from.
+in the CI run of commit 33402cc, which the table of electrical characteristics gives too.
 
 The other blocks are not drawn yet. The areas below are an estimate from their devices in the
 schematics, not from a layout. Each transistor's and resistor's W times L is summed and multiplied
@@ -288,7 +530,7 @@ like div1. It leaves out the clkbuf_4 and the wiring between blocks.
      - 8529
      - 57000, estimate
 
-Written by ``python3 -m gurlock.datasheet`` from the schematics in ``circuits``, with the factor 18.5 taken from div1's drawn area of 10835 um2 (the last recorded sign-off run of the div1 configuration, commit 247db57).
+Written by ``python3 -m gurlock.datasheet`` from the schematics in ``circuits``, with the factor 18.5 taken from div1's drawn area of 10835 um2 (the .ci/run of 2026-12-20 on a clean clone (commit 33402cc), div1 configuration).
 
 .. area table end
 

@@ -561,15 +561,19 @@ On a machine about 1.7 times slower than this one, with the rest of the sign-off
 the trim bench's sixteen sequential 170 ns free runs at tt did not finish inside signoff's
 30-minute bench limit, so ``trim_step`` and ``trim_span`` went unmeasured and the chain's
 sign-off ended in SIGNOFF FAIL. Every chain bench also spent about two thirds of its time in a
-search of five 170 ns free runs. The rings start within 20 ns (code 15 at tt, ss_cold and ss_cold
-at 125 C) and hold their period to 0.05% from the first edge, so a free run now settles for
-20 ns and is sized to hold five whole periods at the frequency that the period law expects at its
+search of five 170 ns free runs. The rings' period is steady from their first or second edge
+(code 15 from 14 ns at tt and 24 ns at ff_hot in the CI run of commit 33402cc, and within 0.05%
+from the first edge at ss_cold in an own run), so a free run now takes its window from 20 ns on and is sized to hold five whole periods at the frequency that the period law expects at its
 code, with a second, longer run where a code runs slower than expected. The search starts at
 code 5, places its next code on the nominal law and then on the line through the codes measured,
 and stops once two adjacent codes enclose 100 MHz. At tt it took two free runs (codes 5 and 6,
 101.000 and 97.980 MHz), and the sweep of the trim bench runs its sixteen codes as four
 processes, which took 7 minutes of wall time and 18 CPU minutes while six other simulations
-shared the machine. It gave a largest step of 3.21% and a span margin of 15.61% at tt.
+shared the machine. It gave a largest step of 3.21% and a span margin of 15.61% at tt. In the
+CI run of commit 33402cc the trim bench still took 10.7 to 12.4 minutes at the three corners while
+the rest of the sign-off run shared the machine, over a third of the 30-minute bench limit, and
+the whole CI took 65 minutes. The wake bench, whose 700 ns transient ran while the three sweeps
+loaded the machine, took 17 to 19 minutes. Both stay listed in ``signoff/pending``.
 
 The repeat test's decks differed by 15 ppm over the shorter window
 ------------------------------------------------------------------
@@ -654,3 +658,72 @@ its +9.5%, so a bank whose fixed part is about 3% smaller would close the row on
 same cut raises every unit's share of the node, which takes the largest step at ss_cold from
 3.81% to about 3.92% against the specification's 4%, and it means redrawing div1's fixed
 gate-oxide capacitors. That change was not tried.
+
+Model against the transistor chain at tt
+----------------------------------------
+The ``model`` bench (own run, ``python3 -m gurlock.run model --corner tt``, div1 extracted, the
+rest schematic, the degenerated preamp) trimmed the chain to code 5 and took div1's
+parameters from its block runs: 397.42 MHz free-running, f_Li 124.3 MHz below and 119.1 MHz
+above. The model's static chain range is -16.18 / +14.24%. Along the 300 ns sweeps its edges
+fall at -17.36 / +15.31%, and the transistor chain's first slips at -16.24 / +13.86%, so
+``lock_range_error_pct`` is 10.5%, under the specification's 20%. A sweep that fast carries the
+phase past the static edge, by about 8% of the range in both. Before the preamp was degenerated
+and the a1 wire estimate was added, the same bench gave 14.1% (model -19.00 / +16.93%, chain
+-16.65 / +16.83%).
+
+The model's delay slope is lower than the chain's. With div1's parameters from the ``adler``
+bench at tt, the model moves the output by -29.9 and +29.7 ps at -2.5 and +2.5%, while the
+``detune`` bench's delay against the tone at the pins moved by -36.8 and +38.7 ps (own runs at
+tt, before the preamp was degenerated). The tone at the pins was 29.5 mV at +2.5%, so the board
+does not explain the 20%. The cause is not traced.
+
+Delay spread after the degenerated preamp
+-----------------------------------------
+The first 25 seeds of ``make mismatch-long`` (the delay bench at tt with mismatch, seeds 1 to 25,
+before the run was stopped for CI) all trimmed to code 5 and gave a delay sigma of 22.4 ps, with
+a 95% interval of 17.5 to 31.1 ps. With the a1 wire estimate, code 5 runs free at 99.5 MHz at tt
+without mismatch, so the samples no longer split between codes 5 and 6, which put about 50 ps
+between them in the CI run of commit 247db57 (32.9 ps). The free-running residual after trim has
+a sigma of 0.32%. The model's slope at tt, from div1's f_Li of 124.3 MHz on the side that a fast
+ring sees, is -12.8 ps per percent of residual, so the trim residual through div1's phase gives
+about 4.1 ps. A straight fit over the samples gives -31.1 ps per percent and 10.0 ps, because
+the mismatch that moves the free-running frequency also moves div1's own delay. The rest,
+20.4 ps, matches the retimer's clock-pair offset over the AC-coupled div1 clock (22.6 ps over 16
+samples in its block bench) with the converter's few picoseconds beside it. The 15 ps stretch
+row therefore needs the retimer's share cut first, by a steeper clock or a larger clock pair.
+
+Eight output edges
+------------------
+``make edges`` ran the delay bench at tt with the rings started in each of their eight states
+(own run, div1 extracted, the rest schematic, trim code 5). Every start locked, the eight starts
+reached all eight output edges, and the delay modulo 1.25 ns ranged over 1064.3 to 1069.6 ps,
+a spread of 5.3 ps. The table is in the datasheet.
+
+Retimer clock bias noise leads the jitter estimate
+--------------------------------------------------
+The additive-jitter estimate at tt is 324.7 fs (``model`` bench, own run), over the 300 fs
+stretch row. Its largest part, 246.6 fs, is the noise of the two 40 kohm res_high_po feeds on
+the retimer's AC-coupled clock gates, 0.37 mV rms over a clock edge of 0.68 V/ns. A larger gate
+capacitance (a bigger coupling MIM) or a steeper clock would cut it. Neither is tried, and the
+stretch row stays listed.
+
+Noise runs in ngspice
+---------------------
+The ``.noise`` decks met three traps. The plot that ``noise`` writes is noise1 or noise2 by the
+analyses run before it, so each deck reads its result with ``setplot previous``. A ``save``
+list left from a transient makes ``.noise`` report no data, so each deck runs ``delete all``
+first, and the noise input source needs an AC value. At a static CMOS threshold the output noise
+carries the stage's whole DC gain (25 mV at the converter output), which is not timing noise, so
+the converter and clkbuf_4 terms are referred to their inputs through their AC gain. res_high_po
+makes 4kT/R in ``.noise`` to within 0.0002% at the three corners. In the model's tests,
+``pytest.approx`` at its default absolute tolerance of 1e-12 let factors of 2 in seconds and
+V^2/Hz pass, so every such comparison now gives a relative tolerance and ``abs=0``.
+
+div2 and div3 phase points carried div1 off its centre
+------------------------------------------------------
+The ``adler`` bench measures div2 and div3 behind div1, so their centre tone is also div1's.
+At tt four times div2's free-running frequency sits 1.7% above twice div1's, at ss_hot_rc eight
+times div3's sits 3.3% below it, and at ff_cold_rc four times div2's sits 4.8% above it. A fixed
+4% step on the followers could therefore push div1 past its lock range at a narrow corner. The
+followers' step is now held so that div1 stays within 70% of its half-ranges, and the bench
+stops with the ring's name where no step fits.

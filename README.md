@@ -29,56 +29,68 @@ the edge in the sampling logic, outside this IP.
 
 ## Results
 
-Every figure below comes from the `.ci/run` of 2026-12-20 on a clean clone (commit 247db57),
+Every figure below comes from the `.ci/run` of 2026-12-20 on a clean clone (commit 33402cc),
 whose `make check` ran `signoff run` on `signoff/div1.toml` and `signoff/gurlock.toml`. Each
 chain bench trims first, then runs the whole chain with every block as transistors: div1 from
 its extracted layout (capacitance only) and the other blocks from their schematics, which
-carry estimated junction areas and wire loads. The worst corner is named.
+carry estimated junction areas and wire loads. The model's figures come from the Adler model,
+whose parameters come from block simulations made in the same run. The worst point is named.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every characteristic with its
+conditions, minimum, typical and maximum, written from the same run.
 
 | row | limit | value | corner | view |
 |---|---|---|---|---|
 | recover_typical: comb periods without exactly one edge at the median phase | 0 | 0 | tt | div1 extracted, rest schematic |
 | recover_corners: the same at every corner | 0 | 0 | tt, ss_cold, ff_hot | div1 extracted, rest schematic |
-| input_tone: 800 MHz at the pins, peak differential | 29 to 31 mV | 29.84 to 29.96 mV | all three | div1 extracted, rest schematic |
+| input_tone: 800 MHz at the pins, peak differential | 29 to 31 mV | 29.87 to 29.95 mV | all three | div1 extracted, rest schematic |
 | detune: lock errors at -2.5%, 0 and +2.5%, code held | 0 | 0 | all three, all three offsets | div1 extracted, rest schematic |
-| delay_sigma: delay modulo 1.25 ns over 20 mismatch samples | at most 40 ps | 32.9 ps | tt | div1 extracted, rest schematic |
-| delay_sigma_stretch | at most 15 ps | 32.9 ps, missed (stretch) | tt | div1 extracted, rest schematic |
-| wake: settling after the comb starts | at most 400 ns | 19.9 ns | tt | div1 extracted, rest schematic |
+| delay_sigma: delay modulo 1.25 ns over 20 mismatch samples | at most 40 ps | 22.46 ps | tt | div1 extracted, rest schematic |
+| delay_sigma_stretch | at most 15 ps | 22.46 ps, missed (stretch) | tt | div1 extracted, rest schematic |
+| wake: settling after the comb starts | at most 400 ns | 22.14 ns | ff_hot | div1 extracted, rest schematic |
 | duty: duty cycle into the clkbuf_4 | 45 to 55% | 48.84% | ss_cold | div1 extracted, rest schematic |
-| power | at most 12 mW | 8.00 mW | tt | div1 extracted, rest schematic |
-| trim_step: largest free-running step | at most 4% | 3.81% | ss_cold | div1 extracted, rest schematic |
-| trim_span: target inside the span | at least 0 | 5.71% | ss_cold | div1 extracted, rest schematic |
+| power | at most 12 mW | 7.995 mW | tt | div1 extracted, rest schematic |
+| trim_step: largest free-running step | at most 4% | 3.753% | ss_cold | div1 extracted, rest schematic |
+| trim_span: target inside the span | at least 0 | 3.954% | ss_cold | div1 extracted, rest schematic |
+| model_lock_range: the model's lock edges against the chain's under a swept 30 mV tone | at most 20% | 10.5% | tt | model against div1 extracted, rest schematic |
+| model_jitter_stretch: additive jitter, 10 kHz to 10 MHz, an estimate from .noise | at most 300 fs | 324.7 fs, missed (stretch) | tt | model |
 | div1_detune: div1 alone behind the preamp, lock errors at -2.5%, 0 and +2.5% | 0 | 0 | all three, all three offsets | div1 extracted |
-| retime_margin_typical, retime_margin (project rows) | at least 500 ps | 1023 ps at tt, 903 ps worst | ff_hot | div1 extracted, rest schematic |
-| detune_ff_hot_low, retime_margin_ff_hot_low (project rows) | 0, at least 500 ps | 0, 879 ps | ff, 1.62 V, 125 C | div1 extracted, rest schematic |
-| recover_ss_hot_rc, detune_ss_hot_rc, retime_margin_ss_hot_rc (project rows) | 0, 0, at least 500 ps | 0, 0, 967 ps | ss, 1.62 V, 125 C | div1 extracted, rest schematic |
-| trim_span_slow_hot (project row) | at least 0 | -7.29%, missed | ss, 1.62 V, 125 C | div1 extracted, rest schematic |
-| trim_span_fast_cold (project row) | at least 0 | -5.62%, missed | ff, 1.98 V, -40 C | div1 extracted, rest schematic |
-| model_lock_range | at most 20% | not built | tt | model |
-| model_jitter_stretch | at most 300 fs | not built | tt | model |
+| retime_margin_typical, retime_margin (project rows) | at least 500 ps | 1015 ps at tt, 859 ps worst | ff_hot | div1 extracted, rest schematic |
+| adler_range_typical_low, adler_range_typical_high (project rows): the model's chain lock range | at most -10%, at least 10% | -16.18%, +14.24% | tt | model |
+| adler_range_fast_cold (project row) | at most -2.5% | -16.34% | ff, 1.98 V, -40 C | model |
+| adler_range_slow_hot (project row) | at least 2.5% | 0.68%, missed | ss, 1.62 V, 125 C | model |
+| detune_ff_hot_low, retime_margin_ff_hot_low (project rows) | 0, at least 500 ps | 0, 809 ps | ff, 1.62 V, 125 C | div1 extracted, rest schematic |
+| recover_ss_hot_rc, retime_margin_ss_hot_rc (project rows) | 0, at least 500 ps | 0, 931 ps | ss, 1.62 V, 125 C | div1 extracted, rest schematic |
+| detune_ss_hot_rc (project row) | 0 | 0 at -2.5% and 0, 20 at +2.5%, missed | ss, 1.62 V, 125 C | div1 extracted, rest schematic |
+| trim_span_slow_hot (project row) | at least 0 | -8.825%, missed | ss, 1.62 V, 125 C | div1 extracted, rest schematic |
+| trim_span_fast_cold (project row) | at least 0 | -4.303%, missed | ff, 1.98 V, -40 C | div1 extracted, rest schematic |
 
 The same run printed these figures without a row. The retimer margin is the distance from each
 div3 transition to the nearest sampling edge, 1.25 ns by design.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| trim code | 5 | 1 | 10 |
-| preamp gain at 800 MHz | 18.2 dB | 18.5 dB | 17.1 dB |
-| retime margin | 1023 ps | 1088 ps | 903 ps |
+| trim code | 5 | 1 | 9 |
+| preamp gain at 800 MHz | 17.37 dB | 17.43 dB | 16.62 dB |
+| retime margin | 1015 ps | 1081 ps | 859 ps |
 | 700 / 900 MHz at the pins | 0.23 / 0.78 mV | 0.23 / 0.78 mV | 0.23 / 0.78 mV |
-| power | 8.00 mW | 5.36 mW | 11.16 mW |
+| power | 7.995 mW | 5.353 mW | 11.16 mW |
 
-The chain also locks at -2.5%, 0 and +2.5% at every crossing of supply, temperature and process
-that the architecture lists (`make corners-full`, with the tables in `doc/design_notes.rst`).
+At tt the model puts the chain's lock edges at -17.36% and +15.31% along the same 300 ns sweeps
+on which the transistor chain first slips at -16.24% and +13.86% (own run of `make model`, the
+same circuits). The output's eight edges, 1.25 ns apart, have the same delay modulo 1.25 ns to
+within 5.3 ps (`make edges`, own run at tt).
 
 The open rows and parts stand in `signoff/pending`, with their reasons. The trim bank does not
 reach 100 MHz at the two ends of the RC spread (slow silicon with high res and cap at 125 C,
-fast silicon with low res and cap at -40 C). The dividers lock over the shortfall there, so the
-chain still recovers the clock at both ends.
+fast silicon with low res and cap at -40 C). At the slow end div1 runs about 9% slow at code 0,
+and with the preamp degenerated as the specification names it, div1's lock range above centre
+(about 9.5%) no longer covers the comb at +2.5%. The model and the chain agree on it. The chain
+still recovers the clock there at band centre.
 
 ![Comb at the pins and recovered clock at tt](doc/plots/recover_tt.png)
 
-The plot is written by `make recover` (tt, div1 extracted, the other blocks schematic).
+The plot is written by `make recover` (an own run at tt, div1 extracted, the other blocks
+schematic).
 
 ## Commands
 
@@ -102,9 +114,12 @@ The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3.11 wit
 | `make edges` | the delay bench at tt with the rings started in each of their eight states, a row an edge |
 | `make mismatch-long` | the delay bench over 100 fixed seeds at tt, six at a time, with the sigma, its 95% interval and the part that the trim residual explains |
 
-A chain bench takes one to four minutes of one core. A whole `make check` draws and checks div1,
-runs every bench at every corner, the 20-sample mismatch run and the two planted faults, and
-took 28.3 minutes (1698 s) on eight cores in the run above.
+A chain bench takes three to ten minutes of one core. A whole `make check` draws and checks div1,
+runs every bench at every corner, the 20-sample mismatch run, the model and the three planted
+faults. In the run above it took 65 minutes of wall time (3913 s) and 458 CPU minutes on eight
+cores, over the 40 minutes that the project aims at. The trim bench took 10.7 to 12.4 minutes of
+that wall time and the wake bench 17 to 19 minutes, inside signoff's 30-minute bench limit on
+this machine, with less room than that on a machine two or three times slower.
 
 ## Ports of `gurlock`
 
@@ -155,8 +170,8 @@ and every chain bench simulates div1 from its extraction.
 | `circuits/` | one block a file, hand-written SPICE, and the top cell `gurlock.spice` |
 | `layout/` | the Magic script that draws div1, and the KLayout script that plots it |
 | `benches/comb_board.spice` | the board band-pass between the comb source and the pins |
-| `benches/blocks/` | plain ngspice decks of single blocks, run by `make block` from a folder holding the corner's `header.spice` and the kit's `.spiceinit` settings |
-| `gurlock/` | the trim procedure, the chain benches, the measurements, and the runners of `make blocks-full`, `make corners-full` and `make spread` |
+| `benches/blocks/` | plain ngspice decks of single blocks, run by `make block` from a folder holding the corner's `header.spice` and the kit's `.spiceinit` settings, and the `.noise` decks of the jitter estimate |
+| `gurlock/` | the trim procedure, the chain benches, the measurements, the Adler model (`model.py`), its block parameter runs (`adler.py`) and noise runs (`noise.py`), the datasheet generator, the records, and the runners of `make blocks-full`, `make corners-full` and `make spread` |
 | `signoff/` | the sign-off configurations of the chain and of the drawn div1, the locked limits and the open items |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the design review table, the design notes and the plots |
+| `doc/` | the datasheet, the design review table, the design notes and the plots |
