@@ -258,11 +258,22 @@ def ramp_edge(corner, code, ramp, name):
 
 def edge_error(model_edge, chain_edge, bound):
     """|model - transistor| / |transistor| in percent, or the least error that a bound allows."""
+    if not (np.isfinite(model_edge) and np.isfinite(chain_edge)) or chain_edge == 0:
+        raise measure.MeasureError(f"no lock-range error from edges {model_edge} and {chain_edge}")
     if bound is None:
         return 100 * abs(model_edge - chain_edge) / abs(chain_edge)
     if bound == "end":
         return max(0.0, 100 * (1 - abs(model_edge) / abs(chain_edge)))
-    return max(0.0, 100 * (abs(model_edge) / abs(chain_edge) - 1))
+    if bound == "start":
+        return max(0.0, 100 * (abs(model_edge) / abs(chain_edge) - 1))
+    raise measure.MeasureError(f"unknown sweep bound {bound!r}")
+
+
+def lock_range_error(model_edges, chain_edges):
+    """Each side's error and the larger of the two; chain_edges holds (edge, bound) pairs."""
+    errors = [edge_error(model_edge, *chain_edge)
+              for model_edge, chain_edge in zip(model_edges, chain_edges, strict=True)]
+    return errors, max(errors)
 
 
 def model_bench(corner):
@@ -284,20 +295,26 @@ def model_bench(corner):
         chain_edges = list(pool.map(lambda pair: ramp_edge(corner, code, *pair),
                                     zip(ramps, ("ramp_low", "ramp_high"))))
 
-    errors = []
+    model_edges = []
     for side, ramp, (chain_edge, bound) in zip(("low", "high"), ramps, chain_edges):
         model_edge = model.ramp_edge(rings, ramp.start, ramp.stop, ramp.settle, ramp.duration)
         if model_edge is None:
             raise chain.SimulationError(f"the model holds lock over the whole {side} sweep")
+        model_edges.append(model_edge)
         figure(f"model_ramp_{side}_pct", 100 * model_edge)
-        if bound:
-            progress(f"model: the transistor chain is {'unlocked at the start' if bound == 'start' else 'locked at the end'} "
-                     f"of the {side} sweep, so its edge lies beyond {100 * chain_edge:+.2f}% and the error "
-                     "printed is the least that the sweep supports")
+        if bound == "start":
+            progress(f"model: the transistor chain is unlocked at the start of the {side} sweep, so "
+                     f"its edge lies inside {100 * chain_edge:+.2f}% and the error printed is the "
+                     "least that the sweep supports")
+        elif bound == "end":
+            progress(f"model: the transistor chain is locked at the end of the {side} sweep, so its "
+                     f"edge lies beyond {100 * chain_edge:+.2f}% and the error printed is the least "
+                     "that the sweep supports")
         figure(f"chain_ramp_{side}_pct", 100 * chain_edge)
-        errors.append(edge_error(model_edge, chain_edge, bound))
-        figure(f"lock_range_error_{side}_pct", errors[-1])
-    figure("lock_range_error_pct", max(errors))
+    errors, worst = lock_range_error(model_edges, chain_edges)
+    for side, error in zip(("low", "high"), errors):
+        figure(f"lock_range_error_{side}_pct", error)
+    figure("lock_range_error_pct", worst)
 
     # additive jitter, an estimate from .noise at operating points
     estimate = noise.estimate(corner, rings[0], code=code, report=progress)

@@ -1,0 +1,48 @@
+"""Tests of the model bench's lock-range error."""
+
+import pytest
+
+from gurlock import bench
+from gurlock.measure import MeasureError
+
+
+def test_error_of_measured_edges():
+    """A model edge at -18% against a chain edge at -16% is 12.5% off, whichever sign."""
+    assert bench.edge_error(-0.18, -0.16, None) == pytest.approx(12.5, rel=1e-12)
+    assert bench.edge_error(0.18, 0.16, None) == pytest.approx(12.5, rel=1e-12)
+    assert bench.edge_error(0.14, 0.16, None) == pytest.approx(12.5, rel=1e-12)
+
+
+def test_error_bounded_by_the_sweep():
+    """A chain locked at the end of a sweep to 13% has its edge beyond it, and one unlocked at
+    the start of a sweep from 7% has its edge inside it."""
+    assert bench.edge_error(0.10, 0.13, "end") == pytest.approx(100 * 3 / 13, rel=1e-12)
+    assert bench.edge_error(-0.10, -0.07, "start") == pytest.approx(100 * 3 / 7, rel=1e-12)
+    assert bench.edge_error(0.14, 0.13, "end") == 0.0
+
+
+def test_worst_side_in_both_orders():
+    low, high = (-0.18, (-0.16, None)), (0.15, (0.14, None))
+    for order in ((low, high), (high, low)):
+        model_edges = [side[0] for side in order]
+        chain_edges = [side[1] for side in order]
+        errors, worst = bench.lock_range_error(model_edges, chain_edges)
+        assert worst == pytest.approx(12.5, rel=1e-12)
+        assert sorted(errors) == pytest.approx([100 / 14, 12.5], rel=1e-12)
+
+
+def test_garbled_edges_fail():
+    with pytest.raises(MeasureError):
+        bench.edge_error(float("nan"), -0.16, None)
+    with pytest.raises(MeasureError):
+        bench.edge_error(-0.18, 0.0, None)
+    with pytest.raises(MeasureError):
+        bench.edge_error(-0.18, -0.16, "middle")
+    with pytest.raises(ValueError):
+        bench.lock_range_error([-0.18], [(-0.16, None), (0.14, None)])
+
+
+def test_ramp_detuning_holds_then_sweeps():
+    ramp = bench.chain.Ramp(0.10, 0.20, settle=100e-9, duration=300e-9)
+    times = [0.0, 100e-9, 250e-9, 400e-9, 500e-9]
+    assert list(ramp.detuning(times)) == pytest.approx([0.10, 0.10, 0.15, 0.20, 0.20], rel=1e-12)
