@@ -107,6 +107,10 @@ Operating conditions
      - 2.5
      - %
 
+The detuning range holds at the three corners and at fast silicon with 1.62 V and 125 C. At slow
+silicon with 1.62 V, 125 C and high res and cap the chain locks at band centre and at -2.5% but
+not at +2.5% (the ``detune`` row at ``ss_cold temp=125`` below, open in ``signoff/pending``).
+
 The characteristics were simulated with a comb of 100 ps pulses with 20 ps edges from a 50 ohm
 source, through a third-order band-pass on the board that ends in a 50 ohm shunt at each pin. The
 tone limits are those of the testbenches, which set the comb once for a 30 mV tone, and the input
