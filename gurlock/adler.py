@@ -276,7 +276,7 @@ Rsupply vdd_board vdd {chain.SUPPLY_RESISTANCE:g}
 
 .control
 set num_threads=1
-option method=gear
+option method={chain.METHOD}
 save {saved}
 tran 1p {stop:.6e} {save_from:.6e} {chain.MAX_STEP:g}
 set wr_singlescale

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 COMB_PERIOD = 10e-9
 # pulse height that puts 30 mV peak differential of 800 MHz at the pins through the board
-COMB_AMPLITUDE = 1.752
+COMB_AMPLITUDE = 1.730
 PULSE_RISE = 20e-12
 PULSE_TOP = 80e-12
 # the pulse centre, from which every input-to-output delay is taken
@@ -25,7 +25,12 @@ START_SPLIT = 0.3
 SUPPLY_RESISTANCE = 0.2
 TRIM_RESISTANCE = 1e3
 CLOCK_WIRE = 100e-15
-MAX_STEP = 20e-12
+# integration
+# Trapezoidal steps of 40 ps give the free-running frequency and the output delay of gear at
+# 20 ps (within 0.01% and 0.5 ps at tt) for two thirds of the CPU, and gear also damps the board's
+# resonators, which cost it 1.2% of the tone.
+METHOD = "trap"
+MAX_STEP = 40e-12
 
 
 class SimulationError(Exception):
@@ -197,7 +202,7 @@ Vlogic vlogic 0 {vdd}
 
 .control
 set num_threads=1
-option method=gear
+option method={METHOD}
 save {probes}
 tran 1p {stimulus.stop:.6e} {stimulus.save_from:.6e} {MAX_STEP:g}
 set wr_singlescale
