@@ -19,10 +19,19 @@ setup:
 test: extract
 	$(PYTHON) -m pytest -v tests
 
+# Every configuration runs at once, each into its own log, because the drawn div1's short run
+# would otherwise hold up the chain's long one. The logs are printed whole once all have ended.
 signoff:
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	@mkdir -p build; status=0; runs=""; \
+	for config in $(CONFIGS); do \
+	  log=build/$$(basename $$config .toml).signoff.log; \
+	  echo "== signoff run $$config, logged to $$log"; \
+	  signoff run $$config > $$log 2>&1 & runs="$$runs $$!:$$config:$$log"; \
+	done; \
+	for run in $$runs; do \
+	  pid=$${run%%:*}; rest=$${run#*:}; config=$${rest%%:*}; log=$${rest#*:}; \
+	  wait $$pid || status=1; \
+	  echo "== signoff run $$config"; cat $$log; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
