@@ -575,6 +575,53 @@ the rest of the sign-off run shared the machine, over a third of the 30-minute b
 the whole CI took 65 minutes. The wake bench, whose 700 ns transient ran while the three sweeps
 loaded the machine, took 17 to 19 minutes. Both stay listed in ``signoff/pending``.
 
+Trapezoidal integration
+-----------------------
+Gear integration at a 20 ps step limit left the chain's sign-off run at 440 to 458 CPU minutes.
+The step limit, not the truncation error, sets the step count there, so a longer limit only
+helps with a method that is more accurate per step. Own runs of one deck at tt and code 5, div1
+extracted, compared the two methods (free run of 106.6 ns, then 300 ns with the comb on):
+
+.. list-table::
+   :header-rows: 1
+
+   * - method and step limit
+     - free-running frequency (MHz)
+     - output delay (ps)
+     - 800 MHz tone at the pins (mV)
+     - CPU of the free run, four side by side (s)
+   * - gear, 10 ps
+     - 99.605
+     - 1028.4
+     - 30.25
+     - 92
+   * - gear, 20 ps
+     - 99.524
+     - 1063.2
+     - 29.90
+     - 49
+   * - trapezoidal, 20 ps
+     - 99.605
+     - 1028.5
+     - 30.29
+     - 54
+   * - trapezoidal, 40 ps
+     - 99.522
+     - 1063.7
+     - 30.37
+     - 32
+
+Every run locked with no edge error and settled 11.2 ns after the comb start. Trapezoidal steps
+of 40 ps reproduce gear at 20 ps in frequency and delay at two thirds of the CPU, so the chain
+and ring decks now use them. Gear also damps the board's resonators, which costs it about 1.2%
+of the tone, so the comb height went from 1.752 to 1.730 V for 30 mV at the pins, and
+``recover`` at tt then gave 29.99 mV with the duty, power, retime margin and preamp gain of the
+last sign-off run (``make recover CORNER=tt``). Both coarse settings put the output about 35 ps
+later than the finer ones, which moves the absolute delays (the eight edges, the delay against
+the tone) but is the same error in every run of one deck. Whether it is exactly the same in
+every mismatch sample was not checked, and the cause of the 35 ps was not traced. About 7 s of
+each ngspice run is spent reading and expanding the netlist, whatever its length.
+
 The repeat test's decks differed by 15 ppm over the shorter window
 ------------------------------------------------------------------
 ``test_free_frequency_repeats_under_mismatch`` was shortened with the trim runs, and the deck with
