@@ -2,12 +2,9 @@
 
 import argparse
 import math
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, replace
-from pathlib import Path
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -16,12 +13,6 @@ from . import bench, chain, kit, measure, model, trim
 CIRCUITS = chain.ROOT / "circuits"
 RING_CELLS = ("gurlock_div1", "gurlock_div2", "gurlock_div3")
 JOBS = 3
-
-# tone at the pins
-# 30 mV a side through 50 ohm into the board's 50 ohm shunt is 30 mV peak differential at the
-# pins behind 25 ohm a side, the board's source impedance at 800 MHz
-TONE_AMPLITUDE = 0.03
-BOARD_RESISTANCE = 50
 
 # free runs of div2 and div3
 # The rings start from their .ic split within 30 ns, and measure.frequency needs seven edges
@@ -126,9 +117,9 @@ def free_circuit(name):
     inputs = "q0p q0n q2p q2n"
     if name == "div2":
         text = BIAS + QUIET.format(resistance="1.33k") + DIV2.format(inputs=inputs) + DIV2_ENDS
-        return chain.Circuit(text=text, start_nodes=("b0",), includes=INCLUDES)
+        return chain.Circuit(text=text, start_nodes=("b0",), includes=INCLUDES, pins=False)
     text = BIAS + QUIET.format(resistance="2.67k") + DIV3.format(inputs=inputs)
-    return chain.Circuit(text=text, start_nodes=("c0",), includes=INCLUDES)
+    return chain.Circuit(text=text, start_nodes=("c0",), includes=INCLUDES, pins=False)
 
 
 @dataclass(frozen=True)
@@ -223,105 +214,15 @@ def locked_phase(time, signal, reference, frequency, start, stop, division=2, li
     return phases[0], drift
 
 
-def point_phase(path, spec, injection, start, stop):
-    """Steady phase of a ring's point from its waveform file."""
-    data = measure.read_wrdata(path)
+def point_phase(data, spec, injection, start, stop):
+    """Steady phase of a ring's point from its waveforms."""
     names = [f"v({net})" for net in (*spec.reference, *spec.output)]
     missing = [name for name in names if name not in data]
     if missing:
-        raise measure.MeasureError(f"{path} lacks {', '.join(missing)}")
+        raise measure.MeasureError(f"the waveforms lack {', '.join(missing)}")
     reference = data[names[0]] - data[names[1]]
     signal = data[names[2]] - data[names[3]]
     return locked_phase(data["time"], signal, reference, injection, start, stop)
-
-
-# decks
-
-def deck(corner, circuit, code, stop, save_from, probes, output, tone=None):
-    """One transient of a circuit at a trim code, the pins driven by a tone where one is given."""
-    vdd = corner.vdd
-    bits = chain.trim_bits(code)
-    trim_sources = "\n".join(
-        f"Vtrim{bit} tsrc{bit} 0 {vdd * level:.4f}\nRtrim{bit} tsrc{bit} trim{bit} "
-        f"{chain.TRIM_RESISTANCE:g}" for bit, level in enumerate(bits))
-    ring_start = "\n".join(f".ic v({node}p)={vdd:.4f} v({node}n)={vdd - chain.START_SPLIT:.4f}"
-                           for node in circuit.start_nodes)
-    includes = "\n".join(f".include {path}" for path in circuit.includes)
-    drive = ""
-    if tone is not None:
-        drive = f"""* tone through 50 ohm into the board's 50 ohm shunt
-Vtonep tonep 0 dc 0 sin(0 {TONE_AMPLITUDE:g} {tone:.9e})
-Vtonen tonen 0 dc 0 sin(0 {-TONE_AMPLITUDE:g} {tone:.9e})
-Rsourcep tonep inp {BOARD_RESISTANCE}
-Rsourcen tonen inn {BOARD_RESISTANCE}
-Rshuntp inp 0 {BOARD_RESISTANCE}
-Rshuntn inn 0 {BOARD_RESISTANCE}
-"""
-    saved = " ".join(probes)
-    return f"""* gurlock ring parameter run
-.include {corner.header}
-.include {corner.netlist}
-{includes}
-
-* supply
-Vsupply vdd_board 0 {vdd}
-Rsupply vdd_board vdd {chain.SUPPLY_RESISTANCE:g}
-
-* trim code from logic through 1 kohm
-{trim_sources}
-
-{drive}
-{circuit.text}
-{ring_start}
-
-.control
-set num_threads=1
-option method={chain.METHOD}
-save {saved}
-tran 1p {stop:.6e} {save_from:.6e} {chain.MAX_STEP:g}
-set wr_singlescale
-set wr_vecnames
-wrdata {output} {saved}
-.endc
-.end
-"""
-
-
-def run_folder(corner, name):
-    """A subfolder of the corner's folder, with the corner's ngspice settings."""
-    folder = Path(corner.folder) / name
-    folder.mkdir(parents=True, exist_ok=True)
-    settings = Path(corner.folder) / ".spiceinit"
-    if settings.exists():
-        shutil.copyfile(settings, folder / ".spiceinit")
-    return folder
-
-
-def simulate(corner, name, text, stop):
-    """Run one deck in its own subfolder and return the path of its waveforms."""
-    folder = run_folder(corner, name)
-    deck_path = folder / f"{name}.sp"
-    output = folder / f"{name}.txt"
-    log = folder / f"{name}.log"
-    if output.exists():
-        output.unlink()
-    deck_path.write_text(text)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise chain.SimulationError(f"ngspice exited {result.returncode} on {deck_path}; see {log}")
-    for line in log.read_text(errors="replace").splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "timestep too small" in lowered:
-            raise chain.SimulationError(f"ngspice reported '{line.strip()}' on {deck_path}")
-    try:
-        data = measure.read_wrdata(output)
-    except measure.MeasureError as error:
-        raise chain.SimulationError(str(error)) from None
-    if data["time"][-1] < stop * (1 - 1e-6):
-        raise chain.SimulationError(f"{deck_path} stopped at {data['time'][-1]:.3e} s of {stop:.3e} s")
-    return output
 
 
 # free runs and phase points
@@ -330,13 +231,11 @@ def free_frequency(corner, spec, code):
     """Free-running output frequency of div2 or div3 at a code."""
     name = f"{spec.name}_free_code{code:02d}"
     probes = tuple(f"v({net})" for net in spec.output)
-    stop = FREE_STOP[spec.name]
-    text = deck(corner, free_circuit(spec.name), code, stop, 0.0, probes, f"{name}.txt")
-    path = simulate(corner, name, text, stop)
-    data = measure.read_wrdata(path)
+    stimulus = chain.Stimulus(code=code, stop=FREE_STOP[spec.name], probes=probes)
+    data = chain.simulate(corner, stimulus, name, free_circuit(spec.name), own_folder=True)
     edges = chain.differential_edges(data, *probes, rising=True)
     try:
-        return measure.frequency(edges, FREE_SETTLE, stop)
+        return measure.frequency(edges, FREE_SETTLE, stimulus.stop)
     except measure.MeasureError as error:
         raise chain.SimulationError(f"{spec.name} at code {code}: {error}") from None
 
@@ -347,11 +246,11 @@ def phase_point(corner, spec, code, free, offset):
     name = f"{spec.name}_code{code:02d}_{100 * offset:+.2f}pct".replace(".", "p")
     probes = tuple(f"v({net})" for net in (*spec.reference, *spec.output))
     stop = POINT_SETTLE + spec.periods * 2 / injection
-    text = deck(corner, locked_circuit(spec.depth), code, stop + 1e-9, POINT_SETTLE - 1e-9,
-                probes, f"{name}.txt", tone=injection * spec.divide)
-    path = simulate(corner, name, text, stop + 1e-9)
+    stimulus = chain.Stimulus(code=code, stop=stop + 1e-9, save_from=POINT_SETTLE - 1e-9,
+                              probes=probes, tone=chain.Tone(injection * spec.divide))
+    data = chain.simulate(corner, stimulus, name, locked_circuit(spec.depth), own_folder=True)
     try:
-        phase, drift = point_phase(path, spec, injection, POINT_SETTLE, stop)
+        phase, drift = point_phase(data, spec, injection, POINT_SETTLE, stop)
     except measure.MeasureError as error:
         raise measure.MeasureError(f"{spec.name} at {100 * offset:+.2f}%: {error}") from None
     return Point(offset, phase, drift)
@@ -432,7 +331,7 @@ def parameters(corner, code, report=print, div1_free=None):
         jobs = {spec.name: pool.submit(free_frequency, corner, spec, code) for spec in (div2, div3)}
         if div1_free is None:
             jobs["div1"] = pool.submit(bench.div1_free_frequency,
-                                       replace(corner, folder=run_folder(corner, "div1_free")), code)
+                                       chain.subfolder(corner, "div1_free"), code)
         free = {name: job.result() for name, job in jobs.items()}
         free.setdefault("div1", div1_free)
         for spec in RINGS:
@@ -468,7 +367,7 @@ def code_for_rings(corner, report=print):
 
     Returns the code and div1's free-running frequency there.
     """
-    search = replace(corner, folder=run_folder(corner, "search"))
+    search = chain.subfolder(corner, "search")
     code, measured = trim.search(corner, report=report, target=bench.DIV1_TARGET,
                                  frequency_of=lambda code: bench.div1_free_frequency(search, code))
     return code, measured[code]

@@ -15,6 +15,7 @@ CIRCUITS = chain.ROOT / "circuits"
 RECOVER_STOP = 400e-9
 DETUNE_STOP = 600e-9
 DELAY_STOP = 300e-9
+DELAY_WINDOW = (DELAY_STOP - 100e-9, DELAY_STOP)
 WAKE_COMB_START = 100e-9
 WAKE_STOP = 700e-9
 WINDOW = 200e-9
@@ -161,16 +162,26 @@ def detune(corner):
     figure("delay_ps", 1e12 * delay)
 
 
+def delay_edges(corner, code, name="delay", start_state=0):
+    """Rising clk_out edges of the delay transient, and the pulse centre that they follow."""
+    stimulus = chain.Stimulus(code=code, stop=DELAY_STOP, save_from=DELAY_STOP - 110e-9,
+                              start_state=start_state)
+    data = chain.simulate(corner, stimulus, name)
+    edges = chain.rising_edges(data, "v(clk_out)", corner.vdd / 2)
+    return edges, stimulus.start + chain.PULSE_CENTRE
+
+
+def slot_delay(edges, reference):
+    """Delay modulo one edge slot over the delay window, folded about DELAY_CENTRE."""
+    return measure.delay_modulo(measure.window(edges, *DELAY_WINDOW), reference, measure.EDGE_SLOT,
+                                DELAY_CENTRE)
+
+
 def delay(corner):
     code = trimmed(corner)
-    stimulus = chain.Stimulus(code=code, stop=DELAY_STOP, save_from=DELAY_STOP - 110e-9)
     progress(f"delay: {DELAY_STOP * 1e9:.0f} ns with the comb on at code {code}")
-    data = chain.simulate(corner, stimulus, "delay")
-    edges = measure.window(chain.rising_edges(data, "v(clk_out)", corner.vdd / 2),
-                           DELAY_STOP - 100e-9, DELAY_STOP)
-    value = measure.delay_modulo(edges, stimulus.start + chain.PULSE_CENTRE, measure.EDGE_SLOT,
-                                 DELAY_CENTRE)
-    figure("delay_ps", 1e12 * value)
+    edges, reference = delay_edges(corner, code)
+    figure("delay_ps", 1e12 * slot_delay(edges, reference))
 
 
 def wake(corner):
@@ -241,7 +252,7 @@ def ramp_edge(corner, code, ramp, name):
     Returns (detuning, bound): bound is None for a measured edge, "start" for a chain already
     unlocked before the sweep begins and "end" for one still locked at its end.
     """
-    stimulus = chain.Stimulus(code=code, stop=ramp.settle + ramp.duration, ramp=ramp,
+    stimulus = chain.Stimulus(code=code, stop=ramp.settle + ramp.duration, tone=ramp,
                               save_from=MODEL_LOCK_TIME - 20e-9)
     progress(f"model: {name} sweep from {100 * ramp.start:+.2f}% to {100 * ramp.stop:+.2f}% "
              f"over {ramp.duration * 1e9:.0f} ns at code {code}")

@@ -1,17 +1,14 @@
 """Each block's shortest bench once at every corner and crossing, as one table."""
 
 import argparse
-import math
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import kit
+from . import kit, measure
 from .chain import ROOT
 
-FIGURE = re.compile(r"^([\w.]+) = (\S+)\s*$")
 BENCHES = ("preamp", "retimer", "rings", "div1_range", "div2_range", "div3_range")
 
 # the figures of each bench that the table shows, with their printed names
@@ -35,20 +32,10 @@ class BlockError(Exception):
 
 def parse(text, bench):
     """The figures a bench printed; a missing or non-finite shown figure is an error."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                continue
-    for name in SHOWN[bench]:
-        if name not in figures:
-            raise BlockError(f"{bench}: no {name} line")
-        if not math.isfinite(figures[name]):
-            raise BlockError(f"{bench}: {name} is {figures[name]}")
-    return figures
+    try:
+        return measure.read_figures(text, SHOWN[bench])
+    except measure.MeasureError as error:
+        raise BlockError(f"{bench}: {error}") from None
 
 
 def short(figures, bench):

@@ -1,8 +1,9 @@
 """Chain transients of the Gurlock top cell in ngspice."""
 
 import os
+import shutil
 import subprocess
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -61,17 +62,26 @@ class Corner:
             raise SimulationError(f"environment variable {missing} is not set") from None
 
 
-# constant tone of the model comparison, 30 mV peak differential at the pins through the board's
-# 25 ohm source impedance at 800 MHz
+# tone at the pins, 15 mV a side behind the board's 25 ohm source impedance at 800 MHz (a 50 ohm
+# source into the board's 50 ohm shunt), which makes 30 mV peak differential at the pins
 TONE_FREQUENCY = 800e6
 TONE_AMPLITUDE = 0.015
 TONE_RESISTANCE = 25.0
 
 
 @dataclass
+class Tone:
+    """A tone held at one frequency."""
+    frequency: float
+
+    def phase_expression(self):
+        return f"2*pi*{self.frequency:.9e}*time"
+
+
+@dataclass
 class Ramp:
-    """A tone at TONE_FREQUENCY x (1 + detuning), held at start for settle and then swept
-    linearly to stop over duration."""
+    """A tone at TONE_FREQUENCY x (1 + detuning), held at start for settle, swept linearly to
+    stop over duration and held there."""
     start: float
     stop: float
     settle: float = 100e-9
@@ -82,10 +92,14 @@ class Ramp:
         return self.start + (self.stop - self.start) * fraction
 
     def phase_expression(self):
-        """Tone phase in radians against ngspice's time, valid up to the end of the sweep."""
+        """Tone phase in radians against ngspice's time."""
         rate = (self.stop - self.start) / (2 * self.duration)
+        end = self.settle + self.duration
+        sweep = f"({rate:.8g}*(time-{self.settle:g})*(time-{self.settle:g}))"
+        # hold the stop frequency after the sweep
+        held = f"({rate * self.duration ** 2:.8g}+{self.stop - self.start:.8g}*(time-{end:g}))"
         return (f"2*pi*{TONE_FREQUENCY:g}*((1+{self.start:.8g})*time"
-                f"+((time>{self.settle:g})?({rate:.8g}*(time-{self.settle:g})*(time-{self.settle:g})):0))")
+                f"+((time>{end:g})?{held}:((time>{self.settle:g})?{sweep}:0)))")
 
 
 @dataclass
@@ -98,7 +112,8 @@ class Stimulus:
     save_from: float = 0.0
     probes: tuple = ("v(clk_out)",)
     extra: list = field(default_factory=list)
-    ramp: Ramp = None
+    # a Tone or a Ramp through the board's source impedance in place of the comb
+    tone: Tone | Ramp = None
     # bit i turns the start split of ring i over, which picks one of the output's eight edges
     start_state: int = 0
 
@@ -124,10 +139,13 @@ def trim_bits(code):
 
 @dataclass
 class Circuit:
-    """Devices between the pins and the probes, and the ring nodes started apart."""
+    """Devices between the pins and the probes, and the ring nodes started apart. A circuit
+    without pins takes no drive, and only one with standard cells gets the logic rail."""
     text: str
     start_nodes: tuple
     includes: tuple = ()
+    pins: bool = True
+    logic_rail: bool = False
 
 
 CHAIN = Circuit(
@@ -139,12 +157,14 @@ xload clk_out 0 0 0 vlogic vlogic load_q sky130_fd_sc_hd__dfxtp_1
 Cwire clk_out 0 {CLOCK_WIRE:g}
 """,
     start_nodes=("xdut.a0", "xdut.b0", "xdut.c0"),
-    includes=(ROOT / "circuits" / "gurlock.spice",))
+    includes=(ROOT / "circuits" / "gurlock.spice",),
+    logic_rail=True)
+COMB_BOARD = ROOT / "benches" / "comb_board.spice"
 
 
 def source(stimulus):
-    """The comb behind the board, or the swept tone through the board's source impedance."""
-    if stimulus.ramp is None:
+    """The comb behind the board, or the tone through the board's source impedance."""
+    if stimulus.tone is None:
         pulse = f"{PULSE_RISE:g} {PULSE_RISE:g} {PULSE_TOP:g} {stimulus.period:.6e}"
         return f"""* comb, antiphase on the two sides of the pin pair
 Vcombp combp 0 PULSE(0 {stimulus.amplitude:.6f} {stimulus.start:.6e} {pulse})
@@ -152,8 +172,8 @@ Vcombn combn 0 PULSE(0 {-stimulus.amplitude:.6f} {stimulus.start:.6e} {pulse})
 xboardp combp inp comb_bandpass
 xboardn combn inn comb_bandpass
 """
-    phase = stimulus.ramp.phase_expression()
-    return f"""* swept tone, antiphase, through the board's source impedance
+    phase = stimulus.tone.phase_expression()
+    return f"""* tone, antiphase, through the board's source impedance
 Btonep tonep 0 V={TONE_AMPLITUDE:g}*sin({phase})
 Btonen tonen 0 V={-TONE_AMPLITUDE:g}*sin({phase})
 Rtonep tonep inp {TONE_RESISTANCE:g}
@@ -179,20 +199,29 @@ def deck(corner, stimulus, output, circuit=CHAIN):
     trim_sources = "\n".join(
         f"Vtrim{bit} tsrc{bit} 0 {vdd * level:.4f}\nRtrim{bit} tsrc{bit} trim{bit} {TRIM_RESISTANCE:g}"
         for bit, level in enumerate(bits))
-    includes = "\n".join(f".include {path}" for path in
-                         (*circuit.includes, ROOT / "benches" / "comb_board.spice"))
+
+    # drive, with the board where the comb drives the pins
+    drive, board = "", ()
+    if circuit.pins:
+        drive = source(stimulus)
+        if stimulus.tone is None:
+            board = (COMB_BOARD,)
+    includes = "\n".join(f".include {path}" for path in (*circuit.includes, *board))
+
+    supply = f"Vsupply vdd_board 0 {vdd}\nRsupply vdd_board vdd {SUPPLY_RESISTANCE:g}"
+    if circuit.logic_rail:
+        supply = f"* supply and logic rail\n{supply}\nVlogic vlogic 0 {vdd}"
+    else:
+        supply = f"* supply\n{supply}"
     probes = " ".join(stimulus.probes)
     return f"""* gurlock transient
 .include {corner.header}
 .include {corner.netlist}
 {includes}
 
-* supply and logic rail
-Vsupply vdd_board 0 {vdd}
-Rsupply vdd_board vdd {SUPPLY_RESISTANCE:g}
-Vlogic vlogic 0 {vdd}
+{supply}
 
-{source(stimulus)}
+{drive}
 * trim code from logic through 1 kohm
 {trim_sources}
 
@@ -213,8 +242,24 @@ wrdata {output} {probes}
 """
 
 
-def simulate(corner, stimulus, name, circuit=CHAIN):
-    """Run one transient in the corner's folder and return its waveforms."""
+def subfolder(corner, name):
+    """The corner moved into a subfolder of its folder, with the corner's ngspice settings."""
+    folder = Path(corner.folder) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    settings = Path(corner.folder) / ".spiceinit"
+    if settings.exists():
+        shutil.copyfile(settings, folder / ".spiceinit")
+    return replace(corner, folder=folder)
+
+
+def simulate(corner, stimulus, name, circuit=CHAIN, own_folder=False):
+    """Run one transient and return its waveforms.
+
+    The run goes in the corner's folder, or with own_folder in a subfolder of that name, so that
+    runs can go side by side.
+    """
+    if own_folder:
+        corner = subfolder(corner, name)
     corner.folder.mkdir(parents=True, exist_ok=True)
     deck_path = corner.folder / f"{name}.sp"
     output = corner.folder / f"{name}.txt"

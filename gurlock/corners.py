@@ -1,16 +1,13 @@
 """Chain runs at the crossings of the supply, temperature and process ranges."""
 
 import argparse
-import os
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from . import kit
 from .chain import ROOT
+from .run import bench_process
 
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 DETUNES = (-2.5, 0.0, 2.5)
 
 
@@ -22,19 +19,10 @@ def runs(corners):
 
 
 def run(corner, bench, percent, folder):
-    command = [sys.executable, "-m", "gurlock.run", bench, "--corner", corner]
-    if percent is not None:
-        command += ["--detune", str(percent)]
-    environment = dict(os.environ, GURLOCK_RUN=str(folder))
-    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    if result.returncode != 0:
-        reason = (result.stderr.strip().splitlines() or ["no message"])[-1]
-        figures["failed"] = reason
+    options = () if percent is None else ("--detune", str(percent))
+    figures, _, failure = bench_process(bench, corner, folder, options)
+    if failure:
+        figures["failed"] = failure
     return figures
 
 

@@ -1,6 +1,7 @@
 """Waveform measurements of the Gurlock benches."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +9,7 @@ import numpy as np
 COMB_PERIOD = 10e-9
 EDGE_SLOT = COMB_PERIOD / 8
 PHASE_TOLERANCE = 0.02
+FIGURE = re.compile(r"^([\w.]+) = (\S+)$")
 
 
 class MeasureError(Exception):
@@ -42,6 +44,29 @@ def read_wrdata(path):
     if np.any(np.diff(time) <= 0):
         raise MeasureError(f"waveform file {path} has time that does not increase")
     return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def read_figures(text, names=()):
+    """The `name = value` lines of a run's output, by name.
+
+    A figure line whose value is not a number is an error, and so is a name of names that is
+    missing or not finite.
+    """
+    figures = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        try:
+            figures[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise MeasureError(f"output line {number} is garbled: {line.strip()!r}") from None
+    for name in names:
+        if name not in figures:
+            raise MeasureError(f"no {name} line in the output")
+        if not math.isfinite(figures[name]):
+            raise MeasureError(f"{name} is {figures[name]}")
+    return figures
 
 
 def _check_trace(time, value):

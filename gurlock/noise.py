@@ -10,16 +10,15 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, measure, model
+from . import chain, kit, measure, model
 from .chain import ROOT
 
 DECKS = ROOT / "benches" / "blocks"
 EXTRACTED = ROOT / "build" / "extracted" / "gurlock_div1.spice"
-FIGURE = re.compile(r"^([\w.]+) = (\S+)\s*$")
 # codes the chain's trim search picks at the locked corners (architecture, Budgets)
 CODES = {"tt": 5, "ss_cold": 1, "ff_hot": 10}
-TONE_AT_PINS = 0.03
-TONE = 800e6
+TONE_AT_PINS = 2 * chain.TONE_AMPLITUDE
+TONE = chain.TONE_FREQUENCY
 RING_NODES = ("o0p", "o0n", "o1p", "o1n", "o2p", "o2n", "o3p", "o3n")
 # top-level instances whose devices make each term's own noise
 OWN = {
@@ -40,24 +39,6 @@ class NoiseError(Exception):
 
 def say(line):
     print(line, flush=True)
-
-
-def read_figures(text, names):
-    """The `name = value` figures a deck printed; a missing or non-finite one is an error."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                continue
-    for name in names:
-        if name not in figures:
-            raise NoiseError(f"no {name} line in the deck's output")
-        if not math.isfinite(figures[name]):
-            raise NoiseError(f"{name} is {figures[name]}")
-    return figures
 
 
 def read_noise(path):
@@ -237,11 +218,20 @@ def edge_slopes(path, vdd):
 
 
 def deck_text(name, code):
-    """A block deck with absolute includes and the given trim code."""
+    """A block deck with absolute includes, the chain benches' board source impedance and the
+    given trim code."""
     path = DECKS / f"{name}.sp"
     if not path.is_file():
         raise NoiseError(f"{path} is missing")
     text = path.read_text().replace("../../", f"{ROOT}/")
+
+    # set the board's source resistors
+    text, count = re.subn(r"^(rsource[pn] \S+ \S+) \S+$", rf"\g<1> {chain.TONE_RESISTANCE:g}",
+                          text, flags=re.M | re.I)
+    if count not in (0, 2):
+        raise NoiseError(f"{path} has {count} board source resistors, not two")
+
+    # set the trim code
     if code is not None:
         text, count = re.subn(r"^\.param code=\d+$", f".param code={code}", text, flags=re.M)
         if count != 1:
@@ -268,8 +258,8 @@ def run_deck(name, folder, code=None, report=say):
 
 
 def check_resistor(text, report=say):
-    figures = read_figures(text, ("res_ohm", "res_expected_nv", "res_noise_nv",
-                                  "res_noise_error_pct"))
+    figures = measure.read_figures(text, ("res_ohm", "res_expected_nv", "res_noise_nv",
+                                          "res_noise_error_pct"))
     error = figures["res_noise_error_pct"]
     report(f"noise: res_high_po {figures['res_ohm']:.1f} ohm makes {figures['res_noise_nv']:.4f} "
            f"nV/rtHz against 4kTR {figures['res_expected_nv']:.4f} ({error:+.4f}%)")
@@ -312,7 +302,7 @@ def terms(corner_name, folder, code=None, header=None, vdd=None, report=say):
         swing_text = swing_run.result()
 
     # take the preamp's whole output density, the 25 ohm source included
-    gain = read_figures(preamp_text, ("gain_800",))["gain_800"]
+    gain = measure.read_figures(preamp_text, ("gain_800",))["gain_800"]
     spectra = read_noise(folder / "noise_preamp.txt")
     preamp_noise = at_frequency(spectra, spectra["onoise_spectrum"] ** 2, TONE)
     own = at_frequency(spectra, block_density(spectra, ("xpreamp",)), TONE)
@@ -322,7 +312,7 @@ def terms(corner_name, folder, code=None, header=None, vdd=None, report=say):
            f"the 25 ohm source, gain {gain:.3f}")
 
     # take one div1 stage's short-circuit current, its node and its swing
-    figures = read_figures(div1_text, ("div1_node_ff", "div1_out_offset_mv"))
+    figures = measure.read_figures(div1_text, ("div1_node_ff", "div1_out_offset_mv"))
     if abs(figures["div1_out_offset_mv"]) > 1:
         raise NoiseError(f"the div1 stage sits {figures['div1_out_offset_mv']:.3f} mV off "
                          "its balanced point")
@@ -330,7 +320,7 @@ def terms(corner_name, folder, code=None, header=None, vdd=None, report=say):
     current = at_frequency(spectra, block_density(spectra, OWN["div1"]), TONE / 2)
     wiring = wiring_capacitance()
     node = 1e-15 * figures["div1_node_ff"] + wiring
-    swing_figures = read_figures(swing_text, ("div1_swing_v", "div1_free_mhz"))
+    swing_figures = measure.read_figures(swing_text, ("div1_swing_v", "div1_free_mhz"))
     swing = swing_figures["div1_swing_v"]
     if not 0.05 < swing < vdd:
         raise NoiseError(f"div1 swings {swing:.4f} V, so the ring has not started")
@@ -343,7 +333,7 @@ def terms(corner_name, folder, code=None, header=None, vdd=None, report=say):
 
     # take the retimer's noise at its clock pair gates and at its output
     slopes = edge_slopes(folder / "noise_retimer_edges.txt", vdd)
-    state = read_figures(retimer_text, ("retimer_clock_gates_mv", "retimer_q_v"))
+    state = measure.read_figures(retimer_text, ("retimer_clock_gates_mv", "retimer_q_v"))
     if abs(state["retimer_clock_gates_mv"]) > 5 or state["retimer_q_v"] < 0.1:
         raise NoiseError(f"the retimer's operating point is not the settled one at the clock "
                          f"crossing: gates {state['retimer_clock_gates_mv']:.3f} mV, "
@@ -356,8 +346,8 @@ def terms(corner_name, folder, code=None, header=None, vdd=None, report=say):
                                 slopes["q"])}
 
     # refer the converter and clkbuf_4 output noise to their inputs
-    gains = read_figures(output_text, ("converter_gain", "buffer_gain", "converter_out_v",
-                                       "buffer_out_v"))
+    gains = measure.read_figures(output_text, ("converter_gain", "buffer_gain",
+                                               "converter_out_v", "buffer_out_v"))
     for name in ("converter_out_v", "buffer_out_v"):
         if not 0.25 * vdd < gains[name] < 0.75 * vdd:
             raise NoiseError(f"{name} is {gains[name]:.4f} V, off the stage's threshold")

@@ -1,9 +1,7 @@
 """Records too long for the sign-off run: the eight output edges and the long mismatch run."""
 
 import argparse
-import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,25 +11,19 @@ from scipy import stats
 
 from . import bench, chain, kit, measure, trim
 from .chain import ROOT
+from .run import bench_process
 
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 PICKED = re.compile(r"^trim: picked code (\d+) at ([\d.]+) MHz")
 
 
 def edge_delay(corner, code, state):
     """Delay of the output modulo the comb period and modulo one edge slot, rings started in
     one of their eight states."""
-    stimulus = chain.Stimulus(code=code, stop=bench.DELAY_STOP, save_from=bench.DELAY_STOP - 110e-9,
-                              start_state=state)
-    data = chain.simulate(corner, stimulus, f"edges_state{state}")
-    start, stop = bench.DELAY_STOP - 100e-9, bench.DELAY_STOP
-    edges = chain.rising_edges(data, "v(clk_out)", corner.vdd / 2)
-    reference = stimulus.start + chain.PULSE_CENTRE
-    errors = measure.edge_errors(edges, reference, chain.COMB_PERIOD, start, stop)
-    edges = measure.window(edges, start, stop)
-    whole = measure.delay_modulo(edges, reference, chain.COMB_PERIOD, chain.COMB_PERIOD / 2)
-    slot = measure.delay_modulo(edges, reference, measure.EDGE_SLOT, bench.DELAY_CENTRE)
-    return errors, whole, slot
+    edges, reference = bench.delay_edges(corner, code, f"edges_state{state}", state)
+    errors = measure.edge_errors(edges, reference, chain.COMB_PERIOD, *bench.DELAY_WINDOW)
+    whole = measure.delay_modulo(measure.window(edges, *bench.DELAY_WINDOW), reference,
+                                 chain.COMB_PERIOD, chain.COMB_PERIOD / 2)
+    return errors, whole, bench.slot_delay(edges, reference)
 
 
 def edges_record(arguments):
@@ -57,21 +49,14 @@ def edges_record(arguments):
 
 def delay_sample(seed, folder):
     """One mismatch sample of the delay bench, trimmed at its own draw."""
-    command = [sys.executable, "-m", "gurlock.run", "delay", "--corner", "tt", "--seed", str(seed),
-               "--mismatch"]
-    environment = dict(os.environ, GURLOCK_RUN=str(Path(folder) / f"seed{seed:03d}"))
-    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    figures, output, failure = bench_process("delay", "tt", Path(folder) / f"seed{seed:03d}",
+                                             ("--seed", str(seed), "--mismatch"))
+    for line in output.splitlines():
         match = PICKED.match(line.strip())
         if match:
             figures["residual_pct"] = 100 * (float(match.group(2)) * 1e6 / trim.TARGET - 1)
-    if result.returncode != 0 or "delay_ps" not in figures or "residual_pct" not in figures:
-        reason = (result.stderr.strip().splitlines() or ["no delay_ps line"])[-1]
-        raise chain.SimulationError(f"seed {seed}: {reason}")
+    if failure or "delay_ps" not in figures or "residual_pct" not in figures:
+        raise chain.SimulationError(f"seed {seed}: {failure or 'no delay_ps line'}")
     return figures
 
 

@@ -2,12 +2,32 @@
 
 import argparse
 import os
+import subprocess
 import sys
 from pathlib import Path
 
 from . import bench, chain, kit, measure
 
 BUILD = Path(os.environ.get("GURLOCK_RUN", chain.ROOT / "build" / "run"))
+
+
+def bench_process(bench, corner, folder, options=()):
+    """Run one bench of this module as a process of its own, its run folders under folder.
+
+    Returns the figures that it printed, its whole output, and the reason that it failed (the last
+    line of its error output) or None.
+    """
+    command = [sys.executable, "-m", "gurlock.run", bench, "--corner", corner, *options]
+    environment = dict(os.environ, GURLOCK_RUN=str(folder))
+    result = subprocess.run(command, cwd=chain.ROOT, env=environment, capture_output=True,
+                            text=True)
+    try:
+        figures = measure.read_figures(result.stdout)
+    except measure.MeasureError as error:
+        return {}, result.stdout, str(error)
+    if result.returncode != 0:
+        return figures, result.stdout, (result.stderr.strip().splitlines() or ["no message"])[-1]
+    return figures, result.stdout, None
 
 
 def plot_recover(folder, image, vdd):

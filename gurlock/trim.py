@@ -46,14 +46,18 @@ def free_run(corner, code, expected=FIRST_EXPECTED):
     stop = free_run_stop(expected)
     for attempt in range(2):
         edges = free_edges(corner, code, stop)
+
+        # count the periods before measuring
+        seen = measure.window(edges, FREE_RUN_SETTLE, stop)
+        periods = seen.size - 1
+        if attempt == 0 and 2 <= periods < FREE_RUN_MINIMUM:
+            stop = free_run_stop(periods / (seen[-1] - seen[0]))
+            continue
+
         try:
             return measure.frequency(edges, FREE_RUN_SETTLE, stop, FREE_RUN_MINIMUM), edges
         except measure.MeasureError as error:
-            seen = measure.window(edges, FREE_RUN_SETTLE, stop)
-            if attempt or "not started" not in str(error) or seen.size < 3:
-                raise chain.SimulationError(f"code {code}: {error}") from None
-            slower = (seen.size - 1) / (seen[-1] - seen[0])
-            stop = free_run_stop(slower)
+            raise chain.SimulationError(f"code {code}: {error}") from None
 
 
 def free_frequency(corner, code, expected=FIRST_EXPECTED):

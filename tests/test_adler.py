@@ -105,7 +105,8 @@ def test_bad_traces_and_windows_fail():
 # waveform files
 
 def test_phase_from_a_waveform_file():
-    phase, drift = adler.point_phase(CASES / "adler_point_good.txt", DIV1, INJECTION, 0.0, 20e-9)
+    data = measure.read_wrdata(CASES / "adler_point_good.txt")
+    phase, drift = adler.point_phase(data, DIV1, INJECTION, 0.0, 20e-9)
     assert phase == pytest.approx(0.7, abs=2e-3)
     assert abs(drift) < 1e-3
 
@@ -114,7 +115,7 @@ def test_phase_from_a_waveform_file():
                                   "no_such_point.txt"])
 def test_bad_waveform_file_fails(name):
     with pytest.raises(MeasureError):
-        adler.point_phase(CASES / name, DIV1, INJECTION, 0.0, 5e-9)
+        adler.point_phase(measure.read_wrdata(CASES / name), DIV1, INJECTION, 0.0, 5e-9)
 
 
 # parameters from phase points
@@ -242,21 +243,44 @@ def test_follower_offset_keeps_div1_inside_each_side(low, high, expected):
 
 def test_decks_drive_each_ring_through_the_ones_before(tmp_path):
     corner = chain.Corner("tt", 1.8, 27, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
-    text = adler.deck(corner, adler.locked_circuit(3), 6, 70e-9, 29e-9, ("v(b0p)",), "point.txt",
-                      tone=4 * 200e6)
+    stimulus = chain.Stimulus(code=6, stop=70e-9, save_from=29e-9, probes=("v(b0p)",),
+                              tone=chain.Tone(4 * 200e6))
+    text = chain.deck(corner, stimulus, "point.txt", adler.locked_circuit(3))
     assert f".include {corner.header}" in text and f".include {corner.netlist}" in text
-    assert "sin(0 0.03 8.000000000e+08)" in text and "sin(0 -0.03 8.000000000e+08)" in text
-    assert "Rshuntp inp 0 50" in text and "Rsourcep tonep inp 50" in text
+    assert "Btonep tonep 0 V=0.015*sin(2*pi*8.000000000e+08*time)" in text
+    assert "Btonen tonen 0 V=-0.015*sin(2*pi*8.000000000e+08*time)" in text
+    assert "Rtonep tonep inp 25" in text and "Rtonen tonen inn 25" in text
+    assert "Vcomb" not in text and str(chain.COMB_BOARD) not in text and "Vlogic" not in text
     for node in ("a0", "b0", "c0"):
         assert f".ic v({node}p)=1.8000 v({node}n)=1.5000" in text
     assert "xdiv2 vdd 0 a0p a0n a2p a2n b0p" in text and "xdiv3 vdd 0 b0p b0n b2p b2n c0p" in text
     assert "Vtrim1 tsrc1 0 1.8000" in text and "Vtrim0 tsrc0 0 0.0000" in text
     assert "wrdata point.txt v(b0p)" in text
 
-    free = adler.deck(corner, adler.free_circuit("div3"), 6, 120e-9, 0.0, ("v(c0p)",), "free.txt")
-    assert "Vtone" not in free and "xdiv1" not in free and "xpreamp" not in free
+    stimulus = chain.Stimulus(code=6, stop=120e-9, probes=("v(c0p)",))
+    free = chain.deck(corner, stimulus, "free.txt", adler.free_circuit("div3"))
+    assert "Btone" not in free and "Vcomb" not in free and str(chain.COMB_BOARD) not in free
+    assert "xdiv1" not in free and "xpreamp" not in free
     assert "xdiv3 vdd 0 q0p q0n q2p q2n c0p" in free
     assert [spec.divide for spec in adler.RINGS] == [1, 2, 4]
+
+
+def test_phase_point_runs_its_tone_in_its_own_folder(monkeypatch):
+    runs = []
+
+    def simulate(corner, stimulus, name, circuit, own_folder=False):
+        runs.append((stimulus, name, circuit, own_folder))
+        time, output, reference = divider(0.35, stop=stimulus.stop)
+        return {"time": time, "v(injp)": reference, "v(injn)": -reference,
+                "v(a0p)": output, "v(a0n)": -output}
+
+    monkeypatch.setattr(chain, "simulate", simulate)
+    point = adler.phase_point(corner=None, spec=DIV1, code=5, free=INJECTION / 2, offset=0.0)
+    stimulus, name, circuit, own_folder = runs[0]
+    print(f"{name}: phase {point.phase:+.5f} rad, drift {point.drift:+.2e} rad")
+    assert point.phase == pytest.approx(0.35, abs=1e-3)
+    assert stimulus.tone.frequency == INJECTION and own_folder and circuit.pins
+    assert stimulus.save_from < adler.POINT_SETTLE < stimulus.stop
 
 
 # the bench

@@ -37,6 +37,35 @@ def test_read_bad_file_fails(name):
         measure.read_wrdata(CASES / name)
 
 
+# printed figures
+
+OUTPUT = """trim: picked code 5 at 99.522 MHz after 2 free runs
+trim_code = 5
+delay: 300 ns with the comb on at code 5
+delay_ps = 968.4
+gurlock_div1.area_um2 = 1.0835e+04
+"""
+
+
+def test_figures_read_back():
+    figures = measure.read_figures(OUTPUT, ("delay_ps",))
+    assert figures == {"trim_code": 5.0, "delay_ps": 968.4, "gurlock_div1.area_um2": 10835.0}
+
+
+@pytest.mark.parametrize("text", [OUTPUT.replace("delay_ps = 968.4\n", ""),
+                                  OUTPUT.replace("delay_ps = 968.4", "delay_ps = "),
+                                  OUTPUT.replace("968.4", "nan")])
+def test_missing_or_non_finite_figure_fails(text):
+    with pytest.raises(MeasureError, match="delay_ps"):
+        measure.read_figures(text, ("delay_ps",))
+
+
+def test_garbled_figure_line_fails():
+    # a garbled figure fails even where nobody asks for it
+    with pytest.raises(MeasureError, match="garbled"):
+        measure.read_figures(OUTPUT.replace("= 5\n", "= 5x\n"), ("delay_ps",))
+
+
 def test_non_finite_trace_fails():
     with pytest.raises(MeasureError):
         measure.crossings([0, 1, 2], [0, np.nan, 1], 0.5)

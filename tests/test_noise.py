@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gurlock import noise
+from gurlock import chain, noise
 from gurlock.noise import NoiseError
 
 CASES = Path(__file__).parent / "cases"
@@ -87,17 +87,6 @@ def test_density_at_a_frequency_outside_the_run_fails():
 
 # printed figures
 
-def test_figures_read_back():
-    text = "Doing analysis\ngain_800 = 8.26782\nnoise line\n"
-    assert noise.read_figures(text, ("gain_800",)) == {"gain_800": 8.26782}
-
-
-@pytest.mark.parametrize("text", ["other = 1\n", "gain_800 = nan\n", "gain_800 = \n"])
-def test_missing_or_garbled_figure_fails(text):
-    with pytest.raises(NoiseError):
-        noise.read_figures(text, ("gain_800",))
-
-
 def test_resistor_check_refuses_a_silent_resistor():
     text = ("res_ohm = 1337.3\nres_expected_nv = 4.7082\nres_noise_nv = 0.0001\n"
             "res_noise_error_pct = -99.99\n")
@@ -163,3 +152,12 @@ def test_deck_takes_the_trim_code():
 def test_deck_without_a_code_refuses_one():
     with pytest.raises(NoiseError):
         noise.deck_text("noise_preamp", 7)
+
+
+@pytest.mark.parametrize("name, code", [("noise_preamp", None), ("noise_div1_swing", 5)])
+def test_decks_take_the_board_source_of_the_chain_benches(monkeypatch, name, code):
+    monkeypatch.setattr(chain, "TONE_RESISTANCE", 33.0)
+    lines = [line.split() for line in noise.deck_text(name, code).splitlines()]
+    sources = [fields for fields in lines if fields and fields[0].lower().startswith("rsource")]
+    assert len(sources) == 2
+    assert all(fields[3] == "33" for fields in sources)

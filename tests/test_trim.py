@@ -58,20 +58,22 @@ def test_search_passes_a_block_frequency_through():
     assert code == 6
 
 
-def test_slow_code_is_rerun_longer(monkeypatch):
-    """A code that runs at 60 MHz where 85 MHz was expected gets one longer run."""
+@pytest.mark.parametrize("running, runs", [(60e6, 2), (85e6, 1)])
+def test_slow_code_is_rerun_longer(monkeypatch, running, runs):
+    """A code that runs at 60 MHz where 85 MHz was expected gets one longer run, and a code that
+    runs as expected none."""
     stops = []
 
     def edges(corner, code, stop):
         stops.append(stop)
-        return np.arange(5e-9, stop, 1 / 60e6)
+        return np.arange(5e-9, stop, 1 / running)
 
     monkeypatch.setattr(trim, "free_edges", edges)
     frequency = trim.free_frequency(corner=None, code=15, expected=85e6)
-    assert frequency == pytest.approx(60e6, rel=1e-9)
-    assert len(stops) == 2
-    assert stops[1] > stops[0]
-    assert stops[1] - trim.FREE_RUN_SETTLE >= (trim.FREE_RUN_MINIMUM + 1) / 60e6
+    assert frequency == pytest.approx(running, rel=1e-9)
+    assert len(stops) == runs
+    assert stops[-1] >= stops[0]
+    assert stops[-1] - trim.FREE_RUN_SETTLE >= (trim.FREE_RUN_MINIMUM + 1) / running
 
 
 def test_rings_that_never_start_fail(monkeypatch):
