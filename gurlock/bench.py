@@ -86,21 +86,27 @@ def figure(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}", flush=True)
 
 
-def trimmed(corner):
-    code, _ = trim.search(corner, report=progress)
+def session(corner):
+    """The chain held in one ngspice process for a bench's trim search and main transient."""
+    return chain.Session(corner, trim.free_stimulus(0, 0.0))
+
+
+def trimmed(corner, held=None):
+    code, _ = trim.search(corner, report=progress, session=held)
     figure("trim_code", code)
     return code
 
 
 def recover(corner):
-    code = trimmed(corner)
     retimer = retimer_probes()
     probes = ("v(clk_out)", "v(inp)", "v(inn)", "v(xdut.injp)", "v(xdut.injn)", "v(xdut.cmos)",
               "i(vsupply)") + retimer["clock"] + retimer["data"]
-    stimulus = chain.Stimulus(code=code, stop=RECOVER_STOP, save_from=RECOVER_STOP - WINDOW - 20e-9,
-                              probes=probes)
-    progress(f"recover: {RECOVER_STOP * 1e9:.0f} ns with the comb on at code {code}")
-    data = chain.simulate(corner, stimulus, "recover")
+    with session(corner) as held:
+        code = trimmed(corner, held)
+        stimulus = chain.Stimulus(code=code, stop=RECOVER_STOP,
+                                  save_from=RECOVER_STOP - WINDOW - 20e-9, probes=probes)
+        progress(f"recover: {RECOVER_STOP * 1e9:.0f} ns with the comb on at code {code}")
+        data = held.run(stimulus, "recover")
     start, stop = RECOVER_STOP - WINDOW, RECOVER_STOP
     time = data["time"]
 
@@ -138,13 +144,14 @@ def detune_percent():
 
 def detune(corner):
     percent = detune_percent()
-    code = trimmed(corner)
-    period = chain.COMB_PERIOD / (1 + percent / 100)
-    stimulus = chain.Stimulus(code=code, period=period, stop=DETUNE_STOP,
-                              save_from=DETUNE_STOP - WINDOW - 20e-9,
-                              probes=("v(clk_out)", "v(inp)", "v(inn)"))
-    progress(f"detune: comb at {period * 1e9:.3f} ns period ({percent:+.1f}%), code {code}")
-    data = chain.simulate(corner, stimulus, "detune")
+    with session(corner) as held:
+        code = trimmed(corner, held)
+        period = chain.COMB_PERIOD / (1 + percent / 100)
+        stimulus = chain.Stimulus(code=code, period=period, stop=DETUNE_STOP,
+                                  save_from=DETUNE_STOP - WINDOW - 20e-9,
+                                  probes=("v(clk_out)", "v(inp)", "v(inn)"))
+        progress(f"detune: comb at {period * 1e9:.3f} ns period ({percent:+.1f}%), code {code}")
+        data = held.run(stimulus, "detune")
     start, stop = DETUNE_STOP - WINDOW, DETUNE_STOP
     edges = chain.rising_edges(data, "v(clk_out)", corner.vdd / 2)
     errors = measure.edge_errors(edges, stimulus.start + chain.PULSE_CENTRE, period, start, stop)
@@ -162,11 +169,14 @@ def detune(corner):
     figure("delay_ps", 1e12 * delay)
 
 
-def delay_edges(corner, code, name="delay", start_state=0):
+def delay_edges(corner, code, name="delay", start_state=0, held=None):
     """Rising clk_out edges of the delay transient, and the pulse centre that they follow."""
     stimulus = chain.Stimulus(code=code, stop=DELAY_STOP, save_from=DELAY_STOP - 110e-9,
                               start_state=start_state)
-    data = chain.simulate(corner, stimulus, name)
+    if held is None:
+        data = chain.simulate(corner, stimulus, name)
+    else:
+        data = held.run(stimulus, name)
     edges = chain.rising_edges(data, "v(clk_out)", corner.vdd / 2)
     return edges, stimulus.start + chain.PULSE_CENTRE
 
@@ -178,18 +188,21 @@ def slot_delay(edges, reference):
 
 
 def delay(corner):
-    code = trimmed(corner)
-    progress(f"delay: {DELAY_STOP * 1e9:.0f} ns with the comb on at code {code}")
-    edges, reference = delay_edges(corner, code)
+    with session(corner) as held:
+        code = trimmed(corner, held)
+        progress(f"delay: {DELAY_STOP * 1e9:.0f} ns with the comb on at code {code}")
+        edges, reference = delay_edges(corner, code, held=held)
     figure("delay_ps", 1e12 * slot_delay(edges, reference))
 
 
 def wake(corner):
-    code = trimmed(corner)
-    stimulus = chain.Stimulus(code=code, start=WAKE_COMB_START, stop=WAKE_STOP,
-                              save_from=WAKE_COMB_START - 10e-9)
-    progress(f"wake: free run to {WAKE_COMB_START * 1e9:.0f} ns, comb on to {WAKE_STOP * 1e9:.0f} ns")
-    data = chain.simulate(corner, stimulus, "wake")
+    with session(corner) as held:
+        code = trimmed(corner, held)
+        stimulus = chain.Stimulus(code=code, start=WAKE_COMB_START, stop=WAKE_STOP,
+                                  save_from=WAKE_COMB_START - 10e-9)
+        progress(f"wake: free run to {WAKE_COMB_START * 1e9:.0f} ns, comb on to "
+                 f"{WAKE_STOP * 1e9:.0f} ns")
+        data = held.run(stimulus, "wake")
     edges = chain.rising_edges(data, "v(clk_out)", corner.vdd / 2)
     settle = measure.settle_time(edges, WAKE_COMB_START, WAKE_COMB_START + chain.PULSE_CENTRE,
                                  stimulus.period)
@@ -290,7 +303,8 @@ def lock_range_error(model_edges, chain_edges):
 def model_bench(corner):
     from . import adler, model, noise
 
-    code = trimmed(corner)
+    with session(corner) as held:
+        code = trimmed(corner, held)
     rings = adler.parameters(corner, code, report=progress)
     for ring in rings:
         figure(f"{ring.name}_f_free_mhz", ring.f_free / 1e6, 6)

@@ -1,6 +1,7 @@
 """Chain transients of the Gurlock top cell in ngspice."""
 
 import os
+import re
 import shutil
 import subprocess
 from dataclasses import dataclass, field, replace
@@ -181,12 +182,8 @@ Rtonen tonen inn {TONE_RESISTANCE:g}
 """
 
 
-def deck(corner, stimulus, output, circuit=CHAIN):
-    """Return the text of one transient deck.
-
-    Decks of one corner and sample differ only in source values, so every run sees the same
-    mismatch draw and the trim search and the main transient agree.
-    """
+def netlist(corner, stimulus, circuit=CHAIN):
+    """Return the circuit part of a transient deck, from its title to its ring start."""
     vdd = corner.vdd
     bits = trim_bits(stimulus.code)
     ring_start = []
@@ -213,7 +210,6 @@ def deck(corner, stimulus, output, circuit=CHAIN):
         supply = f"* supply and logic rail\n{supply}\nVlogic vlogic 0 {vdd}"
     else:
         supply = f"* supply\n{supply}"
-    probes = " ".join(stimulus.probes)
     return f"""* gurlock transient
 .include {corner.header}
 .include {corner.netlist}
@@ -228,18 +224,29 @@ def deck(corner, stimulus, output, circuit=CHAIN):
 {circuit.text}
 {chr(10).join(stimulus.extra)}
 {ring_start}
-
-.control
-set num_threads=1
-option method={METHOD}
-save {probes}
-tran 1p {stimulus.stop:.6e} {stimulus.save_from:.6e} {MAX_STEP:g}
-set wr_singlescale
-set wr_vecnames
-wrdata {output} {probes}
-.endc
-.end
 """
+
+
+def commands(stimulus, output):
+    """ngspice commands of one transient that writes its probes to output."""
+    probes = " ".join(stimulus.probes)
+    return ["set num_threads=1",
+            f"option method={METHOD}",
+            f"save {probes}",
+            f"tran 1p {stimulus.stop:.6e} {stimulus.save_from:.6e} {MAX_STEP:g}",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"wrdata {output} {probes}"]
+
+
+def deck(corner, stimulus, output, circuit=CHAIN):
+    """Return the text of one transient deck.
+
+    Decks of one corner and sample differ only in source values, so every run sees the same
+    mismatch draw and the trim search and the main transient agree.
+    """
+    control = "\n".join(commands(stimulus, output))
+    return f"{netlist(corner, stimulus, circuit)}\n.control\n{control}\n.endc\n.end\n"
 
 
 def subfolder(corner, name):
@@ -270,20 +277,124 @@ def simulate(corner, stimulus, name, circuit=CHAIN, own_folder=False):
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=corner.folder,
                                 stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {deck_path}; see {log}")
+    check_log(log.read_text(errors="replace"), deck_path)
+    return waveforms(output, stimulus, deck_path)
+
+
+# ngspice's prompt in pipe mode, ahead of the echo of each command
+PROMPT = re.compile(r"^ngspice \d+ -> ")
+
+
+def check_log(text, where):
+    """Raise on an error that ngspice reported in its output."""
     for line in text.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "timestep too small" in lowered:
-            raise SimulationError(f"ngspice reported '{line.strip()}' on {deck_path}")
+        lowered = PROMPT.sub("", line).lower()
+        if (lowered.startswith("error") or "timestep too small" in lowered
+                or "no such command" in lowered):
+            raise SimulationError(f"ngspice reported '{line.strip()}' on {where}")
+
+
+def waveforms(output, stimulus, where):
+    """The probes that a run wrote, refused where the run stopped short."""
     try:
         data = measure.read_wrdata(output)
     except measure.MeasureError as error:
         raise SimulationError(str(error)) from None
     if data["time"][-1] < stimulus.stop * (1 - 1e-6):
-        raise SimulationError(f"{deck_path} stopped at {data['time'][-1]:.3e} s of {stimulus.stop:.3e} s")
+        raise SimulationError(f"{where} stopped at {data['time'][-1]:.3e} s of {stimulus.stop:.3e} s")
     return data
+
+
+class Session:
+    """One ngspice process that holds a circuit, and with it one mismatch draw, for every comb
+    transient of a bench.
+
+    The netlist is read and expanded once, which takes several seconds of each run, and each run
+    then alters the trim sources and the comb before its transient. Every run leaves its commands
+    and its output beside its waveforms, as simulate does.
+    """
+
+    def __init__(self, corner, stimulus, name="session", circuit=CHAIN):
+        if stimulus.tone is not None or not circuit.pins:
+            raise SimulationError("a session drives its circuit from the comb")
+        self.corner, self.circuit = corner, circuit
+        self.start_state, self.extra = stimulus.start_state, list(stimulus.extra)
+        self.count = 0
+        corner.folder.mkdir(parents=True, exist_ok=True)
+        self.path = corner.folder / f"{name}.sp"
+        self.path.write_text(netlist(corner, stimulus, circuit) + "\n.end\n")
+        self.process = subprocess.Popen(["ngspice", "-p", self.path.name], cwd=corner.folder,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True)
+        text = self._send([])
+        (corner.folder / f"{name}.log").write_text(text)
+        check_log(text, self.path)
+
+    def _send(self, lines):
+        """Send commands and return ngspice's output up to a marker echoed after them."""
+        self.count += 1
+        marker = f"gurlock-session-{self.count}"
+        try:
+            self.process.stdin.write("".join(f"{line}\n" for line in (*lines, f"echo {marker}")))
+            self.process.stdin.flush()
+        except OSError as error:
+            raise SimulationError(f"ngspice on {self.path} took no commands: {error}") from None
+        output = []
+        for line in self.process.stdout:
+            if line.strip() == marker:
+                return "".join(output)
+            output.append(line)
+        raise SimulationError(f"ngspice on {self.path} ended; its last lines: {''.join(output[-5:])}")
+
+    def run(self, stimulus, name):
+        """Run one transient of the held circuit and return its waveforms."""
+        if stimulus.tone is not None:
+            raise SimulationError("a session runs the comb alone")
+        if stimulus.start_state != self.start_state or list(stimulus.extra) != self.extra:
+            raise SimulationError("a session's ring start and extra lines are fixed when it opens")
+        folder = self.corner.folder
+        output = folder / f"{name}.txt"
+        if output.exists():
+            output.unlink()
+
+        # trim code and comb of this run
+        vdd = self.corner.vdd
+        lines = [f"alter vtrim{bit} dc = {vdd * level:.4f}"
+                 for bit, level in enumerate(trim_bits(stimulus.code))]
+        for side, sign in (("p", 1), ("n", -1)):
+            lines.append(f"alter @vcomb{side}[pulse] = [ 0 {sign * stimulus.amplitude:.6f} "
+                         f"{stimulus.start:.6e} {PULSE_RISE:g} {PULSE_RISE:g} {PULSE_TOP:g} "
+                         f"{stimulus.period:.6e} ]")
+        lines += commands(stimulus, output.name)
+        lines.append("destroy all")
+
+        record = folder / f"{name}.sp"
+        record.write_text(f"* run in the session of {self.path.name}\n" + "\n".join(lines) + "\n")
+        text = self._send(lines)
+        (folder / f"{name}.log").write_text(text)
+        check_log(text, record)
+        return waveforms(output, stimulus, record)
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except OSError:
+                pass
+            try:
+                self.process.wait(timeout=30)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
 
 
 def retimer_nets():

@@ -22,7 +22,7 @@ EXPECTED_MARGIN = 0.92
 FIRST_EXPECTED = 90e6
 # The nominal period law, 3.5% of the code 0 period a code, guesses before a second code is known.
 NOMINAL_SLOPE = 0.035
-# the sweep's codes run as this many ngspice processes at once
+# the sweep's codes run in this many ngspice sessions at once
 SWEEP_JOBS = 4
 
 
@@ -30,14 +30,22 @@ def free_run_stop(expected):
     return FREE_RUN_SETTLE + FREE_RUN_PERIODS / (EXPECTED_MARGIN * expected)
 
 
-def free_edges(corner, code, stop):
-    """Rising clk_out edges of a free run at one code, with the comb held at zero."""
-    stimulus = chain.Stimulus(code=code, amplitude=0.0, stop=stop)
-    data = chain.simulate(corner, stimulus, f"free_code{code:02d}")
+def free_stimulus(code, stop):
+    """A free run at one code, with the comb held at zero."""
+    return chain.Stimulus(code=code, amplitude=0.0, stop=stop)
+
+
+def free_edges(corner, code, stop, session=None):
+    """Rising clk_out edges of a free run, in the bench's session where it has one."""
+    stimulus, name = free_stimulus(code, stop), f"free_code{code:02d}"
+    if session is None:
+        data = chain.simulate(corner, stimulus, name)
+    else:
+        data = session.run(stimulus, name)
     return chain.rising_edges(data, "v(clk_out)", corner.vdd / 2)
 
 
-def free_run(corner, code, expected=FIRST_EXPECTED):
+def free_run(corner, code, expected=FIRST_EXPECTED, session=None):
     """Free-running frequency and clk_out edges at one code.
 
     A run that holds too few periods because the code runs slower than expected is repeated once,
@@ -45,7 +53,7 @@ def free_run(corner, code, expected=FIRST_EXPECTED):
     """
     stop = free_run_stop(expected)
     for attempt in range(2):
-        edges = free_edges(corner, code, stop)
+        edges = free_edges(corner, code, stop, session)
 
         # count the periods before measuring
         seen = measure.window(edges, FREE_RUN_SETTLE, stop)
@@ -60,8 +68,8 @@ def free_run(corner, code, expected=FIRST_EXPECTED):
             raise chain.SimulationError(f"code {code}: {error}") from None
 
 
-def free_frequency(corner, code, expected=FIRST_EXPECTED):
-    return free_run(corner, code, expected)[0]
+def free_frequency(corner, code, expected=FIRST_EXPECTED, session=None):
+    return free_run(corner, code, expected, session)[0]
 
 
 def period_line(measured, target=TARGET):
@@ -81,20 +89,21 @@ def period_line(measured, target=TARGET):
     return 1 / measured[first] - slope * first, slope
 
 
-def search(corner, report=print, frequency_of=None, target=TARGET, first_code=5):
+def search(corner, report=print, frequency_of=None, target=TARGET, first_code=5, session=None):
     """Pick the code whose free-running frequency lies nearest the target.
 
     The period is close to linear in the code. A first code and the nominal slope place a guess,
     the line through the measured codes nearest the target places the next, and the search stops
     once two adjacent codes enclose the target (or an end of the bank lies beyond it).
     frequency_of(code) defaults to the chain's free-running output frequency, whose run is sized
-    for the frequency that the line expects at that code.
+    for the frequency that the line expects at that code and goes in the session where one is
+    given.
     """
     measured = {}
 
     def measure_code(code, expected):
         if frequency_of is None:
-            measured[code] = free_frequency(corner, code, expected)
+            measured[code] = free_frequency(corner, code, expected, session)
         else:
             measured[code] = frequency_of(code)
         report(f"trim: code {code:2d} runs free at {measured[code] / 1e6:8.3f} MHz")
@@ -133,17 +142,29 @@ def sweep(corner, report=print, jobs=SWEEP_JOBS):
     """Free-running frequency and start-up time at every code.
 
     Code 0 sets the nominal law, from which every other run is sized, and the other fifteen codes
-    run as jobs parallel ngspice processes, each in its own deck.
+    are shared among jobs ngspice sessions side by side, each in its own subfolder.
     """
-    first, edges = free_run(corner, 0)
-    runs = {0: (first, edges)}
-
-    def run(code):
-        return free_run(corner, code, first / (1 + NOMINAL_SLOPE * code))
-
+    shares = [list(CODES[1 + index::jobs]) for index in range(jobs)]
+    runs = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        for code, result in zip(CODES[1:], pool.map(run, CODES[1:])):
-            runs[code] = result
+        sessions = list(pool.map(
+            lambda index: chain.Session(chain.subfolder(corner, f"sweep{index}"),
+                                        free_stimulus(0, 0.0)), range(jobs)))
+        try:
+            first = free_run(sessions[0].corner, 0, session=sessions[0])
+            runs[0] = first
+
+            def run_share(index):
+                session = sessions[index]
+                return {code: free_run(session.corner, code,
+                                       first[0] / (1 + NOMINAL_SLOPE * code), session)
+                        for code in shares[index]}
+
+            for share in pool.map(run_share, range(jobs)):
+                runs.update(share)
+        finally:
+            for session in sessions:
+                session.close()
 
     frequencies, startups = [], []
     for code in CODES:

@@ -122,3 +122,30 @@ def test_subfolder_takes_the_corner_settings(tmp_path):
     assert moved.folder == tmp_path / "div2_free_code05"
     assert (moved.folder / ".spiceinit").read_text() == "set num_threads=1\n"
     assert moved.header == tmp_path / "header.spice"
+
+
+def test_check_log_catches_errors_behind_the_prompt():
+    chain.check_log("ngspice 3 -> tran 1p 10n\nNo. of Data Rows : 53\n", "deck")
+    for text in ("ngspice 4 -> trann 1p 10n\ntrann: no such command available in ngspice\n",
+                 "ngspice 5 -> Error: unknown subckt: xdut\n",
+                 "Error on line 12\n",
+                 "doAnalyses: TRAN:  Timestep too small; time = 1e-09\n"):
+        with pytest.raises(chain.SimulationError, match="ngspice reported"):
+            chain.check_log(text, "deck")
+
+
+def test_session_takes_the_comb_alone(tmp_path):
+    corner = chain.Corner("tt", 1.8, 27, tmp_path / "h.spice", tmp_path / "c.spice", tmp_path)
+    tone = chain.Stimulus(code=5, tone=chain.Tone(800e6))
+    with pytest.raises(chain.SimulationError, match="comb"):
+        chain.Session(corner, tone)
+    assert not (tmp_path / "session.sp").exists()
+
+
+def test_session_with_a_missing_include_fails(tmp_path):
+    corner = chain.Corner("tt", 1.8, 27, tmp_path / "missing_header.spice",
+                          tmp_path / "missing_cells.spice", tmp_path)
+    print("session: ngspice on a deck whose includes are missing", flush=True)
+    with pytest.raises(chain.SimulationError):
+        with chain.Session(corner, chain.Stimulus(code=0, amplitude=0.0)) as session:
+            session.run(chain.Stimulus(code=5, amplitude=0.0, stop=1e-9), "free_code05")

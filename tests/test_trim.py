@@ -10,7 +10,7 @@ from gurlock import chain, kit, measure, trim
 
 def fake_law(code_at_target, slope=0.03):
     """A bank whose period grows linearly with the code and crosses 10 ns at code_at_target."""
-    def frequency(corner, code, expected=None):
+    def frequency(corner, code, expected=None, session=None):
         period = 10e-9 * (1 + slope * (code - code_at_target))
         return 1 / period
     return frequency
@@ -64,7 +64,7 @@ def test_slow_code_is_rerun_longer(monkeypatch, running, runs):
     runs as expected none."""
     stops = []
 
-    def edges(corner, code, stop):
+    def edges(corner, code, stop, session=None):
         stops.append(stop)
         return np.arange(5e-9, stop, 1 / running)
 
@@ -77,7 +77,7 @@ def test_slow_code_is_rerun_longer(monkeypatch, running, runs):
 
 
 def test_rings_that_never_start_fail(monkeypatch):
-    monkeypatch.setattr(trim, "free_edges", lambda corner, code, stop: np.array([120e-9, 150e-9]))
+    monkeypatch.setattr(trim, "free_edges", lambda corner, code, stop, session=None: np.array([120e-9, 150e-9]))
     with pytest.raises(chain.SimulationError, match="not started"):
         trim.free_frequency(corner=None, code=3)
 
@@ -101,7 +101,9 @@ def test_free_frequency_repeats_under_mismatch(tmp_path):
     at the pulse breakpoints, which showed as 3.2 ppm over a 120 ns window under the kit's
     ngspice settings, while another draw moves the frequency by about 1%. The runs keep that
     120 ns window for the 10 ppm bound (over the trim's own 66 ns window the same decks differed
-    by 15 ppm), and the four run side by side.
+    by 15 ppm), and the runs go side by side. A run in an ngspice session that has already run
+    another code repeats the separate deck's frequency, because the session expands the same
+    netlist once.
     """
     settle, stop = 50e-9, 170e-9
 
@@ -111,15 +113,26 @@ def test_free_frequency_repeats_under_mismatch(tmp_path):
         edges = chain.rising_edges(data, "v(clk_out)", corner.vdd / 2)
         return measure.frequency(edges, settle, stop)
 
+    def held(seed, stimulus, name):
+        corner = kit.prepare("tt", tmp_path / f"seed{seed}_{name}", seed=seed, mismatch=True)
+        with chain.Session(corner, trim.free_stimulus(0, 0.0)) as session:
+            session.run(trim.free_stimulus(6, 40e-9), "free_code06")
+            data = session.run(stimulus, name)
+        edges = chain.rising_edges(data, "v(clk_out)", corner.vdd / 2)
+        return measure.frequency(edges, settle, stop)
+
     search = chain.Stimulus(code=5, amplitude=0.0, stop=stop)
     main = chain.Stimulus(code=5, amplitude=0.0, period=9.75e-9, stop=stop,
                           probes=("v(clk_out)", "v(inp)", "v(inn)"))
-    cases = ((3, search, "search"), (3, search, "repeat"), (3, main, "main"), (4, search, "search"))
-    print("repeat: four free runs of 170 ns at tt under mismatch, side by side", flush=True)
+    cases = ((run, 3, search, "search"), (run, 3, search, "repeat"), (run, 3, main, "main"),
+             (run, 4, search, "search"), (held, 3, search, "session"))
+    print("repeat: five free runs of 170 ns at tt under mismatch, side by side, one of them in a "
+          "session after another code", flush=True)
     with ThreadPoolExecutor(max_workers=len(cases)) as pool:
-        first, repeat, again, other = pool.map(lambda case: run(*case), cases)
+        first, repeat, again, other, session = pool.map(lambda case: case[0](*case[1:]), cases)
     print(f"seed 3: {first / 1e6:.6f}, {repeat / 1e6:.6f} and {again / 1e6:.6f} MHz, "
-          f"seed 4: {other / 1e6:.6f} MHz")
+          f"{session / 1e6:.6f} MHz in a session, seed 4: {other / 1e6:.6f} MHz")
     assert repeat == first
     assert abs(again - first) < 1e-5 * first
+    assert abs(session - first) < 1e-9 * first
     assert abs(other - first) > 1e-4 * first
