@@ -32,16 +32,17 @@ XRF4 f4 g vss sky130_fd_pr__res_high_po W=0.69 L=8.2
 * fixed part in nfet gate oxide
 * A MIM here grows 13% at cap high and shrinks 13% at cap low, which moves the
 * ring more than the bank can trim. Gate oxide moves under 1% over the corners.
-* 16.16 um rather than 19 um: 1.68 um gives back the drawn wiring beyond the old 10 fF
-* estimate, and 1.16 um the slower L=0.18 pair, so code 0 at ss_cold runs where it did with
-* the L=0.15 schematic and its estimates. Four fingers of one drawn device.
-XMF0 vss node vss vss sky130_fd_pr__nfet_01v8 W=4.04 L=1.5 nf=1 ad=1.1716 as=1.1716 pd=8.66 ps=8.66
-XMF1 vss node vss vss sky130_fd_pr__nfet_01v8 W=4.04 L=1.5 nf=1 ad=1.1716 as=1.1716 pd=8.66 ps=8.66
-XMF2 vss node vss vss sky130_fd_pr__nfet_01v8 W=4.04 L=1.5 nf=1 ad=1.1716 as=1.1716 pd=8.66 ps=8.66
-XMF3 vss node vss vss sky130_fd_pr__nfet_01v8 W=4.04 L=1.5 nf=1 ad=1.1716 as=1.1716 pd=8.66 ps=8.66
+* 15 um in four fingers of one drawn device. At 16.16 um, code 0 ran free at 364 MHz at ss,
+* 1.62 V, 125 C with high res and cap, where div1's +9.5% lock range could not reach the
+* 410 MHz of a +2.5% comb. 15 um runs it at 381 MHz, and the largest step at ss_cold rises to
+* 3.91% against the specification's 4%, so a narrower part would need smaller trim units.
+XMF0 vss node vss vss sky130_fd_pr__nfet_01v8 W=3.75 L=1.5 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+XMF1 vss node vss vss sky130_fd_pr__nfet_01v8 W=3.75 L=1.5 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+XMF2 vss node vss vss sky130_fd_pr__nfet_01v8 W=3.75 L=1.5 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+XMF3 vss node vss vss sky130_fd_pr__nfet_01v8 W=3.75 L=1.5 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
 
 * trim0, 1 unit
-* 10.3 fF, about 3.3% of the code 0 node. The other bits' units are 9.3 fF, 2 um square,
+* 10.3 fF, about 3.5% of the code 0 node. The other bits' units are 9.3 fF, 2 um square,
 * because drawn wiring couples 3 to 7 fF from the node onto their switch nodes, which adds
 * to a bit that is on; the larger unit keeps the weights binary.
 * 0.5 um of switch a unit keeps the junction on the switch node small

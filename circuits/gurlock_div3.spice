@@ -36,11 +36,12 @@ CWG g vss 3f
 * fixed part in nfet gate oxide
 * A MIM here grows 13% at cap high and shrinks 13% at cap low, which moves the
 * ring more than the bank can trim. Gate oxide moves under 1% over the corners.
-* 20.2 um rather than 21.2 um gives back the slower L=0.18 pair (4.1% at tt)
-XMF vss node vss vss sky130_fd_pr__nfet_01v8 W=20.2 L=1.5 nf=1 ad=5.858 as=5.858 pd=40.98 ps=40.98
+* 19.04 um. div1's fixed part went from 16.16 to 15 um to lift code 0 at ss, 1.62 V, 125 C,
+* and the same 1.16 um comes off here, so every ring keeps one trim law.
+XMF vss node vss vss sky130_fd_pr__nfet_01v8 W=19.04 L=1.5 nf=1 ad=5.5216 as=5.5216 pd=38.66 ps=38.66
 
 * trim0, 1 unit
-* 10.3 fF, about 3.3% of the code 0 node, with 9.3 fF units of 2 um square on the other bits.
+* 10.3 fF, about 3.5% of the code 0 node, with 9.3 fF units of 2 um square on the other bits.
 * The sizes are div1's, where drawn wiring couples 3 to 7 fF onto the other bits' switch
 * nodes, so every ring keeps the same trim law.
 * 0.5 um of switch a unit keeps the off residual near 1 fF

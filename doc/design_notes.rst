@@ -727,3 +727,133 @@ times div3's sits 3.3% below it, and at ff_cold_rc four times div2's sits 4.8% a
 4% step on the followers could therefore push div1 past its lock range at a narrow corner. The
 followers' step is now held so that div1 stays within 70% of its half-ranges, and the bench
 stops with the ring's name where no step fits.
+
+Fixed gate oxide cut for the detune row at ss_hot_rc
+----------------------------------------------------
+At ss, 1.62 V, 125 C with high res and cap, code 0 left div1 running free at 364.7 MHz, and div1
+locks only up to +9.5% of its own frequency there, so the ``detune`` row gave 20 lock errors at
++2.5%, where div1 must run at 410 MHz. The preamp has no gain to spare there (Preamp
+degeneration restored), so the rings now run faster at code 0.
+
+The fixed gate-oxide capacitor of every ring node is 1.16 um narrower in all three rings: div1
+has 15 um in four fingers of 3.75 um (16.16 um before), div2 21.34 um and div3 19.04 um. An equal
+width removes an equal capacitance from every node, so the three rings keep one trim law. In
+layout/gurlock_div1.tcl only ``fixed_w`` changed. The outline stays 120.48 by 90.31 um, and the
+extracted wiring (``gurlock_div1.wiring_fF`` of ``signoff run signoff/div1.toml``) went from 694
+to 691 fF. The cut removes a fixed part, so code 0 speeds up more than code 15 and the span
+widens. Every unit's share of the node grows with it, which raises the largest step at ss_cold
+from 3.753% to 3.914%.
+
+Two other changes were compared in div1 free runs on the extraction (the ``div1`` chain deck with
+the comb off). Loads of L=4.4 instead of 4.6 raised code 0 at ss_hot_rc by 2.9% and code 15 at
+ff_cold_rc by 2.6%, against 4.7% and 3.6% for the 15 um cut. They keep the steps, but a lower
+load lowers the swing and the ring gain in the same ratio, and ff_hot_low has little of either
+(Ring gain at ff, 1.62 V, 125 C). A cut to 14.6 um raised code 0 by 6.5% and took the step at
+ss_cold to 3.97%.
+
+In the ``div1`` chain deck at ss_hot_rc (``python3 -m gurlock.run div1 --corner ss_hot_rc
+--detune D``), div1 now locks at +3.0% and slips at +3.5%, so the row keeps 0.5 to 1% of comb
+detuning in hand. The edge lies below the +4.4% that ``div1_range`` gives against a constant
+30 mV tone, because behind the comb board the tone falls as the comb moves off 100 MHz.
+
+The figures below come from own runs of the changed circuits, div1 extracted and the rest
+schematic. The earlier figures are those of the CI run of commit 33402cc. You can repeat the chain
+rows with ``python3 -m gurlock.run BENCH --corner CORNER`` (``--detune D`` for ``detune``), which
+``make detune``, ``make trim`` and ``make recover`` call.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - corner
+     - earlier
+     - now
+   * - ``detune`` lock errors at -2.5 / 0 / +2.5%
+     - ss_hot_rc
+     - 0 / 0 / 20
+     - 0 / 0 / 0
+   * - ``detune`` lock errors at -2.5 / 0 / +2.5%
+     - tt, ss_cold, ff_hot, ff_hot_low
+     - 0 / 0 / 0
+     - 0 / 0 / 0
+   * - ``detune`` lock errors at -2.5%, code 15
+     - ff_cold_rc
+     - not a CI row
+     - 0
+   * - ``trim`` code picked
+     - tt, ss_cold, ff_hot
+     - 5, 1, 9
+     - 6, 2, 11
+   * - ``trim`` largest step (%)
+     - tt, ss_cold, ff_hot
+     - 3.162, 3.753, 2.688
+     - 3.298, 3.914, 2.809
+   * - ``trim`` span margin (%)
+     - tt, ss_cold, ff_hot
+     - 13.69, 3.954, 10.26
+     - 18.02, 8.935, 7.035
+   * - ``reach`` code 0 (MHz), span margin (%)
+     - ss_hot_rc
+     - 91.175, -8.825
+     - 95.490, -4.51
+   * - ``reach`` code 15 (MHz), span margin (%)
+     - ff_cold_rc
+     - 104.30, -4.303
+     - 108.073, -8.073
+   * - ``adler`` chain lock range, high edge (%)
+     - ss_hot_rc
+     - 0.678
+     - 5.262
+   * - ``recover`` at tt: code, duty (%), power (mW), retime margin (ps)
+     - tt
+     - 5, 49.56, 7.995, 1015
+     - 6, 49.54, 7.996, 978.3
+   * - ``model`` lock_range_error_pct, jitter_fs (model)
+     - tt
+     - 10.5, 324.7
+     - 10.45, 323.6
+
+``recover`` gave 0 edge errors at tt, ss_cold, ff_hot, ss_hot_rc and ff_hot_low, with a duty of
+48.84 to 49.89% and a retime margin of 801.5 ps (ff_hot_low) to 1206 ps (ss_hot_rc). ``wake``
+settled in 0.99, 21.6 and 22.1 ns at tt, ss_cold and ff_hot. The ``div1_range`` bench
+(``python3 -m gurlock.blocks --benches div1_range``) keeps div1's range in percent at every
+corner that it ran, and div1 meets its floor at each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - div1 code, free (%)
+     - range (%)
+     - floor (%)
+   * - tt
+     - 6, +0.4
+     - -14.5 / +13
+     - -4.4 / +4.4
+   * - ss_cold
+     - 2, +0.8
+     - -21 / +18.5
+     - -4.4 / +4.4
+   * - ff_hot
+     - 11, -0.4
+     - -8.5 / +8.5
+     - -4.4 / +4.4
+   * - ss_hot_rc
+     - 0, -4.7
+     - -10 / +9.5
+     - -4.4 / +7.2
+   * - ff_cold_rc
+     - 15, +7.9
+     - -18 / +15.5
+     - -10.4 / +4.4
+   * - ff_hot_low
+     - 9, -0.7
+     - -8.5 / +8
+     - -4.4 / +4.4
+
+The span rows at the two RC extremes move in opposite directions. Code 0 at ss_hot_rc now misses
+100 MHz by 4.51% instead of 8.825%, and code 15 at ff_cold_rc by 8.073% instead of 4.303%,
+because the cut also lifts code 15. The chain still locks at -2.5% at ff_cold_rc, where div1 has
+-18% against the -10.4% it needs. Note that the ``rings`` block bench, whose tap loads are lighter
+than the top cell's, gives div1 a largest step of 4.07% at ss_cold (3.89% before). The
+specification's step is judged on the chain's ``trim`` sweep, which gives 3.914%.

@@ -68,7 +68,7 @@ xmim mim 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
 * fixed gate-oxide load of a div1 node at the output common mode
 vgate gate 0 dc {vdd-0.2} ac 1
-xgate 0 gate 0 0 sky130_fd_pr__nfet_01v8 W=16.16 L=1.5 nf=1 ad=4.686 as=4.686 pd=32.9 ps=32.9
+xgate 0 gate 0 0 sky130_fd_pr__nfet_01v8 W=15 L=1.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 .control
 set num_threads=1
