@@ -98,14 +98,13 @@ def test_free_frequency_repeats_under_mismatch(tmp_path):
     """A sample's free-running frequency repeats under the same seed.
 
     The same deck repeats bit for bit. A deck with other comb source values moves the time steps
-    at the pulse breakpoints, which showed as 3.2 ppm over a 120 ns window under the kit's
-    ngspice settings, while another draw moves the frequency by about 1%. The runs keep that
-    120 ns window for the 10 ppm bound (over the trim's own 66 ns window the same decks differed
-    by 15 ppm), and the runs go side by side. A run in an ngspice session that has already run
-    another code repeats the separate deck's frequency, because the session expands the same
-    netlist once.
+    at the pulse breakpoints, while another draw moves the frequency by about 1%. Under
+    trapezoidal steps that showed as 12 ppm over a 120 ns window and 4.9 ppm over 240 ns, so the
+    runs take a 240 ns window for the 10 ppm bound, and they go side by side. A run in an ngspice
+    session that has already run another code repeats the separate deck's frequency, because the
+    session expands the same netlist once.
     """
-    settle, stop = 50e-9, 170e-9
+    settle, stop = 50e-9, 290e-9
 
     def run(seed, stimulus, name):
         corner = kit.prepare("tt", tmp_path / f"seed{seed}_{name}", seed=seed, mismatch=True)
