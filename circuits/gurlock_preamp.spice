@@ -26,9 +26,9 @@ XM3 outp gaten sourcen vss sky130_fd_pr__nfet_01v8 W=98 L=0.25 nf=14 ad=14.21 as
 * source degeneration
 * Four 101 ohm units in parallel (25 ohm at tt, 29 ohm at ss_hot_rc) carry no DC current. They set
 * the gain partly by the ratio of two res_high_po and widen the input range before compression.
-* The gain at ss_hot_rc allows no degeneration at all, because div1's +12.6% floor there needs a
-* gain near 7.4 and this pair gives 6.2 without it. gm Rs / 2 is held at 0.09 there (0.13 at tt),
-* which costs 8% of the gain.
+* div1's floor at ss_hot_rc is +7.2% against the +9.5% that this gain gives there, so where div1's
+* range follows the gain, the gain may fall by a quarter, which gm Rs / 2 of about 0.4 would
+* take. It is held at 0.09 there (0.13 at tt), which costs 8% of the gain and keeps div1's margin.
 XR10 sourcep sourcen vss sky130_fd_pr__res_high_po W=5.73 L=0.5
 XR11 sourcep sourcen vss sky130_fd_pr__res_high_po W=5.73 L=0.5
 XR12 sourcep sourcen vss sky130_fd_pr__res_high_po W=5.73 L=0.5

@@ -381,11 +381,11 @@ The product's procedure, ``gurlock/trim.py``, runs short free-running transients
 chain with the comb held at zero and measures the frequency at ``clk_out``. Each run is sized for
 the frequency that its code should give: 20 ns for the rings to start, then about six periods. A
 frequency is refused unless at least five whole periods fall in the window and the mean period
-agrees to 0.2% between the window's two halves. The search begins at code 5 and places each next
+agrees to 0.2% between the window's two halves. The search begins at code 6 and places each next
 code on the straight line of period against code through the measured codes nearest 100 MHz. It
 stops once two adjacent codes enclose 100 MHz, or an end of the bank lies beyond it, and picks the
 nearer code. A search usually takes 2 to 4 free runs. The search and the testbench's own transient
-run on the same netlist and seed, so they see the same mismatch draw.
+run in one ngspice session on one netlist and seed, so they see the same mismatch draw.
 
 On silicon you do the same with the comb switched off. Set each code on trim0..trim3, measure the
 free-running frequency of ``clk_out`` with a counter, and keep the code whose frequency lies

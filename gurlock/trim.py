@@ -18,8 +18,8 @@ FREE_RUN_SETTLE = 20e-9
 FREE_RUN_MINIMUM = 5
 FREE_RUN_PERIODS = FREE_RUN_MINIMUM + 1.1
 EXPECTED_MARGIN = 0.92
-# code 0 is the fastest code, and no corner runs it below 92 MHz (ss at 125 C, high res and cap)
-FIRST_EXPECTED = 90e6
+# code 0 is the fastest code, and no corner runs it below 95 MHz (ss at 125 C, high res and cap)
+FIRST_EXPECTED = 94e6
 # The nominal period law, 3.5% of the code 0 period a code, guesses before a second code is known.
 NOMINAL_SLOPE = 0.035
 # the sweep's codes run in this many ngspice sessions at once
@@ -89,7 +89,12 @@ def period_line(measured, target=TARGET):
     return 1 / measured[first] - slope * first, slope
 
 
-def search(corner, report=print, frequency_of=None, target=TARGET, first_code=5, session=None):
+# the code that tt picks, so that a search at tt takes two free runs
+FIRST_CODE = 6
+
+
+def search(corner, report=print, frequency_of=None, target=TARGET, first_code=FIRST_CODE,
+           session=None):
     """Pick the code whose free-running frequency lies nearest the target.
 
     The period is close to linear in the code. A first code and the nominal slope place a guess,

@@ -101,7 +101,7 @@ The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3.11 wit
 
 | command | what it does |
 |---|---|
-| `make check` | installs the Python packages, runs the tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` (the CI entry, `.ci/run`, calls it) |
+| `make check` | installs the Python packages, runs the tests, runs `signoff run` on every configuration in `signoff/` side by side, each into `build/NAME.signoff.log`, prints each log once all have ended and then prints `signoff/pending` (the CI entry, `.ci/run`, calls it) |
 | `make recover` | trims and runs the chain at tt, prints the recovery figures and writes `doc/plots/recover_tt.png` |
 | `make detune DETUNE=2.5`, `make delay`, `make wake`, `make trim`, `make model` | one chain bench at `CORNER=tt` (or `ss_cold`, `ff_hot`) |
 | `make adler` | the Adler model alone at `CORNER`, from its block simulations, with every parameter and the model's chain lock range |
@@ -136,10 +136,10 @@ Every figure is taken after trim. `gurlock/trim.py` runs free-running transients
 chain with the comb held at zero and picks the code whose frequency at `clk_out` lies nearest
 100 MHz. Each free run settles for 20 ns and is sized to hold five whole periods at the
 frequency that the period law expects at its code, and a frequency is refused unless the
-oscillation is steady over that window. The search measures code 5, places its next code on the
+oscillation is steady over that window. The search measures code 6, places its next code on the
 nominal period law and then on the line through the codes measured, and stops once two adjacent
-codes enclose 100 MHz, which takes two to four free runs. The search and the main transient use
-the same netlist and seed, so they see the same mismatch draw. On silicon you do the same: with
+codes enclose 100 MHz, which takes two to four free runs. The search and the main transient run
+in one ngspice session on one netlist and seed, so they see the same mismatch draw. On silicon you do the same: with
 the comb off, measure the free-running frequency at `clk_out` and keep the code nearest 100 MHz.
 The datasheet, `doc/datasheet.rst`, gives the span at each corner.
 
