@@ -107,9 +107,8 @@ Operating conditions
      - 2.5
      - %
 
-The detuning range holds at the three corners and at fast silicon with 1.62 V and 125 C. At slow
-silicon with 1.62 V, 125 C and high res and cap the chain locks at band centre and at -2.5% but
-not at +2.5% (the ``detune`` row at ``ss_cold temp=125`` below, open in ``signoff/pending``).
+The detuning range holds at the three corners, at fast silicon with 1.62 V and 125 C, and at
+slow silicon with 1.62 V, 125 C and high res and cap (the ``detune`` rows below).
 
 The characteristics were simulated with a comb of 100 ps pulses with 20 ps edges from a 50 ohm
 source, through a third-order band-pass on the board that ends in a 50 ohm shunt at each pin. The
@@ -179,23 +178,23 @@ rows. The others are the specification's. A stretch row gates nothing.
      - 0
      - periods
      - 0
-     - the .ci/run of 2026-12-20 on a clean clone (commit 33402cc), div1 extracted, rest schematic
+     - the .ci/run of 2026-12-20 on a clean clone of commit 3e17cdd, div1 extracted, rest schematic
    * - Input tone
      - 800 MHz at the pins, peak differential; at tt, ss_cold, ff_hot
-     - 29.87 (ss_cold)
-     - 29.9
-     - 29.95 (ff_hot)
+     - 29.96 (ss_cold)
+     - 29.99
+     - 30.04 (ff_hot)
      - mV
      - 29 to 31
-     - the .ci/run of 2026-12-20 on a clean clone (commit 33402cc), div1 extracted, rest schematic
+     - the .ci/run of 2026-12-20 on a clean clone of commit 3e17cdd, div1 extracted, rest schematic
    * - Detune lock errors
      - comb at -2.5, 0 and +2.5%, code held, last 200 ns of 600 ns; at tt, ss_cold, ff_hot, ss_cold temp=125, ff_hot vdd=1.62
-     - 0 (tt detune_pct=-2.5)
      - 0
-     - 20 (ss_cold detune_pct=2.5 temp=125, missed)
+     - 0
+     - 0
      - periods
      - 0
-     - the .ci/run of 2026-12-20 on a clean clone (commit 33402cc), div1 extracted, rest schematic
+     - the .ci/run of 2026-12-20 on a clean clone of commit 3e17cdd, div1 extracted, rest schematic
    * - div1 lock errors, alone
      - preamp and div1 trimmed to 400 MHz, comb at -2.5, 0 and +2.5%; at tt, ss_cold, ff_hot
      - 0
@@ -203,103 +202,103 @@ rows. The others are the specification's. A stretch row gates nothing.
      - 0
      - periods
      - 0
-     - the .ci/run of 2026-12-20 on a clean clone (commit 33402cc), div1 configuration, extracted
+     - the .ci/run of 2026-12-20 on a clean clone of commit 3e17cdd, div1 configuration, extracted
    * - Delay sigma
      - input to output, modulo 1.25 ns, over mismatch; at tt, sigma of 20 samples
      - –
-     - 22.46
+     - 20.88
      - –
      - ps
      - at most 40
-     - the .ci/run of 2026-12-20 on a clean clone (commit 33402cc), div1 extracted, rest schematic
+     - the .ci/run of 2026-12-20 on a clean clone of commit 3e17cdd, div1 extracted, rest schematic
    * - Delay sigma, stretch
      - as above; at tt, sigma of 20 samples
      - –
-     - 22.46 (missed)
+     - 20.88 (missed)
      - –
      - ps
      - at most 15 (stretch)
-     - the .ci/run of 2026-12-20 on a clean clone (commit 33402cc), div1 extracted, rest schematic
+     - the .ci/run of 2026-12-20 on a clean clone of commit 3e17cdd, div1 extracted, rest schematic
    * - Wake settling
      - comb start to the settled phase, within 2% of the period; at tt, ss_cold, ff_hot
-     - 11.6 (ss_cold)
-     - 12.34
+     - 0.9899 (tt)
+     - 0.9899
      - 22.14 (ff_hot)
      - ns
      - at most 400
-     - the .ci/run of 2026-12-20 on a clean clone (commit 33402cc), div1 extracted, rest schematic
+     - the .ci/run of 2026-12-20 on a clean clone of commit 3e17cdd, div1 extracted, rest schematic
    * - Duty cycle
      - at the clkbuf_4 input; at tt, ss_cold, ff_hot
      - 48.84 (ss_cold)
-     - 49.56
-     - 49.9 (ff_hot)
+     - 49.54
+     - 49.89 (ff_hot)
      - %
      - 45 to 55
-     - the .ci/run of 2026-12-20 on a clean clone (commit 33402cc), div1 extracted, rest schematic
+     - the .ci/run of 2026-12-20 on a clean clone of commit 3e17cdd, div1 extracted, rest schematic
    * - Power
      - comb on, last 200 ns; at tt, ss_cold, ff_hot, ss_cold temp=125, ff_hot vdd=1.62
-     - 4.801 (ss_cold temp=125)
-     - 7.995
+     - 4.806 (ss_cold temp=125)
+     - 7.996
      - 11.16 (ff_hot)
      - mW
      - at most 12 at tt
-     - the .ci/run of 2026-12-20 on a clean clone (commit 33402cc), div1 extracted, rest schematic
+     - the .ci/run of 2026-12-20 on a clean clone of commit 3e17cdd, div1 extracted, rest schematic
    * - Trim step
      - largest step between adjacent codes, over the lower frequency; at tt, ss_cold, ff_hot
-     - 2.688 (ff_hot)
-     - 3.162
-     - 3.753 (ss_cold)
+     - 2.809 (ff_hot)
+     - 3.298
+     - 3.914 (ss_cold)
      - %
      - at most 4
-     - the .ci/run of 2026-12-20 on a clean clone (commit 33402cc), div1 extracted, rest schematic
+     - the .ci/run of 2026-12-20 on a clean clone of commit 3e17cdd, div1 extracted, rest schematic
    * - Trim span margin
      - distance of 100 MHz inside the free-running span; at tt, ss_cold, ff_hot, ss_cold temp=125, ff_hot temp=-40
-     - -8.825 (ss_cold temp=125, missed)
-     - 13.69
-     - 13.69 (tt)
+     - -8.075 (ff_hot temp=-40, missed)
+     - 18.02
+     - 18.02 (tt)
      - %
      - at least 0
-     - the .ci/run of 2026-12-20 on a clean clone (commit 33402cc), div1 extracted, rest schematic
+     - the .ci/run of 2026-12-20 on a clean clone of commit 3e17cdd, div1 extracted, rest schematic
    * - Model lock range error
      - model against the chain, constant 30 mV tone; at tt
      - –
-     - 10.5
+     - 10.45
      - –
      - %
      - at most 20
-     - the .ci/run of 2026-12-20 on a clean clone (commit 33402cc), model
+     - the .ci/run of 2026-12-20 on a clean clone of commit 3e17cdd, model
    * - Model chain lock range, low edge
      - constant 30 mV tone, block simulations at the point; at tt, ss_cold temp=125, ff_hot temp=-40
-     - -18.79 (ss_cold temp=125)
-     - -16.18
-     - -16.18 (tt)
+     - -15.29 (tt)
+     - -15.29
+     - -13.2 (ff_hot temp=-40)
      - %
      - at most -10 at tt, at most -2.5 at ff_hot temp=-40
-     - the .ci/run of 2026-12-20 on a clean clone (commit 33402cc), model
+     - the .ci/run of 2026-12-20 on a clean clone of commit 3e17cdd, model
    * - Model chain lock range, high edge
      - constant 30 mV tone, block simulations at the point; at tt, ss_cold temp=125, ff_hot temp=-40
-     - 0.6783 (ss_cold temp=125, missed)
-     - 14.24
-     - 23.08 (ff_hot temp=-40)
+     - 5.262 (ss_cold temp=125)
+     - 15.43
+     - 27.38 (ff_hot temp=-40)
      - %
      - at least 10 at tt, at least 2.5 at ss_cold temp=125
-     - the .ci/run of 2026-12-20 on a clean clone (commit 33402cc), model
+     - the .ci/run of 2026-12-20 on a clean clone of commit 3e17cdd, model
    * - Additive jitter
      - 10 kHz to 10 MHz, estimate from .noise; at tt
      - –
-     - 324.7 (missed)
+     - 323.6 (missed)
      - –
      - fs
      - at most 300 (stretch)
-     - the .ci/run of 2026-12-20 on a clean clone (commit 33402cc), model, estimate from .noise
+     - the .ci/run of 2026-12-20 on a clean clone of commit 3e17cdd, model, estimate from .noise
    * - Retime margin
      - div3 transition to the nearest sampling edge; at tt, ss_cold, ff_hot, ss_cold temp=125, ff_hot vdd=1.62
-     - 809.2 (ff_hot vdd=1.62)
-     - 1015
-     - 1081 (ss_cold)
+     - 801.5 (ff_hot vdd=1.62)
+     - 978.3
+     - 1206 (ss_cold temp=125)
      - ps
      - at least 500
-     - the .ci/run of 2026-12-20 on a clean clone (commit 33402cc), div1 extracted, rest schematic
+     - the .ci/run of 2026-12-20 on a clean clone of commit 3e17cdd, div1 extracted, rest schematic
    * - Preamp gain
      - 800 MHz, pins to div1 injection; at tt, ss_cold, ff_hot, ss_cold temp=125, ff_hot vdd=1.62
      - 14.98 (ss_cold temp=125)
@@ -307,15 +306,15 @@ rows. The others are the specification's. A stretch row gates nothing.
      - 17.43 (ss_cold)
      - dB
      - none
-     - the .ci/run of 2026-12-20 on a clean clone (commit 33402cc), div1 extracted, rest schematic
+     - the .ci/run of 2026-12-20 on a clean clone of commit 3e17cdd, div1 extracted, rest schematic
    * - Trim code
      - picked by the trim search; at tt, ss_cold, ff_hot, ss_cold temp=125, ff_hot vdd=1.62
      - 0 (ss_cold temp=125)
-     - 5
-     - 9 (ff_hot)
+     - 6
+     - 11 (ff_hot)
      - –
      - none
-     - the .ci/run of 2026-12-20 on a clean clone (commit 33402cc), div1 extracted, rest schematic
+     - the .ci/run of 2026-12-20 on a clean clone of commit 3e17cdd, div1 extracted, rest schematic
    * - div1 area
      - bounding box of the drawn cell
      - –
@@ -323,7 +322,7 @@ rows. The others are the specification's. A stretch row gates nothing.
      - –
      - um2
      - none
-     - the .ci/run of 2026-12-20 on a clean clone (commit 33402cc), div1 configuration, layout
+     - the .ci/run of 2026-12-20 on a clean clone of commit 3e17cdd, div1 configuration, layout
 
 .. list-table:: Free-running span at each point
    :header-rows: 1
@@ -336,37 +335,37 @@ rows. The others are the specification's. A stretch row gates nothing.
      - Largest step (%)
      - Code picked
    * - tt
-     - 113.69
-     - 79.30
-     - 13.69
-     - 3.162
-     - 5
+     - 119.17
+     - 81.98
+     - 18.02
+     - 3.298
+     - 6
    * - ss_cold
-     - 103.95
-     - 68.21
-     - 3.954
-     - 3.753
-     - 1
+     - 108.94
+     - 70.37
+     - 8.935
+     - 3.914
+     - 2
    * - ff_hot
-     - 121.56
-     - 89.74
-     - 10.26
-     - 2.688
-     - 9
+     - 127.45
+     - 92.97
+     - 7.035
+     - 2.809
+     - 11
    * - ss_cold temp=125
-     - 91.17
-     - 60.24
-     - -8.825
+     - 95.49
+     - 62.15
+     - -4.51
      - not swept
      - 0
    * - ff_hot temp=-40
-     - 141.64
-     - 104.30
-     - -4.303
+     - 148.57
+     - 108.08
+     - -8.075
      - not swept
      - no recover run
 
-The table was written by ``python3 -m gurlock.datasheet`` from the .ci/run of 2026-12-20 on a clean clone (commit 33402cc) (``/work/clean/build/signoff/gurlock`` and ``/work/clean/build/signoff/div1``).
+The table was written by ``python3 -m gurlock.datasheet`` from the .ci/run of 2026-12-20 on a clean clone of commit 3e17cdd (``/work/clean/build/signoff/gurlock`` and ``/work/clean/build/signoff/div1``).
 
 .. generated tables end
 
@@ -397,10 +396,9 @@ point above). It does not at the two ends of the RC spread, which the three corn
 slow silicon at 1.62 V and 125 C with high res and cap (trim_span_slow_hot), and fast silicon at
 1.98 V and -40 C with low res and cap (trim_span_fast_cold). The table above gives both, and both
 rows stand open in ``signoff/pending``. At those two points the search picks the end code, and
-the dividers' lock range covers part of the rest. At the slow end the chain recovers the clock at
-band centre (recover_ss_hot_rc) but does not hold lock with the comb 2.5% fast
-(detune_ss_hot_rc, open in ``signoff/pending``), because div1 runs about 9% slow at code 0 there
-and its lock range above centre is about 9.5%.
+the dividers' lock range covers the rest. At the slow end div1 runs 4.5% slow at code 0, and the
+chain holds lock at -2.5, 0 and +2.5% (detune_ss_hot_rc). At the fast end code 15 runs 8.1% fast,
+and the model's chain range there reaches -13.2% (adler_range_fast_cold).
 
 Edge ambiguity
 --------------
@@ -428,58 +426,59 @@ from its record, ``build/edges.txt``, by ``python3 -m gurlock.datasheet`` with `
      - Delay modulo 1.25 ns (ps)
    * - 0
      - 0
-     - 1064.3
+     - 1050.5
      - 0
-     - 1064.3
+     - 1050.5
    * - 1
      - 0
-     - 9815.9
+     - 9801.4
      - 7
-     - 1065.9
+     - 1051.4
    * - 2
      - 0
-     - 8567.2
+     - 8551.9
      - 6
-     - 1067.2
+     - 1051.9
    * - 3
      - 0
-     - 7318.7
+     - 7303.7
      - 5
-     - 1068.7
+     - 1053.7
    * - 4
      - 0
-     - 6069.6
+     - 6055.3
      - 4
-     - 1069.6
+     - 1055.3
    * - 5
      - 0
-     - 4819.3
+     - 4804.4
      - 3
-     - 1069.3
+     - 1054.4
    * - 6
      - 0
-     - 3567.5
+     - 3551.4
      - 2
-     - 1067.5
+     - 1051.4
    * - 7
      - 0
-     - 2315.2
+     - 2300.3
      - 1
-     - 1065.2
+     - 1050.3
 
 Written by ``python3 -m gurlock.datasheet`` from build/edges.txt (``make edges``, tt, div1 extracted, rest schematic).
 
 .. edges table end
 
-The record comes from an own run of ``make edges`` on the circuits of commit 33402cc. Every start
-locked, the eight starts reached all eight edges, and the delay modulo 1.25 ns spans 5.3 ps.
+The record comes from an own run of ``make edges`` on the circuits of commit 3e17cdd (trim code
+6). Every start locked, the eight starts reached all eight edges, and the delay modulo 1.25 ns
+spans 5.0 ps.
 
 Area
 ----
 
 The first divider is drawn by ``layout/gurlock_div1.tcl``. The sign-off run of the div1
 configuration reports its bounding box as ``gurlock_div1.area_um2``, 10835 um2 (120.5 by 90.3 um)
-in the CI run of commit 33402cc, which the table of electrical characteristics gives too.
+in the CI run of commit 3e17cdd, which the table of electrical characteristics gives too.
 
 The other blocks are not drawn yet. The areas below are an estimate from their devices in the
 schematics, not from a layout. Each transistor's and resistor's W times L is summed and multiplied
@@ -504,23 +503,23 @@ like div1. It leaves out the clkbuf_4 and the wiring between blocks.
    * - gurlock_preamp
      - 120
      - 5000
-     - 7800, estimate
+     - 7900, estimate
    * - gurlock_div1
-     - 394
+     - 380
      - 773
      - 10835, drawn
    * - gurlock_div2
-     - 517
+     - 503
      - 773
-     - 13100, estimate
+     - 13200, estimate
    * - gurlock_div3
-     - 590
+     - 576
      - 773
-     - 14400, estimate
+     - 14600, estimate
    * - gurlock_retimer
      - 109
      - 37
-     - 2100, estimate
+     - 2200, estimate
    * - gurlock_cml2cmos
      - 15
      - 0
@@ -528,13 +527,13 @@ like div1. It leaves out the clkbuf_4 and the wiring between blocks.
    * - dummy loads in the top cell
      - 334
      - 689
-     - 7600, estimate
+     - 7800, estimate
    * - gurlock
-     - 2089
+     - 2048
      - 8529
-     - 57000, estimate
+     - 57600, estimate
 
-Written by ``python3 -m gurlock.datasheet`` from the schematics in ``circuits``, with the factor 18.5 taken from div1's drawn area of 10835 um2 (the .ci/run of 2026-12-20 on a clean clone (commit 33402cc), div1 configuration).
+Written by ``python3 -m gurlock.datasheet`` from the schematics in ``circuits``, with the factor 19.2 taken from div1's drawn area of 10835 um2 (the .ci/run of 2026-12-20 on a clean clone of commit 3e17cdd, div1 configuration).
 
 .. area table end
 

@@ -913,3 +913,33 @@ because the cut also lifts code 15. The chain still locks at -2.5% at ff_cold_rc
 -18% against the -10.4% it needs. Note that the ``rings`` block bench, whose tap loads are lighter
 than the top cell's, gives div1 a largest step of 4.07% at ss_cold (3.89% before). The
 specification's step is judged on the chain's ``trim`` sweep, which gives 3.914%.
+
+Planted coupling fault hidden by the trim shift
+-----------------------------------------------
+After the fixed gate oxide cut, the planted fault ``preamp_coupling_small`` (the preamp's input
+coupling capacitors drawn a tenth of their size) no longer failed the row that it names. In the
+CI run of commit c88d6b9 the ``adler`` bench at tt gave the model's chain lock range as
+-9.53 / +10.14% under the fault, against -15.29 / +15.43% without it. The high row still passed
+by 0.14% while the low row failed. The cut moved tt's trim from code 5 to code 6, and div1's
+free-running residual from -0.6% to +0.4%, which turned the shrunken range toward the high side.
+The fault stays in the configuration as it was and is listed in ``signoff/pending``. A second
+preamp fault, ``preamp_degeneration_narrow``, draws the four degeneration resistors at the
+generator's 0.69 um width instead of 5.73 um. In an own run of the ``adler`` bench at tt on a
+patched copy it gave -8.71 / +9.28%, and it names the low row, which it misses by 1.3%. A first
+try at 0.35 um took so much gain that div1 no longer held a div2 side point steady, and the
+bench stopped, which would have caught the fault only by a failed run.
+
+CI time after the trapezoidal steps and sessions
+------------------------------------------------
+Three changes took the whole ``.ci/run`` from 63 to 65 minutes (3786 s in the run of commit
+383d40d) to 34 minutes. Trapezoidal steps of 40 ps replaced gear at 20 ps (Trapezoidal
+integration). Each chain bench holds its circuit in one ngspice session, and the two
+configurations run side by side. With these and the fixed gate oxide cut, the CI run of commit
+c88d6b9 took 2567 s of wall time and 293 CPU minutes. Its chain benches ran about 1.3 times
+faster than before, not the 1.5 times that a lone run showed, because eight runs at once slow
+each other by 2 to 2.5 times on this machine. The cut had also moved tt's trim to code 6, so
+every search at tt took three free runs from its start at code 5. The search now starts at
+code 6, and the chain rows of the crossings come first among the project's rows, so that their
+600 ns runs no longer start last. The CI run of commit 3e17cdd then took 2057 s of wall time and
+248 CPU minutes. The trim bench took 4.8 to 5.7 minutes, the wake bench 8.2 to 8.9 minutes, a
+detune run 5.3 to 7.3 minutes and a delay sample 2.9 to 3.4 minutes, and pytest 134 s.

@@ -29,7 +29,7 @@ the edge in the sampling logic, outside this IP.
 
 ## Results
 
-Every figure below comes from the `.ci/run` of 2026-12-20 on a clean clone (commit 33402cc),
+Every figure below comes from the `.ci/run` of 2026-12-20 on a clean clone (commit 3e17cdd),
 whose `make check` ran `signoff run` on `signoff/div1.toml` and `signoff/gurlock.toml`. Each
 chain bench trims first, then runs the whole chain with every block as transistors: div1 from
 its extracted layout (capacitance only) and the other blocks from their schematics, which
@@ -42,50 +42,51 @@ conditions, minimum, typical and maximum, written from the same run.
 |---|---|---|---|---|
 | recover_typical: comb periods without exactly one edge at the median phase | 0 | 0 | tt | div1 extracted, rest schematic |
 | recover_corners: the same at every corner | 0 | 0 | tt, ss_cold, ff_hot | div1 extracted, rest schematic |
-| input_tone: 800 MHz at the pins, peak differential | 29 to 31 mV | 29.87 to 29.95 mV | all three | div1 extracted, rest schematic |
+| input_tone: 800 MHz at the pins, peak differential | 29 to 31 mV | 29.96 to 30.04 mV | all three | div1 extracted, rest schematic |
 | detune: lock errors at -2.5%, 0 and +2.5%, code held | 0 | 0 | all three, all three offsets | div1 extracted, rest schematic |
-| delay_sigma: delay modulo 1.25 ns over 20 mismatch samples | at most 40 ps | 22.46 ps | tt | div1 extracted, rest schematic |
-| delay_sigma_stretch | at most 15 ps | 22.46 ps, missed (stretch) | tt | div1 extracted, rest schematic |
+| delay_sigma: delay modulo 1.25 ns over 20 mismatch samples | at most 40 ps | 20.88 ps | tt | div1 extracted, rest schematic |
+| delay_sigma_stretch | at most 15 ps | 20.88 ps, missed (stretch) | tt | div1 extracted, rest schematic |
 | wake: settling after the comb starts | at most 400 ns | 22.14 ns | ff_hot | div1 extracted, rest schematic |
 | duty: duty cycle into the clkbuf_4 | 45 to 55% | 48.84% | ss_cold | div1 extracted, rest schematic |
-| power | at most 12 mW | 7.995 mW | tt | div1 extracted, rest schematic |
-| trim_step: largest free-running step | at most 4% | 3.753% | ss_cold | div1 extracted, rest schematic |
-| trim_span: target inside the span | at least 0 | 3.954% | ss_cold | div1 extracted, rest schematic |
-| model_lock_range: the model's lock edges against the chain's under a swept 30 mV tone | at most 20% | 10.5% | tt | model against div1 extracted, rest schematic |
-| model_jitter_stretch: additive jitter, 10 kHz to 10 MHz, an estimate from .noise | at most 300 fs | 324.7 fs, missed (stretch) | tt | model |
+| power | at most 12 mW | 7.996 mW | tt | div1 extracted, rest schematic |
+| trim_step: largest free-running step | at most 4% | 3.914% | ss_cold | div1 extracted, rest schematic |
+| trim_span: target inside the span | at least 0 | 7.035% | ff_hot | div1 extracted, rest schematic |
+| model_lock_range: the model's lock edges against the chain's under a swept 30 mV tone | at most 20% | 10.45% | tt | model against div1 extracted, rest schematic |
+| model_jitter_stretch: additive jitter, 10 kHz to 10 MHz, an estimate from .noise | at most 300 fs | 323.6 fs, missed (stretch) | tt | model |
 | div1_detune: div1 alone behind the preamp, lock errors at -2.5%, 0 and +2.5% | 0 | 0 | all three, all three offsets | div1 extracted |
-| retime_margin_typical, retime_margin (project rows) | at least 500 ps | 1015 ps at tt, 859 ps worst | ff_hot | div1 extracted, rest schematic |
-| adler_range_typical_low, adler_range_typical_high (project rows): the model's chain lock range | at most -10%, at least 10% | -16.18%, +14.24% | tt | model |
-| adler_range_fast_cold (project row) | at most -2.5% | -16.34% | ff, 1.98 V, -40 C | model |
-| adler_range_slow_hot (project row) | at least 2.5% | 0.68%, missed | ss, 1.62 V, 125 C | model |
-| detune_ff_hot_low, retime_margin_ff_hot_low (project rows) | 0, at least 500 ps | 0, 809 ps | ff, 1.62 V, 125 C | div1 extracted, rest schematic |
-| recover_ss_hot_rc, retime_margin_ss_hot_rc (project rows) | 0, at least 500 ps | 0, 931 ps | ss, 1.62 V, 125 C | div1 extracted, rest schematic |
-| detune_ss_hot_rc (project row) | 0 | 0 at -2.5% and 0, 20 at +2.5%, missed | ss, 1.62 V, 125 C | div1 extracted, rest schematic |
-| trim_span_slow_hot (project row) | at least 0 | -8.825%, missed | ss, 1.62 V, 125 C | div1 extracted, rest schematic |
-| trim_span_fast_cold (project row) | at least 0 | -4.303%, missed | ff, 1.98 V, -40 C | div1 extracted, rest schematic |
+| retime_margin_typical, retime_margin (project rows) | at least 500 ps | 978.3 ps at tt, 854.3 ps worst | ff_hot | div1 extracted, rest schematic |
+| adler_range_typical_low, adler_range_typical_high (project rows): the model's chain lock range | at most -10%, at least 10% | -15.29%, +15.43% | tt | model |
+| adler_range_fast_cold (project row) | at most -2.5% | -13.20% | ff, 1.98 V, -40 C | model |
+| adler_range_slow_hot (project row) | at least 2.5% | +5.26% | ss, 1.62 V, 125 C | model |
+| detune_ff_hot_low, retime_margin_ff_hot_low (project rows) | 0, at least 500 ps | 0, 801.5 ps | ff, 1.62 V, 125 C | div1 extracted, rest schematic |
+| recover_ss_hot_rc, retime_margin_ss_hot_rc (project rows) | 0, at least 500 ps | 0, 1206 ps | ss, 1.62 V, 125 C | div1 extracted, rest schematic |
+| detune_ss_hot_rc (project row) | 0 | 0 at all three offsets | ss, 1.62 V, 125 C | div1 extracted, rest schematic |
+| trim_span_slow_hot (project row) | at least 0 | -4.51%, missed | ss, 1.62 V, 125 C | div1 extracted, rest schematic |
+| trim_span_fast_cold (project row) | at least 0 | -8.075%, missed | ff, 1.98 V, -40 C | div1 extracted, rest schematic |
 
 The same run printed these figures without a row. The retimer margin is the distance from each
 div3 transition to the nearest sampling edge, 1.25 ns by design.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| trim code | 5 | 1 | 9 |
+| trim code | 6 | 2 | 11 |
 | preamp gain at 800 MHz | 17.37 dB | 17.43 dB | 16.62 dB |
-| retime margin | 1015 ps | 1081 ps | 859 ps |
+| retime margin | 978.3 ps | 1054 ps | 854.3 ps |
 | 700 / 900 MHz at the pins | 0.23 / 0.78 mV | 0.23 / 0.78 mV | 0.23 / 0.78 mV |
-| power | 7.995 mW | 5.353 mW | 11.16 mW |
+| power | 7.996 mW | 5.354 mW | 11.16 mW |
 
-At tt the model puts the chain's lock edges at -17.36% and +15.31% along the same 300 ns sweeps
-on which the transistor chain first slips at -16.24% and +13.86% (own run of `make model`, the
-same circuits). The output's eight edges, 1.25 ns apart, have the same delay modulo 1.25 ns to
-within 5.3 ps (`make edges`, own run at tt).
+At tt the model puts the chain's lock edges at -16.34% and +16.52% along the same 300 ns sweeps
+on which the transistor chain first slips at -15.28% and +14.96% (the `model` bench of the same
+run). The output's eight edges, 1.25 ns apart, have the same delay modulo 1.25 ns to
+within 5.0 ps (`make edges`, own run at tt on the same circuits).
 
 The open rows and parts stand in `signoff/pending`, with their reasons. The trim bank does not
 reach 100 MHz at the two ends of the RC spread (slow silicon with high res and cap at 125 C,
-fast silicon with low res and cap at -40 C). At the slow end div1 runs about 9% slow at code 0,
-and with the preamp degenerated as the specification names it, div1's lock range above centre
-(about 9.5%) no longer covers the comb at +2.5%. The model and the chain agree on it. The chain
-still recovers the clock there at band centre.
+fast silicon with low res and cap at -40 C), where code 0 runs 4.5% slow and code 15 runs 8.1%
+fast. div1's lock range covers the rest, so the chain locks at -2.5, 0 and +2.5% at the slow end
+(detune_ss_hot_rc), and the model's range at the fast end reaches -13.2%. The planted fault
+`preamp_coupling_small` is no longer caught by the row it names and stays listed beside a
+second preamp fault that is caught.
 
 ![Comb at the pins and recovered clock at tt](doc/plots/recover_tt.png)
 
@@ -114,12 +115,12 @@ The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3.11 wit
 | `make edges` | the delay bench at tt with the rings started in each of their eight states, a row an edge |
 | `make mismatch-long` | the delay bench over 100 fixed seeds at tt, six at a time, with the sigma, its 95% interval and the part that the trim residual explains |
 
-A chain bench takes three to ten minutes of one core. A whole `make check` draws and checks div1,
-runs every bench at every corner, the 20-sample mismatch run, the model and the three planted
-faults. In the run above it took 65 minutes of wall time (3913 s) and 458 CPU minutes on eight
-cores, over the 40 minutes that the project aims at. The trim bench took 10.7 to 12.4 minutes of
-that wall time and the wake bench 17 to 19 minutes, inside signoff's 30-minute bench limit on
-this machine, with less room than that on a machine two or three times slower.
+A chain bench took three to nine minutes of one core in the sign-off run named above, with the
+machine shared. A whole `make check` draws and checks div1, runs every bench at every corner, the
+20-sample mismatch run, the model and the four planted faults. In the run above it took 34
+minutes of wall time (2057 s) and 248 CPU minutes on eight cores. The trim bench took 4.8 to 5.7
+minutes of that wall time and the wake bench, the longest, 8.2 to 8.9 minutes, against signoff's
+30-minute bench limit.
 
 ## Ports of `gurlock`
 
@@ -156,7 +157,7 @@ kit's KLayout deck, matches it with netgen against `circuits/gurlock_div1.spice`
 | figure | value | source |
 |---|---|---|
 | gurlock_div1.area_um2 | 10835 um2 (120.5 by 90.3 um) | `signoff run signoff/div1.toml` in the CI run named under Results |
-| gurlock_div1.wiring_fF | 694 fF, all nets together, 37 to 38 fF on each ring node | the same run |
+| gurlock_div1.wiring_fF | 691 fF, all nets together | the same run |
 
 ![div1 layout](doc/plots/gurlock_div1_layout.png)
 
