@@ -943,3 +943,14 @@ code 6, and the chain rows of the crossings come first among the project's rows,
 600 ns runs no longer start last. The CI run of commit 3e17cdd then took 2057 s of wall time and
 248 CPU minutes. The trim bench took 4.8 to 5.7 minutes, the wake bench 8.2 to 8.9 minutes, a
 detune run 5.3 to 7.3 minutes and a delay sample 2.9 to 3.4 minutes, and pytest 134 s.
+
+Delay spread after the fixed gate oxide cut
+-------------------------------------------
+``make mismatch-long`` (the delay bench at tt with mismatch, own run on the circuits of commit
+3e17cdd, four samples at a time) was stopped after seeds 1 to 64 of its 100, to end within the
+working session. The 64 samples gave a delay sigma of 24.01 ps, with a 95% interval of 20.45 to
+29.08 ps, against the 20.88 ps of the 20-sample CI figure. 62 samples trimmed to code 6 and two to
+code 7. A straight fit gives -13.1 ps per percent of trim residual, which explains 5.8 ps, and
+23.5 ps remains, which the retimer's clock-pair offset leads (Delay spread after the degenerated
+preamp). The specification's 40 ps lies above the whole interval, and the 15 ps stretch lies
+below it.
