@@ -86,11 +86,6 @@ def figure(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}", flush=True)
 
 
-def session(corner):
-    """The chain held in one ngspice process for a bench's trim search and main transient."""
-    return chain.Session(corner, trim.free_stimulus(0, 0.0))
-
-
 def trimmed(corner, held=None):
     code, _ = trim.search(corner, report=progress, session=held)
     figure("trim_code", code)
@@ -101,7 +96,7 @@ def recover(corner):
     retimer = retimer_probes()
     probes = ("v(clk_out)", "v(inp)", "v(inn)", "v(xdut.injp)", "v(xdut.injn)", "v(xdut.cmos)",
               "i(vsupply)") + retimer["clock"] + retimer["data"]
-    with session(corner) as held:
+    with trim.free_session(corner) as held:
         code = trimmed(corner, held)
         stimulus = chain.Stimulus(code=code, stop=RECOVER_STOP,
                                   save_from=RECOVER_STOP - WINDOW - 20e-9, probes=probes)
@@ -144,7 +139,7 @@ def detune_percent():
 
 def detune(corner):
     percent = detune_percent()
-    with session(corner) as held:
+    with trim.free_session(corner) as held:
         code = trimmed(corner, held)
         period = chain.COMB_PERIOD / (1 + percent / 100)
         stimulus = chain.Stimulus(code=code, period=period, stop=DETUNE_STOP,
@@ -188,7 +183,7 @@ def slot_delay(edges, reference):
 
 
 def delay(corner):
-    with session(corner) as held:
+    with trim.free_session(corner) as held:
         code = trimmed(corner, held)
         progress(f"delay: {DELAY_STOP * 1e9:.0f} ns with the comb on at code {code}")
         edges, reference = delay_edges(corner, code, held=held)
@@ -196,7 +191,7 @@ def delay(corner):
 
 
 def wake(corner):
-    with session(corner) as held:
+    with trim.free_session(corner) as held:
         code = trimmed(corner, held)
         stimulus = chain.Stimulus(code=code, start=WAKE_COMB_START, stop=WAKE_STOP,
                                   save_from=WAKE_COMB_START - 10e-9)
@@ -303,7 +298,7 @@ def lock_range_error(model_edges, chain_edges):
 def model_bench(corner):
     from . import adler, model, noise
 
-    with session(corner) as held:
+    with trim.free_session(corner) as held:
         code = trimmed(corner, held)
     rings = adler.parameters(corner, code, report=progress)
     for ring in rings:

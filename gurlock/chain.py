@@ -163,13 +163,23 @@ Cwire clk_out 0 {CLOCK_WIRE:g}
 COMB_BOARD = ROOT / "benches" / "comb_board.spice"
 
 
+def pulse(stimulus, sign):
+    """Values of one side's comb pulse, in ngspice's order."""
+    return (f"0 {sign * stimulus.amplitude:.6f} {stimulus.start:.6e} {PULSE_RISE:g} "
+            f"{PULSE_RISE:g} {PULSE_TOP:g} {stimulus.period:.6e}")
+
+
+def trim_levels(vdd, code):
+    """Voltages of the four trim sources for a code."""
+    return [f"{vdd * level:.4f}" for level in trim_bits(code)]
+
+
 def source(stimulus):
     """The comb behind the board, or the tone through the board's source impedance."""
     if stimulus.tone is None:
-        pulse = f"{PULSE_RISE:g} {PULSE_RISE:g} {PULSE_TOP:g} {stimulus.period:.6e}"
         return f"""* comb, antiphase on the two sides of the pin pair
-Vcombp combp 0 PULSE(0 {stimulus.amplitude:.6f} {stimulus.start:.6e} {pulse})
-Vcombn combn 0 PULSE(0 {-stimulus.amplitude:.6f} {stimulus.start:.6e} {pulse})
+Vcombp combp 0 PULSE({pulse(stimulus, 1)})
+Vcombn combn 0 PULSE({pulse(stimulus, -1)})
 xboardp combp inp comb_bandpass
 xboardn combn inn comb_bandpass
 """
@@ -185,7 +195,6 @@ Rtonen tonen inn {TONE_RESISTANCE:g}
 def netlist(corner, stimulus, circuit=CHAIN):
     """Return the circuit part of a transient deck, from its title to its ring start."""
     vdd = corner.vdd
-    bits = trim_bits(stimulus.code)
     ring_start = []
     for index, node in enumerate(circuit.start_nodes):
         high, low = f"{vdd:.4f}", f"{vdd - START_SPLIT:.4f}"
@@ -194,8 +203,8 @@ def netlist(corner, stimulus, circuit=CHAIN):
         ring_start.append(f".ic v({node}p)={high} v({node}n)={low}")
     ring_start = "\n".join(ring_start)
     trim_sources = "\n".join(
-        f"Vtrim{bit} tsrc{bit} 0 {vdd * level:.4f}\nRtrim{bit} tsrc{bit} trim{bit} {TRIM_RESISTANCE:g}"
-        for bit, level in enumerate(bits))
+        f"Vtrim{bit} tsrc{bit} 0 {level}\nRtrim{bit} tsrc{bit} trim{bit} {TRIM_RESISTANCE:g}"
+        for bit, level in enumerate(trim_levels(vdd, stimulus.code)))
 
     # drive, with the board where the comb drives the pins
     drive, board = "", ()
@@ -319,7 +328,7 @@ class Session:
     def __init__(self, corner, stimulus, name="session", circuit=CHAIN):
         if stimulus.tone is not None or not circuit.pins:
             raise SimulationError("a session drives its circuit from the comb")
-        self.corner, self.circuit = corner, circuit
+        self.corner = corner
         self.start_state, self.extra = stimulus.start_state, list(stimulus.extra)
         self.count = 0
         corner.folder.mkdir(parents=True, exist_ok=True)
@@ -360,13 +369,10 @@ class Session:
             output.unlink()
 
         # trim code and comb of this run
-        vdd = self.corner.vdd
-        lines = [f"alter vtrim{bit} dc = {vdd * level:.4f}"
-                 for bit, level in enumerate(trim_bits(stimulus.code))]
-        for side, sign in (("p", 1), ("n", -1)):
-            lines.append(f"alter @vcomb{side}[pulse] = [ 0 {sign * stimulus.amplitude:.6f} "
-                         f"{stimulus.start:.6e} {PULSE_RISE:g} {PULSE_RISE:g} {PULSE_TOP:g} "
-                         f"{stimulus.period:.6e} ]")
+        lines = [f"alter vtrim{bit} dc = {level}"
+                 for bit, level in enumerate(trim_levels(self.corner.vdd, stimulus.code))]
+        lines += [f"alter @vcomb{side}[pulse] = [ {pulse(stimulus, sign)} ]"
+                  for side, sign in (("p", 1), ("n", -1))]
         lines += commands(stimulus, output.name)
         lines.append("destroy all")
 

@@ -35,6 +35,11 @@ def free_stimulus(code, stop):
     return chain.Stimulus(code=code, amplitude=0.0, stop=stop)
 
 
+def free_session(corner):
+    """The chain held in one ngspice session, opened on a free run."""
+    return chain.Session(corner, free_stimulus(0, 0.0))
+
+
 def free_edges(corner, code, stop, session=None):
     """Rising clk_out edges of a free run, in the bench's session where it has one."""
     stimulus, name = free_stimulus(code, stop), f"free_code{code:02d}"
@@ -152,10 +157,11 @@ def sweep(corner, report=print, jobs=SWEEP_JOBS):
     shares = [list(CODES[1 + index::jobs]) for index in range(jobs)]
     runs = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        sessions = list(pool.map(
-            lambda index: chain.Session(chain.subfolder(corner, f"sweep{index}"),
-                                        free_stimulus(0, 0.0)), range(jobs)))
+        # open the sessions side by side, and close every one that opened even if another failed
+        opening = [pool.submit(free_session, chain.subfolder(corner, f"sweep{index}"))
+                   for index in range(jobs)]
         try:
+            sessions = [job.result() for job in opening]
             first = free_run(sessions[0].corner, 0, session=sessions[0])
             runs[0] = first
 
@@ -168,8 +174,9 @@ def sweep(corner, report=print, jobs=SWEEP_JOBS):
             for share in pool.map(run_share, range(jobs)):
                 runs.update(share)
         finally:
-            for session in sessions:
-                session.close()
+            for job in opening:
+                if job.exception() is None:
+                    job.result().close()
 
     frequencies, startups = [], []
     for code in CODES:
