@@ -105,23 +105,36 @@ datasheet:
 clean:
 	rm -rf build
 
-# the first divider drawn in Magic, and its picture
+# the drawn blocks, one Magic script each, and their pictures
 .PHONY: layout layout-plot
 MAGIC_RC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/gurlock_*.tcl))
 
 # Magic exits 0 when the script fails, so the log must end with the script's last line.
 # A via box under its minimum is skipped with only a message, which would leave an open.
 layout:
 	mkdir -p build/layout
-	rm -f build/layout/*.mag build/layout/gurlock_div1.gds
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/gurlock_div1.tcl </dev/null 2>&1 | tee build/layout/magic.log
-	@grep -q "^gurlock_div1: done" build/layout/magic.log || { echo "layout: the Magic script did not finish"; exit 1; }
-	@! grep "must be at least" build/layout/magic.log || { echo "layout: a via was not drawn"; exit 1; }
+	@for cell in $(DRAWN); do \
+	  rm -rf build/layout/$$cell build/layout/$$cell.gds; \
+	  magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$$cell.tcl </dev/null \
+	    > build/layout/$$cell.log 2>&1; \
+	  grep "^$$cell: " build/layout/$$cell.log; \
+	  grep -q "^$$cell: done" build/layout/$$cell.log || \
+	    { echo "layout: the Magic script of $$cell did not finish, see build/layout/$$cell.log"; exit 1; }; \
+	  ! grep "must be at least" build/layout/$$cell.log || \
+	    { echo "layout: a via of $$cell was not drawn"; exit 1; }; \
+	done
 
-# the drawn div1 as the chain benches simulate it, capacitance only
+# the drawn blocks as the chain benches simulate them, capacitance only, each through its own
+# configuration
 extract: layout
-	signoff extract signoff/div1.toml gurlock_div1
+	@for cell in $(DRAWN); do \
+	  signoff extract signoff/$${cell#gurlock_}.toml $$cell || exit 1; \
+	done
 
+# one picture a drawn block, with a scale bar
 layout-plot: layout
-	klayout -zz -rd gds=build/layout/gurlock_div1.gds -rd png=doc/plots/gurlock_div1_layout.png \
-	  -r layout/plot_gurlock_div1.py
+	@for cell in $(DRAWN); do \
+	  klayout -zz -rd gds=build/layout/$$cell.gds -rd cell=$$cell -rd png=doc/plots/$${cell}_layout.png \
+	    -r layout/plot.py || exit 1; \
+	done

@@ -8,9 +8,19 @@ from pathlib import Path
 from .chain import ROOT, Corner
 
 LIMITS = ROOT / "signoff" / "gurlock.limits.toml"
-# Drawn cells, which signoff/gurlock.toml simulates from their layout. The own runs take the
-# same extraction (make extract), so they see the drawn wiring too.
-EXTRACTED = {"gurlock_div1": ROOT / "build" / "extracted" / "gurlock_div1.spice"}
+CONFIGURATION = ROOT / "signoff" / "gurlock.toml"
+
+
+def drawn_cells(configuration=CONFIGURATION):
+    """The cells that the configuration simulates from their layout, with the extraction that
+    make extract writes for each, so that the own runs see the drawn wiring too."""
+    with open(configuration, "rb") as handle:
+        cells = tomllib.load(handle).get("cell", [])
+    return {cell["name"]: ROOT / "build" / "extracted" / f"{cell['name']}.spice"
+            for cell in cells if cell.get("layout")}
+
+
+EXTRACTED = drawn_cells()
 LEAF_CELLS = ("gurlock_bias", "gurlock_preamp", "gurlock_div1", "gurlock_div2", "gurlock_div3",
               "gurlock_retimer", "gurlock_cml2cmos")
 KIT_CELLS = ("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfxtp_1")
