@@ -6,6 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all check setup test signoff pending recover detune delay wake trim block clean extract corners-full spread blocks-full \
+  temperature wake-phases \
   edges mismatch-long attribution model modes standby adler datasheet
 
 all: test
@@ -94,6 +95,17 @@ mismatch-long: setup extract
 attribution: setup extract
 	$(PYTHON) -m gurlock.records attribution --samples 20 --jobs $(or $(JOBS),6) \
 	  > build/attribution.txt; status=$$?; cat build/attribution.txt; exit $$status
+
+# trim at tt and 27 C, code held at -40, 27, 85 and 125 C: free-running frequency, lock, delay
+temperature: setup extract
+	$(PYTHON) -m gurlock.records temperature --jobs $(or $(JOBS),4) > build/temperature.txt; \
+	  status=$$?; cat build/temperature.txt; exit $$status
+
+# the wake bench at tt and ss_cold from each of the eight ring start states, and the lock plot
+wake-phases: setup extract
+	$(PYTHON) -m gurlock.records wake-phases --jobs $(or $(JOBS),6) \
+	  --plot doc/plots/wake_phases.png > build/wake-phases.txt; \
+	  status=$$?; cat build/wake-phases.txt; exit $$status
 
 # the datasheet's tables and plots from a whole sign-off run, e.g. the one that .ci/run made in
 # a clean clone: make datasheet RUN=../clean/build/signoff RUN_NAME="the .ci/run of ..."

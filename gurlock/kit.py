@@ -114,22 +114,31 @@ def netlist(cells=LEAF_CELLS):
     return "\n".join(parts)
 
 
-def write_setup(name, folder, seed=1, mismatch=False):
+def corner_entry(name, temp=None):
+    """A corner by name, at another temperature where temp is given."""
+    entry = dict(corners()[name])
+    if temp is not None:
+        entry["temp"] = temp
+        entry["name"] = f"{name}_temp_{temp:g}"
+    return entry
+
+
+def write_setup(name, folder, seed=1, mismatch=False, temp=None):
     """Write the ngspice settings, a corner's header and the kit's standard cells into a run
     folder."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICE_INIT)
-    (folder / "header.spice").write_text(header(corners()[name], seed, mismatch))
+    (folder / "header.spice").write_text(header(corner_entry(name, temp), seed, mismatch))
     (folder / "kit_cells.spice").write_text(kit_cells())
     return folder
 
 
-def prepare(name, folder, seed=1, mismatch=False, cells=LEAF_CELLS):
+def prepare(name, folder, seed=1, mismatch=False, cells=LEAF_CELLS, temp=None):
     """Write a corner's header and leaf netlist into folder and return its Corner."""
-    entry = corners()[name]
-    folder = write_setup(name, folder, seed, mismatch)
+    entry = corner_entry(name, temp)
+    folder = write_setup(name, folder, seed, mismatch, temp)
     (folder / "cells.spice").write_text(netlist(cells))
-    return Corner(name=name, vdd=float(entry["vdd"]), temp=float(entry["temp"]),
+    return Corner(name=entry["name"], vdd=float(entry["vdd"]), temp=float(entry["temp"]),
                   header=folder / "header.spice", netlist=folder / "cells.spice", folder=folder,
                   seed=str(seed) if mismatch else "")

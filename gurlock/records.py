@@ -1,5 +1,5 @@
-"""Records too long for the sign-off run: the eight output edges, the long mismatch run and the
-delay spread by block."""
+"""Records too long for the sign-off run: the eight output edges, the long mismatch run, the
+delay spread by block, the trim held over temperature and the wake over ring start states."""
 
 import argparse
 import re
@@ -212,17 +212,164 @@ def attribution_record(arguments):
     return 1 if failures else 0
 
 
+# temperatures of the hold record, the trim's own first
+TEMPERATURES = (27.0, -40.0, 85.0, 125.0)
+
+
+def held_point(code, temp, folder):
+    """Free-running frequency, lock and delay at tt and one temperature, trim code held."""
+    corner = kit.prepare("tt", Path(folder) / f"temp_{temp:g}", temp=temp)
+    expected = trim.FIRST_EXPECTED / (1 + trim.NOMINAL_SLOPE * code)
+    with trim.free_session(corner) as held:
+        free = trim.free_frequency(corner, code, expected, session=held)
+        edges, reference = bench.delay_edges(corner, code, held=held)
+    errors = measure.edge_errors(edges, reference, chain.COMB_PERIOD, *bench.DELAY_WINDOW)
+    delay = bench.slot_delay(edges, reference) if errors == 0 else float("nan")
+    return free, errors, delay
+
+
+def drift_slope(temps, delays):
+    """Least-squares slope of delay against temperature, in the units given per kelvin."""
+    temps = np.asarray(temps, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if temps.size != delays.size or temps.size < 2:
+        raise measure.MeasureError("a slope needs at least two pairs of temperature and delay")
+    if not (np.all(np.isfinite(temps)) and np.all(np.isfinite(delays))):
+        raise measure.MeasureError("a temperature or delay is not finite")
+    if np.ptp(temps) == 0:
+        raise measure.MeasureError("every point has the same temperature")
+    return float(np.polyfit(temps, delays, 1)[0])
+
+
+def temperature_record(arguments):
+    folder = Path(arguments.folder) / "temperature"
+    corner = kit.prepare("tt", folder / "trim")
+    code, measured = trim.search(corner, report=lambda line: None)
+    print(f"temperature: trimmed at tt and 27 C to code {code} "
+          f"({measured[code] / 1e6:.3f} MHz), held at {', '.join(f'{t:g}' for t in TEMPERATURES)} C",
+          flush=True)
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        results = list(pool.map(lambda temp: held_point(code, temp, folder), TEMPERATURES))
+
+    print("\n| temperature (C) | free-running (MHz) | off 100 MHz (%) | edge errors | delay modulo 1.25 ns (ps) |")
+    print("|---|---|---|---|---|")
+    for temp, (free, errors, delay) in sorted(zip(TEMPERATURES, results)):
+        shown = f"{1e12 * delay:.1f}" if np.isfinite(delay) else "not locked"
+        print(f"| {temp:g} | {free / 1e6:.3f} | {100 * (free / trim.TARGET - 1):+.2f} | {errors} "
+              f"| {shown} |")
+    locked = [(temp, delay) for temp, (_, errors, delay) in zip(TEMPERATURES, results) if errors == 0]
+    if len(locked) >= 2:
+        slope = drift_slope(*zip(*locked))
+        print(f"\ntemperature: delay coefficient {1e12 * slope:+.3f} ps/K over the locked points")
+    frees = [free for free, _, _ in results]
+    slope = drift_slope(TEMPERATURES, [100 * (free / trim.TARGET - 1) for free in frees])
+    print(f"temperature: free-running coefficient {slope:+.4f} %/K")
+    return 1 if any(errors for _, errors, _ in results) else 0
+
+
+# wake over the eight ring start states at these corners
+WAKE_CORNERS = ("tt", "ss_cold")
+
+
+def wake_run(name, code, state, folder):
+    """Settling time and clk_out edges of the wake bench from one ring start state."""
+    corner = kit.prepare(name, Path(folder) / name / f"state{state}")
+    stimulus = chain.Stimulus(code=code, start=bench.WAKE_COMB_START, stop=bench.WAKE_STOP,
+                              save_from=bench.WAKE_COMB_START - 10e-9, start_state=state)
+    data = chain.simulate(corner, stimulus, "wake")
+    edges = chain.rising_edges(data, "v(clk_out)", corner.vdd / 2)
+    reference = bench.WAKE_COMB_START + chain.PULSE_CENTRE
+    settle = measure.settle_time(edges, bench.WAKE_COMB_START, reference, stimulus.period)
+    return settle, edges, reference
+
+
+def output_phase(edges, reference, period, start):
+    """Phase of each output edge after start against the comb, in degrees of the output period,
+    unwrapped about the final phase."""
+    after = np.asarray(edges, dtype=float)
+    after = after[after >= start]
+    if after.size < 2:
+        raise measure.MeasureError("fewer than two output edges after the comb starts")
+    final = measure.median_phase(after[-10:], reference, period)
+    offset = measure.wrap(after - reference - final, period)
+    return after - start, 360.0 * offset / period
+
+
+def plot_wake_phases(traces, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(7, 3.6))
+    for state, (times, phases) in sorted(traces.items()):
+        axes.plot(1e9 * times, phases, marker=".", markersize=3, linewidth=0.8, label=f"start {state}")
+    axes.axhspan(-360 * measure.PHASE_TOLERANCE, 360 * measure.PHASE_TOLERANCE, color="0.85",
+                 label="within 2% of the period")
+    axes.set_xlim(0, 60)
+    axes.set_xlabel("time after the comb starts (ns)")
+    axes.set_ylabel("output phase off its final value (degrees)")
+    axes.set_title("Lock from each ring start state, tt, transistor chain", fontsize=10)
+    axes.legend(fontsize=7, ncol=3)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+def wake_phases_record(arguments):
+    folder = Path(arguments.folder) / "wake-phases"
+    codes = {}
+    for name in WAKE_CORNERS:
+        corner = kit.prepare(name, folder / name / "trim")
+        codes[name], _ = trim.search(corner, report=lambda line: None)
+    print("wake-phases: " + ", ".join(f"{name} code {code}" for name, code in codes.items())
+          + f", eight start states each, {arguments.jobs} at once", flush=True)
+    jobs = [(name, state) for name in WAKE_CORNERS for state in range(8)]
+    results, failures = {}, 0
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        futures = {job: pool.submit(wake_run, job[0], codes[job[0]], job[1], folder) for job in jobs}
+        for job, future in futures.items():
+            try:
+                results[job] = future.result()
+            except (chain.SimulationError, measure.MeasureError) as error:
+                failures += 1
+                print(f"wake-phases: {job[0]} start {job[1]} FAILED {error}", flush=True)
+
+    print("\n| start state | " + " | ".join(f"{name} wake (ns)" for name in WAKE_CORNERS) + " |")
+    print("|---|" + "---|" * len(WAKE_CORNERS))
+    for state in range(8):
+        cells = [f"{1e9 * results[(name, state)][0]:.1f}" if (name, state) in results else "failed"
+                 for name in WAKE_CORNERS]
+        print(f"| {state} | " + " | ".join(cells) + " |")
+    for name in WAKE_CORNERS:
+        settles = [results[(name, state)][0] for state in range(8) if (name, state) in results]
+        if settles:
+            print(f"wake-phases: {name} worst {1e9 * max(settles):.1f} ns, best "
+                  f"{1e9 * min(settles):.1f} ns over {len(settles)} starts")
+
+    traces = {state: output_phase(results[("tt", state)][1], results[("tt", state)][2],
+                                  chain.COMB_PERIOD, bench.WAKE_COMB_START)
+              for state in range(8) if ("tt", state) in results}
+    if arguments.plot and traces:
+        plot_wake_phases(traces, arguments.plot)
+        print(f"wake-phases: wrote {arguments.plot}")
+    print(f"wake-phases: {failures} runs failed")
+    return 1 if failures else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Records of the Gurlock chain at tt")
-    parser.add_argument("record", choices=("edges", "mismatch", "attribution"))
+    parser.add_argument("record", choices=("edges", "mismatch", "attribution", "temperature",
+                                           "wake-phases"))
     parser.add_argument("--groups", nargs="*", choices=sorted(ATTRIBUTION_GROUPS),
                         help="attribution: the block groups to run, all by default")
     parser.add_argument("--jobs", type=int, default=6, help="ngspice runs at once")
     parser.add_argument("--samples", type=int, default=100)
     parser.add_argument("--folder", default=str(ROOT / "build" / "records"))
+    parser.add_argument("--plot", type=Path, help="wake-phases: the phase plot to write")
     arguments = parser.parse_args(argv)
     records = {"edges": edges_record, "mismatch": mismatch_record,
-               "attribution": attribution_record}
+               "attribution": attribution_record, "temperature": temperature_record,
+               "wake-phases": wake_phases_record}
     return records[arguments.record](arguments)
 
 

@@ -1,4 +1,4 @@
-"""Tests of the long mismatch record's sigma and interval."""
+"""Tests of the records: the long mismatch sigma, the temperature hold and the wake phase."""
 
 import numpy as np
 import pytest
@@ -69,3 +69,41 @@ def test_confine_mismatch_refuses_a_missing_subcircuit():
     with pytest.raises(Exception, match="gurlock_retimer"):
         records.confine_mismatch(".subckt gurlock a\n.ends\n", ("gurlock_retimer",),
                                  records.MISMATCH_ON)
+
+
+# temperature hold
+def test_drift_slope_of_a_known_line():
+    temps = [27.0, -40.0, 85.0, 125.0]
+    delays = [1e-9 + 0.2e-12 * (temp - 27) for temp in temps]
+    assert records.drift_slope(temps, delays) == pytest.approx(0.2e-12, rel=1e-6)
+    falling = [1e-9 - 0.2e-12 * (temp - 27) for temp in temps]
+    assert records.drift_slope(temps, falling) == pytest.approx(-0.2e-12, rel=1e-6)
+
+
+def test_drift_slope_refuses_bad_points():
+    with pytest.raises(MeasureError):
+        records.drift_slope([27.0], [1e-9])
+    with pytest.raises(MeasureError):
+        records.drift_slope([27.0, 85.0], [1e-9, float("nan")])
+    with pytest.raises(MeasureError):
+        records.drift_slope([27.0, 27.0], [1e-9, 2e-9])
+
+
+# wake phase
+def test_output_phase_of_a_known_settling():
+    period, reference, start = 10e-9, 100.5e-9, 100e-9
+    # edges 90 degrees late at first, then on the final phase 1 ns after the reference grid
+    late = [reference + 1e-9 + 2.5e-9 + k * period for k in range(3)]
+    settled = [reference + 1e-9 + k * period for k in range(3, 20)]
+    times, phases = records.output_phase(late + settled, reference, period, start)
+    assert times[0] == pytest.approx(late[0] - start)
+    assert phases[0] == pytest.approx(90.0, abs=1e-6)
+    assert np.all(np.abs(phases[3:]) < 1e-6)
+    early = [reference + 1e-9 - 2.5e-9 + k * period for k in range(3)]
+    _, phases = records.output_phase(early + settled, reference, period, start)
+    assert phases[0] == pytest.approx(-90.0, abs=1e-6)
+
+
+def test_output_phase_refuses_too_few_edges():
+    with pytest.raises(MeasureError):
+        records.output_phase([50e-9], 0.5e-9, 10e-9, 100e-9)
