@@ -68,7 +68,8 @@ block: setup extract
 
 # the chain at every crossing of the architecture's table, recover and detune at -2.5, 0, +2.5%
 corners-full: setup extract
-	$(PYTHON) -m gurlock.corners --jobs $(or $(JOBS),4) > build/corners-full.txt; \
+	$(PYTHON) -m gurlock.corners --jobs $(or $(JOBS),4) --record build/corners-full.json \
+	  > build/corners-full.txt; \
 	  status=$$?; cat build/corners-full.txt; exit $$status
 
 # each block's shortest bench at every corner and crossing, one table a bench
@@ -111,7 +112,8 @@ wake-phases: setup extract
 # a clean clone: make datasheet RUN=../clean/build/signoff RUN_NAME="the .ci/run of ..."
 RUN ?= build/signoff
 datasheet:
-	$(PYTHON) -m gurlock.datasheet $(RUN)/gurlock --div1 $(RUN)/div1 --edges build/edges.txt \
+	$(PYTHON) -m gurlock.datasheet $(RUN)/gurlock --blocks $(RUN) --edges build/edges.txt \
+	  --corners-full build/corners-full.json --wake-phases build/wake-phases.txt \
 	  --run-name "$(or $(RUN_NAME),$(RUN))"
 
 clean:

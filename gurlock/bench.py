@@ -125,7 +125,9 @@ def recover(corner):
     figure("preamp_gain_db", 20 * np.log10(gain))
 
     figure("duty_pct", measure.duty_cycle(time, data["v(xdut.cmos)"], corner.vdd / 2, start, stop))
-    figure("power_mw", 1e3 * measure.mean_power(time, data["i(vsupply)"], corner.vdd, start, stop))
+    current = measure.mean_current(time, data["i(vsupply)"], start, stop)
+    figure("power_mw", 1e3 * corner.vdd * current)
+    figure("supply_ma", 1e3 * current)
 
     # retimer sampling edges, rising clock, against div3 transitions
     sampling = chain.differential_edges(data, *retimer["clock"], rising=True)

@@ -1,6 +1,7 @@
 """Chain runs at the crossings of the supply, temperature and process ranges."""
 
 import argparse
+import json
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -31,6 +32,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once")
     parser.add_argument("--corners", nargs="*", default=list(kit.CROSSINGS))
     parser.add_argument("--folder", default=str(ROOT / "build" / "corners"))
+    parser.add_argument("--record", help="a JSON file for every figure, by crossing and run")
     arguments = parser.parse_args(argv)
 
     # run every bench of every crossing, a fixed number at once
@@ -47,9 +49,9 @@ def main(argv=None):
 
     # print one row a crossing
     print()
-    print("| crossing | code | recover edge errors | retime margin (ps) | duty (%) "
+    print("| crossing | code | recover edge errors | retime margin (ps) | duty (%) | power (mW) "
           "| lock errors at -2.5 / 0 / +2.5% |")
-    print("|---|---|---|---|---|---|")
+    print("|---|---|---|---|---|---|---|")
     failed = False
     for corner in arguments.corners:
         recover = results[(corner, "recover", None)]
@@ -62,6 +64,7 @@ def main(argv=None):
 
         print(f"| {corner} | {show(recover, 'trim_code')} | {show(recover, 'edge_errors')} "
               f"| {show(recover, 'retime_margin_ps')} | {show(recover, 'duty_pct', 1)} "
+              f"| {show(recover, 'power_mw', 2)} "
               f"| {' / '.join(show(figures, 'lock_errors') for figures in locks)} |")
         for figures in (recover, *locks):
             failed |= "failed" in figures
@@ -70,6 +73,15 @@ def main(argv=None):
     for key, figures in results.items():
         if "failed" in figures:
             print(f"{key[0]} {key[1]}: {figures['failed']}")
+
+    # every figure, for the datasheet's extremes
+    if arguments.record:
+        record = {}
+        for (corner, bench, percent), figures in results.items():
+            name = bench if percent is None else f"{bench} detune_pct={percent}"
+            record.setdefault(corner, {})[name] = figures
+        with open(arguments.record, "w") as handle:
+            json.dump(record, handle, indent=1)
     return 1 if failed else 0
 
 

@@ -19,7 +19,14 @@ from .chain import ROOT
 DATASHEET = ROOT / "doc" / "datasheet.rst"
 PLOTS = ROOT / "doc" / "plots"
 CHAIN_CONFIG = ROOT / "signoff" / "gurlock.toml"
-DIV1_CONFIG = ROOT / "signoff" / "div1.toml"
+# the drawn blocks' own configurations, by the names of their run folders
+BLOCK_CONFIGS = {name: ROOT / "signoff" / f"{name}.toml"
+                 for name in ("div1", "preamp", "retimer", "cml2cmos")}
+DIV1_CONFIG = BLOCK_CONFIGS["div1"]
+# short names of the chain's cells in the view
+SHORT = {"gurlock_div1": "div1", "gurlock_preamp": "preamp", "gurlock_retimer": "retimer",
+         "gurlock_cml2cmos": "converter", "gurlock_bias": "bias", "gurlock_div2": "div2",
+         "gurlock_div3": "div3"}
 
 TABLES = (".. generated tables begin", ".. generated tables end")
 EDGES = (".. edges table begin", ".. edges table end")
@@ -230,17 +237,21 @@ class Run:
         return (self.folder / "spec" / bench / folder_of(where) / "command.log").is_file()
 
     def chain_view(self):
-        """The view of the chain benches, from the div1 netlist that the run simulated."""
+        """The view of the chain benches, from the netlists that the run simulated."""
         netlists = self.folder / "netlists"
-        extracted = netlists / "gurlock_div1.spice"
-        if extracted.is_file():
-            first = extracted.read_text().partition("\n")[0]
-            if "extracted" not in first:
-                raise DatasheetError(f"{extracted} does not begin as an extraction: {first!r}")
-            return "div1 extracted, rest schematic"
-        if (netlists / "gurlock_div1.schematic.spice").is_file():
+        extracted = []
+        for cell, short in SHORT.items():
+            path = netlists / f"{cell}.spice"
+            if path.is_file():
+                first = path.read_text().partition("\n")[0]
+                if "extracted" not in first:
+                    raise DatasheetError(f"{path} does not begin as an extraction: {first!r}")
+                extracted.append(short)
+            elif not (netlists / f"{cell}.schematic.spice").is_file() and cell == "gurlock_div1":
+                raise DatasheetError(f"{netlists} holds no netlist of gurlock_div1")
+        if not extracted:
             return "schematic"
-        raise DatasheetError(f"{netlists} holds no netlist of gurlock_div1")
+        return f"{', '.join(extracted)} extracted, rest schematic"
 
 
 # characteristics
@@ -254,28 +265,45 @@ class Characteristic:
     figure: str = ""
     view: str = "chain"
     run: str = "chain"
+    # the bench figure that make corners-full printed at each crossing, if any
+    crossing: str = ""
 
 
 CHARACTERISTICS = (
     Characteristic("Recovered clock edge errors",
                    "comb periods without exactly one output edge, last 200 ns of 400 ns",
-                   "periods", rows=("recover_typical", "recover_corners", "recover_ss_hot_rc")),
+                   "periods", rows=("recover_typical", "recover_corners", "recover_ss_hot_rc"),
+                   crossing="recover.edge_errors"),
     Characteristic("Input tone", "800 MHz at the pins, peak differential", "mV",
-                   rows=("input_tone",)),
+                   rows=("input_tone",), crossing="recover.tone_mv"),
     Characteristic("Detune lock errors",
                    "comb at -2.5, 0 and +2.5%, code held, last 200 ns of 600 ns", "periods",
-                   rows=("detune", "detune_ff_hot_low", "detune_ss_hot_rc")),
+                   rows=("detune", "detune_ff_hot_low", "detune_ss_hot_rc"),
+                   crossing="detune.lock_errors"),
     Characteristic("div1 lock errors, alone",
                    "preamp and div1 trimmed to 400 MHz, comb at -2.5, 0 and +2.5%", "periods",
                    rows=("div1_detune",), view="extracted", run="div1"),
+    Characteristic("Preamp and div1 lock errors, alone",
+                   "preamp and div1 both extracted, div1 trimmed to 400 MHz, comb at -2.5, 0 "
+                   "and +2.5%", "periods", rows=("preamp_detune",), view="extracted",
+                   run="preamp"),
+    Characteristic("Retimer sampling errors, alone",
+                   "data transition 500 ps before or after a sampling edge, last 100 ns",
+                   "periods", rows=("retimer_sample",), view="extracted", run="retimer"),
+    Characteristic("Converter duty cycle, alone",
+                   "100 MHz CML square at its input, at the clkbuf_4 input", "%",
+                   rows=("converter_duty",), view="extracted", run="cml2cmos"),
     Characteristic("Delay sigma", "input to output, modulo 1.25 ns, over mismatch", "ps",
                    rows=("delay_sigma",)),
     Characteristic("Delay sigma, stretch", "as above", "ps", rows=("delay_sigma_stretch",)),
     Characteristic("Wake settling", "comb start to the settled phase, within 2% of the period",
                    "ns", rows=("wake",)),
-    Characteristic("Duty cycle", "at the clkbuf_4 input", "%", rows=("duty",)),
+    Characteristic("Duty cycle", "at the clkbuf_4 input", "%", rows=("duty",),
+                   crossing="recover.duty_pct"),
     Characteristic("Power", "comb on, last 200 ns", "mW", rows=("power",),
-                   figure="recover.power_mw"),
+                   figure="recover.power_mw", crossing="recover.power_mw"),
+    Characteristic("Supply current", "comb on, last 200 ns", "mA", figure="recover.supply_ma",
+                   crossing="recover.supply_ma"),
     Characteristic("Standby current", "en and inj_en low, comb on", "uA",
                    rows=("standby_current",), figure="standby.idd_ua"),
     Characteristic("clk_out in standby", "en low, highest level", "V",
@@ -302,12 +330,15 @@ CHARACTERISTICS = (
                    rows=("model_jitter_stretch",), view="estimate"),
     Characteristic("Retime margin", "div3 transition to the nearest sampling edge", "ps",
                    rows=("retime_margin_typical", "retime_margin", "retime_margin_ff_hot_low",
-                         "retime_margin_ss_hot_rc")),
+                         "retime_margin_ss_hot_rc"), crossing="recover.retime_margin_ps"),
     Characteristic("Preamp gain", "800 MHz, pins to div1 injection", "dB",
-                   figure="recover.preamp_gain_db"),
-    Characteristic("Trim code", "picked by the trim search", "", figure="recover.trim_code"),
+                   figure="recover.preamp_gain_db", crossing="recover.preamp_gain_db"),
+    Characteristic("Trim code", "picked by the trim search", "", figure="recover.trim_code",
+                   crossing="recover.trim_code"),
 )
-VIEWS = {"model": "model", "estimate": "model, estimate from .noise", "extracted": "extracted"}
+VIEWS = {"model": "model", "estimate": "model, estimate from .noise"}
+CROSSINGS_RECORD = "make corners-full"
+WAKE_RECORD = "make wake-phases"
 
 
 @dataclass
@@ -331,9 +362,10 @@ def number(value):
     return f"{value:.4g}"
 
 
-def collect(run, characteristic):
-    """{where: (value, row or None)} over the characteristic's rows and printed figure."""
-    points = {}
+def collect(run, characteristic, extra=None):
+    """{where: (value, row or None)} over the characteristic's rows and printed figure, and the
+    points of a record that hold its figures (extra, {where: value})."""
+    points = {where: (value, None) for where, value in (extra or {}).items()}
     for name in characteristic.rows:
         if name not in run.rows:
             raise DatasheetError(f"row {name} is not in the configuration of {run.folder}")
@@ -403,8 +435,8 @@ def absent(characteristic):
                 NOT_IN_RUN, characteristic.unit, DASH, NOT_IN_RUN)
 
 
-def div1_area(folder):
-    """gurlock_div1.area_um2 from the div1 run's report."""
+def block_area(folder, cell):
+    """CELL.area_um2 from a drawn block's run report."""
     path = Path(folder) / "report.json"
     if not path.is_file():
         raise DatasheetError(f"{path} is missing")
@@ -412,36 +444,69 @@ def div1_area(folder):
         figures = json.loads(path.read_text())["figures"]
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise DatasheetError(f"{path} holds no figures: {error}") from None
-    if "gurlock_div1.area_um2" not in figures:
-        raise DatasheetError(f"{path} holds no gurlock_div1.area_um2")
-    return finite(figures["gurlock_div1.area_um2"], f"{path} gurlock_div1.area_um2")
+    if f"{cell}.area_um2" not in figures:
+        raise DatasheetError(f"{path} holds no {cell}.area_um2")
+    return finite(figures[f"{cell}.area_um2"], f"{path} {cell}.area_um2")
 
 
-def lines(run, div1=None):
+def drawn_areas(blocks):
+    """{cell: drawn area} of the blocks whose own run was given."""
+    return {f"gurlock_{name}": block_area(owner.folder, f"gurlock_{name}")
+            for name, owner in blocks.items() if owner is not None}
+
+
+def crossing_points(crossings, characteristic):
+    """{where: value} of a characteristic's figure at each crossing of the corners-full record."""
+    if not crossings or not characteristic.crossing:
+        return {}
+    bench, _, figure = characteristic.crossing.partition(".")
+    points = {}
+    for where, benches in crossings.items():
+        for run_name, figures in benches.items():
+            if run_name.partition(" ")[0] != bench:
+                continue
+            if "failed" in figures:
+                raise DatasheetError(f"{CROSSINGS_RECORD}: {where} {run_name} failed")
+            if figure not in figures:
+                raise DatasheetError(f"{CROSSINGS_RECORD}: {where} {run_name} holds no {figure}")
+            condition = run_name.partition(" ")[2]
+            points[f"{where} {condition}".strip()] = finite(figures[figure],
+                                                           f"{where} {run_name} {figure}")
+    return points
+
+
+def wake_points(wakes, characteristic):
+    if not wakes or characteristic.rows != ("wake",):
+        return {}
+    return {f"{corner} start={state}": value for (corner, state), value in wakes.items()}
+
+
+def lines(run, blocks=None, crossings=None, wakes=None):
+    """The table's lines. blocks holds the drawn blocks' own runs by name, crossings the record
+    of make corners-full and wakes that of make wake-phases."""
+    blocks = blocks or {}
     chain_view = run.chain_view()
     table = []
     for characteristic in CHARACTERISTICS:
-        if characteristic.run == "div1":
-            if div1 is None:
+        if characteristic.run != "chain":
+            owner = blocks.get(characteristic.run)
+            if owner is None:
                 table.append(absent(characteristic))
                 continue
-            netlists = {value.netlist for value in div1.values}
+            netlists = {value.netlist for value in owner.values}
             if netlists != {"layout"}:
-                raise DatasheetError(f"{div1.folder}: rows on {', '.join(sorted(netlists))}, "
+                raise DatasheetError(f"{owner.folder}: rows on {', '.join(sorted(netlists))}, "
                                      "not on the layout")
-            owner = div1
+            source = f"{characteristic.run} configuration, extracted"
         else:
             owner = run
-        view = VIEWS.get(characteristic.view, chain_view)
-        table.append(summarise(characteristic, collect(owner, characteristic),
-                               f"{owner.name}, {view}"))
-
-    area = Characteristic("div1 area", "bounding box of the drawn cell", "um2")
-    if div1 is None:
-        table.append(absent(area))
-    else:
-        table.append(Line(area.name, area.conditions, DASH, number(div1_area(div1.folder)), DASH,
-                          area.unit, "none", f"{div1.name}, layout"))
+            source = VIEWS.get(characteristic.view, chain_view)
+        extra = {**crossing_points(crossings, characteristic), **wake_points(wakes, characteristic)}
+        if crossing_points(crossings, characteristic):
+            source += f", and {CROSSINGS_RECORD}"
+        if wake_points(wakes, characteristic):
+            source += f", and {WAKE_RECORD}"
+        table.append(summarise(characteristic, collect(owner, characteristic, extra), source))
     return table
 
 
@@ -545,22 +610,31 @@ def devices(cells, name, parameters=None):
 
 
 def area_rows(cells, drawn):
-    """One row a block, the top cell's own dummies and the whole IP. drawn is div1's drawn area,
-    which sets the factor on transistors and resistors, or None."""
+    """One row a block, the top cell's own dummies and the whole IP. drawn holds the drawn
+    blocks' areas by cell, which together set the factor on transistors and resistors."""
     parts = {block: devices(cells, block) for block in BLOCKS}
     whole = devices(cells, "gurlock")
     own = Devices(whole.drawn - sum(part.drawn for part in parts.values()),
                   whole.plates - sum(part.plates for part in parts.values()),
                   whole.footprint - sum(part.footprint for part in parts.values()))
+    drawn = drawn or {}
+    unknown = sorted(set(drawn) - set(parts))
+    if unknown:
+        raise DatasheetError(f"no block {', '.join(unknown)} in the circuits")
     factor = None
-    if drawn is not None:
-        factor = (drawn - parts["gurlock_div1"].footprint) / parts["gurlock_div1"].drawn
+    if drawn:
+        factor = ((sum(drawn.values()) - sum(parts[cell].footprint for cell in drawn))
+                  / sum(parts[cell].drawn for cell in drawn))
 
     def area(name, part):
         if factor is None:
             return NOT_IN_RUN
-        if name == "gurlock_div1":
-            return f"{number(drawn)}, drawn"
+        if name in drawn:
+            return f"{number(drawn[name])}, drawn"
+        if name == "gurlock":
+            total = sum(drawn.values()) + sum(parts[cell].estimate(factor)
+                                              for cell in parts if cell not in drawn)
+            return f"{round(total + own.estimate(factor), -2):.0f}, drawn blocks and estimate"
         return f"{round(part.estimate(factor), -2):.0f}, estimate"
 
     rows = [[name, f"{part.drawn:.0f}", f"{part.plates:.0f}", area(name, part)]
@@ -573,12 +647,15 @@ def area_text(drawn, source, folder=CIRCUITS):
     rows, factor = area_rows(read_subcircuits(folder), drawn)
     header = ["Block", "Transistors and resistors, W times L (um2)", "MIM plates (um2)",
               "Area (um2)"]
-    text = list_table("Area", header, rows, (30, 20, 20, 30)) + [""]
     if factor is None:
-        return text + [f"div1's drawn area is {NOT_IN_RUN}, so no block is estimated."]
-    return text + [f"Written by ``python3 -m gurlock.datasheet`` from the schematics in "
-                   f"``{shown(folder)}``, with the factor {factor:.1f} taken from div1's drawn "
-                   f"area of {number(drawn)} um2 ({source})."]
+        note = f"No drawn block's run was given, so no block is estimated ({NOT_IN_RUN})."
+    else:
+        names = ", ".join(SHORT[cell] for cell in drawn)
+        note = (f"Written by ``python3 -m gurlock.datasheet`` from the bounding boxes that "
+                f"{source} reports for the drawn blocks ({names}) and from the schematics in "
+                f"``{shown(folder)}`` for the rest, with the factor {factor:.1f} at which the "
+                "drawn blocks' devices give their drawn area.")
+    return [note, ""] + list_table("Area", header, rows, (30, 20, 20, 30))
 
 
 # reStructuredText
@@ -592,24 +669,29 @@ def list_table(title, header, body, widths):
     return text
 
 
-def table_text(table, run, div1):
-    header = ["Characteristic", "Conditions", "Min", "Typ (tt)", "Max", "Unit", "Limit", "Source"]
+def table_text(table, run, blocks, records=()):
+    blocks = blocks or {}
+    folders = " and ".join(f"``{shown(owner.folder)}``"
+                           for owner in (run, *blocks.values()) if owner)
+    text = [f"The tables below were written by ``python3 -m gurlock.datasheet`` from {run.name} "
+            f"({folders})" + (f", with the records of {' and '.join(records)}" if records else "")
+            + "."]
+    missing = [name for name in BLOCK_CONFIGS if blocks.get(name) is None]
+    if missing:
+        text += [f"The runs of the {', '.join(missing)} configurations were not given, so their "
+                 f"lines read \"{NOT_IN_RUN}\"."]
+    hidden = left_out(run)
+    if hidden:
+        text += [f"Rows of the run that the table leaves out: {', '.join(hidden)}."]
+    header = ["Characteristic", "Conditions", "Min", "Typ (tt)", "Max", "Unit", "Limit", "View"]
     body = [[line.name, line.conditions, line.minimum, line.typical, line.maximum,
              line.unit or DASH, line.limit, line.source] for line in table]
-    text = list_table("Electrical characteristics", header, body, (14, 22, 11, 8, 11, 5, 12, 17))
+    text += [""] + list_table("Electrical characteristics", header, body,
+                              (14, 22, 11, 8, 11, 5, 12, 17))
     header = ["Point", "Code 0 (MHz)", "Code 15 (MHz)", "Span margin (%)", "Largest step (%)",
               "Code picked"]
     text += [""] + list_table("Free-running span at each point", header, trim_rows(run),
                               (20, 12, 12, 12, 12, 14))
-    folders = " and ".join(f"``{shown(owner.folder)}``" for owner in (run, div1) if owner)
-    text += ["", f"The table was written by ``python3 -m gurlock.datasheet`` from {run.name} "
-             f"({folders})."]
-    if div1 is None:
-        text += ["The div1 configuration's run was not given, so its lines read "
-                 f"\"{NOT_IN_RUN}\"."]
-    hidden = left_out(run)
-    if hidden:
-        text += [f"Rows of the run that the table leaves out: {', '.join(hidden)}."]
     return text
 
 
@@ -643,7 +725,54 @@ def edges_text(path):
         note = (f"Written by ``python3 -m gurlock.datasheet`` from {shown(Path(path))} "
                 "(``make edges``, tt, div1 extracted, rest schematic).")
     table = list_table("Delay of each output edge at tt", header, body, (12, 12, 22, 8, 22))
-    return table + ["", note]
+    return [note, ""] + table
+
+
+def read_crossings(path):
+    """The corners-full record: {crossing: {run: {figure: value}}}."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    try:
+        record = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path} is not JSON: {error}") from None
+    if not isinstance(record, dict) or not record or not all(
+            isinstance(runs, dict) and runs and all(isinstance(figures, dict)
+                                                     for figures in runs.values())
+            for runs in record.values()):
+        raise DatasheetError(f"{path} does not hold figures by crossing and run")
+    return record
+
+
+WAKE_ROW = re.compile(r"^\|\s*(\d)\s*\|(.*)\|\s*$")
+
+
+def read_wakes(path):
+    """The wake-phases record: {(corner, start state): settling time in ns}."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    text = path.read_text().splitlines()
+    header = [line for line in text if line.startswith("| start state |")]
+    if len(header) != 1:
+        raise DatasheetError(f"{path} holds no table of start states")
+    corners = [cell.strip().removesuffix(" wake (ns)")
+               for cell in header[0].strip().strip("|").split("|")[1:]]
+    wakes = {}
+    for count, line in enumerate(text, start=1):
+        match = WAKE_ROW.match(line.strip())
+        if not match:
+            continue
+        cells = [cell.strip() for cell in match.group(2).split("|")]
+        if len(cells) != len(corners):
+            raise DatasheetError(f"{path}:{count}: {len(cells)} cells, expected {len(corners)}")
+        for corner, cell in zip(corners, cells):
+            wakes[(corner, int(match.group(1)))] = finite(cell, f"{path}:{count}")
+    states = sorted({state for _, state in wakes})
+    if states != list(range(8)):
+        raise DatasheetError(f"{path} does not hold the eight start states")
+    return wakes
 
 
 def replace_between(text, markers, body):
@@ -747,33 +876,30 @@ def plot_delay_detune(run, path):
         axes.plot(list(relative), list(relative.values()), markers[corner], color=colours[corner],
                   ms=7, mfc="none", mew=1.5, label=f"{corner}, transistors")
 
-        # take the model at tt from the model bench, elsewhere from the adler bench if it ran
-        if corner == "tt":
-            rings = rings_at(run, "model", "tt")
-        elif run.has_log("adler", corner):
-            rings = rings_at(run, "adler", corner)
-        else:
-            progress(f"no model curve at {corner}: the adler bench did not run there")
-            continue
-        detunings, curve = model_curve(rings)
-        axes.plot(detunings, curve, "-", color=colours[corner], lw=1, label=f"{corner}, model")
+    # draw the model only at tt, the one corner where the model bench ran
+    detunings, curve = model_curve(rings_at(run, "model", "tt"))
+    axes.plot(detunings, curve, "-", color=colours["tt"], lw=1,
+              label="tt, model (block simulations)")
     axes.set_xlabel("comb detuning (%)")
     axes.set_ylabel("output delay change (ps)")
-    plot_title(axes, f"Output delay against detuning, transistors {run.chain_view()}, "
-               "model from block simulations", run.name)
+    plot_title(axes, f"Output delay against detuning; markers are the transistor chain "
+               f"({run.chain_view()}), the line is the model at tt", run.name)
     axes.legend(fontsize=8)
     plot_save(plt, figure, axes, path)
 
 
 def plot_jitter_transfer(run, path):
     div1 = rings_at(run, "model", "tt")[0]
-    frequencies = np.geomspace(1e4, 1e9, 400)
+    # stop at the 50 MHz Nyquist limit of the 100 MHz output
+    frequencies = np.geomspace(1e4, 50e6, 400)
     transfer = model.jitter_transfer(div1, frequencies)
     complement = model.jitter_complement(div1, frequencies)
     plt, figure, axes = plot_start()
     axes.semilogx(frequencies, 20 * np.log10(np.abs(transfer)), label="|H|, comb to output")
     axes.semilogx(frequencies, 20 * np.log10(np.abs(complement)),
                   label="|1 - H|, div1 own noise to output")
+    axes.axvspan(1e4, 1e7, color="0.9", label="10 kHz to 10 MHz, the jitter band")
+    axes.set_xlim(1e4, 50e6)
     axes.set_ylim(-80, 5)
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("transfer (dB)")
@@ -784,26 +910,38 @@ def plot_jitter_transfer(run, path):
 
 # the datasheet
 
-def generate(folder, div1_folder=None, run_name=None, edges=None, datasheet=DATASHEET,
-             plots=PLOTS, chain_config=CHAIN_CONFIG, div1_config=DIV1_CONFIG):
+def block_runs(folders, run_name=None, configs=BLOCK_CONFIGS):
+    """The drawn blocks' own runs, by name, from {name: folder}."""
+    runs = {}
+    for name, folder in (folders or {}).items():
+        if name not in configs:
+            raise DatasheetError(f"no configuration of a drawn block named {name}")
+        runs[name] = Run(folder, configs[name], run_name and f"{run_name}, {name} configuration")
+        progress(f"read {len(runs[name].values)} values from {shown(runs[name].folder)}")
+    return runs
+
+
+def generate(folder, block_folders=None, run_name=None, edges=None, datasheet=DATASHEET,
+             plots=PLOTS, chain_config=CHAIN_CONFIG, crossings=None, wakes=None):
     run = Run(folder, chain_config, run_name)
     progress(f"read {len(run.values)} values of {len(run.rows)} rows from {shown(run.folder)}")
-    div1 = None
-    if div1_folder is not None:
-        div1 = Run(div1_folder, div1_config, run_name and f"{run_name}, div1 configuration")
-        progress(f"read {len(div1.values)} values from {shown(div1.folder)}")
-    table = lines(run, div1)
+    blocks = block_runs(block_folders, run_name)
+    records = []
+    if crossings is not None:
+        crossings = read_crossings(crossings)
+        records.append(f"``{CROSSINGS_RECORD}``")
+    if wakes is not None:
+        wakes = read_wakes(wakes)
+        records.append(f"``{WAKE_RECORD}``")
+    table = lines(run, blocks, crossings, wakes)
     progress(f"{len(table)} characteristics")
 
     datasheet = Path(datasheet)
     if not datasheet.is_file():
         raise DatasheetError(f"{datasheet} is missing")
-    text = replace_between(datasheet.read_text(), TABLES, table_text(table, run, div1))
+    text = replace_between(datasheet.read_text(), TABLES, table_text(table, run, blocks, records))
     text = replace_between(text, EDGES, edges_text(edges))
-    if div1 is None:
-        text = replace_between(text, AREAS, area_text(None, None))
-    else:
-        text = replace_between(text, AREAS, area_text(div1_area(div1.folder), div1.name))
+    text = replace_between(text, AREAS, area_text(drawn_areas(blocks), run.name))
 
     # draw every plot before the datasheet changes, so a failure leaves it whole
     plots = Path(plots)
@@ -819,15 +957,26 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the datasheet's tables and plots from a "
                                                  "sign-off run of signoff/gurlock.toml")
     parser.add_argument("run", type=Path, help="the run folder, e.g. build/signoff/gurlock")
-    parser.add_argument("--div1", type=Path, help="the run folder of signoff/div1.toml")
+    parser.add_argument("--blocks", type=Path,
+                        help="the folder that holds the drawn blocks' run folders (div1, preamp, "
+                             "retimer, cml2cmos), e.g. build/signoff")
+    parser.add_argument("--corners-full", type=Path,
+                        help="the record of make corners-full (build/corners-full.json)")
+    parser.add_argument("--wake-phases", type=Path,
+                        help="the record of make wake-phases (build/wake-phases.txt)")
     parser.add_argument("--run-name", help="the run as the datasheet names it")
     parser.add_argument("--edges", type=Path, help="the record of make edges (build/edges.txt)")
     parser.add_argument("--datasheet", type=Path, default=DATASHEET)
     parser.add_argument("--plots", type=Path, default=PLOTS)
     arguments = parser.parse_args(argv)
     try:
-        generate(arguments.run, arguments.div1, arguments.run_name, arguments.edges,
-                 arguments.datasheet, arguments.plots)
+        folders = None
+        if arguments.blocks is not None:
+            folders = {name: arguments.blocks / name for name in BLOCK_CONFIGS
+                       if (arguments.blocks / name).is_dir()}
+        generate(arguments.run, folders, arguments.run_name, arguments.edges,
+                 arguments.datasheet, arguments.plots, crossings=arguments.corners_full,
+                 wakes=arguments.wake_phases)
     except (DatasheetError, model.ModelError) as error:
         print(f"datasheet failed: {error}", file=sys.stderr, flush=True)
         return 1

@@ -1,5 +1,6 @@
 """Tests of the datasheet generator."""
 
+import json
 import shutil
 import struct
 from pathlib import Path
@@ -193,27 +194,117 @@ def test_limits_that_differ_name_their_points(run_folder):
     low = table_line(datasheet.lines(chain(run_folder)), "Model chain lock range, low edge")
     assert low.limit == "at most -10 at tt, at most -2.5 at ff_hot temp=-40"
     assert low.maximum == "-3.1 (ss_cold temp=125)"
-    assert low.source == "the test run, model"
+    assert low.source == "model"
 
 
-def test_the_div1_run_and_its_area(run_folder):
+def test_the_div1_run(run_folder):
     run = chain(run_folder)
     table = datasheet.lines(run)
-    assert table_line(table, "div1 area").typical == datasheet.NOT_IN_RUN
     assert table_line(table, "div1 lock errors, alone").typical == datasheet.NOT_IN_RUN
+    assert table_line(table, "Retimer sampling errors, alone").typical == datasheet.NOT_IN_RUN
 
     div1 = datasheet.Run(CASES / "datasheet_div1", datasheet.DIV1_CONFIG, "the div1 run")
-    table = datasheet.lines(run, div1)
-    area = table_line(table, "div1 area")
-    assert (area.typical, area.unit, area.source) == ("10835", "um2", "the div1 run, layout")
-    assert table_line(table, "div1 lock errors, alone").source == "the div1 run, extracted"
+    table = datasheet.lines(run, {"div1": div1})
+    assert table_line(table, "div1 lock errors, alone").source == "div1 configuration, extracted"
+    assert table_line(table, "Converter duty cycle, alone").typical == datasheet.NOT_IN_RUN
 
 
-def test_a_div1_report_without_the_area_fails(tmp_path):
+def test_a_block_report_without_the_area_fails(tmp_path):
     shutil.copytree(CASES / "datasheet_div1", tmp_path / "div1")
+    assert datasheet.block_area(tmp_path / "div1", "gurlock_div1") == pytest.approx(10835.2)
     edit(tmp_path / "div1" / "report.json", "gurlock_div1.area_um2", "other.area_um2")
     with pytest.raises(DatasheetError, match="no gurlock_div1.area_um2"):
-        datasheet.div1_area(tmp_path / "div1")
+        datasheet.block_area(tmp_path / "div1", "gurlock_div1")
+
+
+# records of the crossings and the wake
+def recover_figures(**changed):
+    figures = {"edge_errors": 0, "tone_mv": 30.0, "duty_pct": 49.0, "power_mw": 8.0,
+               "supply_ma": 4.4, "retime_margin_ps": 1000.0, "preamp_gain_db": 6.0,
+               "trim_code": 6}
+    return {**figures, **changed}
+
+
+def crossing_record(path, crossings):
+    path.write_text(json.dumps(crossings))
+    return path
+
+
+def test_crossing_points_join_the_extremes(run_folder, tmp_path):
+    record = crossing_record(tmp_path / "corners-full.json", {
+        "ff_cold_rc": {"recover": recover_figures(power_mw=13.5, supply_ma=6.8),
+                       "detune detune_pct=-2.5": {"lock_errors": 0}},
+        "ss_cold_low": {"recover": recover_figures(power_mw=4.1, supply_ma=2.5)}})
+    table = datasheet.lines(chain(run_folder), crossings=datasheet.read_crossings(record))
+    power = table_line(table, "Power")
+    assert (power.minimum, power.typical, power.maximum) == ("4.1 (ss_cold_low)", "8",
+                                                             "13.5 (ff_cold_rc)")
+    assert power.source.endswith("and make corners-full")
+    assert table_line(table, "Supply current").maximum == "6.8 (ff_cold_rc)"
+
+    # the same extremes in the other order of the record
+    record = crossing_record(tmp_path / "corners-full.json", {
+        "ss_cold_low": {"recover": recover_figures(power_mw=4.1, supply_ma=2.5)},
+        "ff_cold_rc": {"recover": recover_figures(power_mw=13.5, supply_ma=6.8)}})
+    power = table_line(datasheet.lines(chain(run_folder),
+                                       crossings=datasheet.read_crossings(record)), "Power")
+    assert (power.minimum, power.maximum) == ("4.1 (ss_cold_low)", "13.5 (ff_cold_rc)")
+
+
+def test_a_failed_or_garbled_crossing_fails(run_folder, tmp_path):
+    record = crossing_record(tmp_path / "corners-full.json",
+                             {"ff_cold_rc": {"recover": {"failed": "ngspice exited 1"}}})
+    with pytest.raises(DatasheetError, match="failed"):
+        datasheet.lines(chain(run_folder), crossings=datasheet.read_crossings(record))
+    figures = recover_figures()
+    del figures["power_mw"]
+    record = crossing_record(record, {"ff_cold_rc": {"recover": figures}})
+    with pytest.raises(DatasheetError, match="no power_mw"):
+        datasheet.lines(chain(run_folder), crossings=datasheet.read_crossings(record))
+    record.write_text('{"ff_cold_rc": ')
+    with pytest.raises(DatasheetError, match="not JSON"):
+        datasheet.read_crossings(record)
+    record.write_text('[1, 2]')
+    with pytest.raises(DatasheetError, match="by crossing"):
+        datasheet.read_crossings(record)
+
+
+WAKES = """wake-phases: tt code 6, ss_cold code 4, eight start states each, 6 at once
+
+| start state | tt wake (ns) | ss_cold wake (ns) |
+|---|---|---|
+| 0 | 12.5 | 19.0 |
+| 1 | 31.0 | 18.0 |
+| 2 | 12.5 | 17.0 |
+| 3 | 12.5 | 16.0 |
+| 4 | 12.5 | 44.5 |
+| 5 | 12.5 | 15.0 |
+| 6 | 12.5 | 14.0 |
+| 7 | 12.5 | 13.0 |
+"""
+
+
+def test_wakes_are_read_and_give_the_worst_start(run_folder, tmp_path):
+    record = tmp_path / "wake-phases.txt"
+    record.write_text(WAKES)
+    wakes = datasheet.read_wakes(record)
+    assert wakes[("tt", 1)] == 31.0 and wakes[("ss_cold", 4)] == 44.5
+    wake = table_line(datasheet.lines(chain(run_folder), wakes=wakes), "Wake settling")
+    assert wake.maximum == "44.5 (ss_cold start=4)"
+    assert wake.source.endswith("and make wake-phases")
+
+
+def test_a_short_or_garbled_wake_record_fails(tmp_path):
+    record = tmp_path / "wake-phases.txt"
+    record.write_text(WAKES.replace("| 7 | 12.5 | 13.0 |\n", ""))
+    with pytest.raises(DatasheetError, match="eight start states"):
+        datasheet.read_wakes(record)
+    record.write_text(WAKES.replace("| 3 | 12.5 | 16.0 |", "| 3 | 12.5 | failed |"))
+    with pytest.raises(DatasheetError, match="failed"):
+        datasheet.read_wakes(record)
+    record.write_text(WAKES.replace("| 3 | 12.5 | 16.0 |", "| 3 | 12.5 |"))
+    with pytest.raises(DatasheetError, match="1 cells, expected 2"):
+        datasheet.read_wakes(record)
 
 
 def test_trim_rows_at_each_point(run_folder):
@@ -298,15 +389,24 @@ def test_a_device_size_that_cannot_be_read_fails(tmp_path):
         datasheet.devices(datasheet.read_subcircuits(tmp_path), "unit")
 
 
-def test_area_estimate_of_the_project_takes_div1_as_drawn():
-    rows, factor = datasheet.area_rows(datasheet.read_subcircuits(), 10835.0)
+def test_area_estimate_of_the_project_takes_the_drawn_blocks():
+    cells = datasheet.read_subcircuits()
+    rows, factor = datasheet.area_rows(cells, {"gurlock_div1": 10835.0})
     areas = {row[0]: row[3] for row in rows}
     assert areas["gurlock_div1"] == "10835, drawn"
     assert factor > 1
-    estimated = [float(area.split(",")[0]) for name, area in areas.items() if name != "gurlock"]
+    parts = [float(area.split(",")[0]) for name, area in areas.items() if name != "gurlock"]
     whole = float(areas["gurlock"].split(",")[0])
-    assert whole == pytest.approx(sum(estimated), abs=100 * len(estimated))
-    assert datasheet.area_rows(datasheet.read_subcircuits(), None)[0][0][3] == datasheet.NOT_IN_RUN
+    assert whole == pytest.approx(sum(parts), abs=100 * len(parts))
+
+    # a second drawn block enters as drawn and moves the factor
+    rows, second = datasheet.area_rows(cells, {"gurlock_div1": 10835.0, "gurlock_retimer": 4000.0})
+    areas = {row[0]: row[3] for row in rows}
+    assert areas["gurlock_retimer"] == "4000, drawn"
+    assert second != pytest.approx(factor)
+    assert datasheet.area_rows(cells, None)[0][0][3] == datasheet.NOT_IN_RUN
+    with pytest.raises(DatasheetError, match="no block"):
+        datasheet.area_rows(cells, {"gurlock_nothing": 1.0})
 
 
 # the whole datasheet
@@ -315,7 +415,7 @@ def test_generate_writes_between_the_markers(run_folder, tmp_path):
     sheet = tmp_path / "datasheet.rst"
     sheet.write_text(SKELETON)
     plots = tmp_path / "plots"
-    datasheet.generate(run_folder, CASES / "datasheet_div1", "the test run",
+    datasheet.generate(run_folder, {"div1": CASES / "datasheet_div1"}, "the test run",
                        CASES / "datasheet_edges.txt", sheet, plots)
     text = sheet.read_text()
     for kept in ("Text before the table.", "Text between.", "Text after."):
@@ -329,7 +429,7 @@ def test_generate_writes_between_the_markers(run_folder, tmp_path):
         assert png_size(plots / f"{name}.png") == (700, 400)
 
     # a second run replaces its own output
-    datasheet.generate(run_folder, CASES / "datasheet_div1", "the test run",
+    datasheet.generate(run_folder, {"div1": CASES / "datasheet_div1"}, "the test run",
                        CASES / "datasheet_edges.txt", sheet, plots)
     assert sheet.read_text() == text
 
@@ -340,7 +440,7 @@ def test_without_edges_the_record_is_not_in_this_run(run_folder, tmp_path):
     datasheet.generate(run_folder, None, None, None, sheet, tmp_path / "plots")
     text = sheet.read_text()
     assert "The record of ``make edges`` is not in this run." in text
-    assert "div1 configuration's run was not given" in text
+    assert "div1, preamp, retimer, cml2cmos configurations were not given" in text
     assert "so no block is estimated" in text
 
 
