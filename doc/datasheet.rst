@@ -483,8 +483,28 @@ Edge ambiguity
 The chain divides the 800 MHz tone by eight, so ``clk_out`` may settle on any of eight rising
 edges 1.25 ns apart within a comb period. Which one a chip takes depends on the state in which its
 rings start. The delay sigma above is taken modulo 1.25 ns, and it holds whichever edge a chip
-takes as long as every edge has the same delay modulo 1.25 ns, which the record below shows. The
-module's frame start picks the edge in the sampling logic, outside this IP.
+takes as long as every edge has the same delay modulo 1.25 ns, which the record below shows.
+
+What the IP gives you:
+
+- a ``clk_out`` whose delay from the comb pulse is D + k × 1.25 ns, where D matches between
+  chips to within the delay sigma and k is a whole number from 0 to 7;
+- a k that stays fixed from lock until en falls, inj_en falls or the comb stops, because the
+  chain does not slip while it is locked (the detune rows);
+- no pin that tells k. Every one of the eight clocks is a 100 MHz clock, so logic that samples
+  a 100 MHz event on ``clk_out`` alone sees the same thing for every k.
+
+What the sampling logic must do, once after each wake and after each rise of inj_en:
+
+- find k from a reference that carries timing finer than 1.25 ns, such as the comb pulse or the
+  module's frame-start pulse as the chip's own receive path samples it on ``clk_out``. Between
+  chips that reference arrives k × 1.25 ns apart, 45 degrees of the 100 MHz clock a step;
+- then either shift its data by k × 1.25 ns, or lower en, raise it again and measure once more,
+  until k takes the value that it wants.
+
+Whether the eight values of k are equally likely after a wake on silicon was not simulated; the
+record below started the rings in each state on purpose. An edge-select input on the IP is a
+candidate mode for later work, and not built.
 
 ``make edges`` runs the delay testbench at tt with the rings started in each of their eight states
 and records the delay of each edge (tt, div1 extracted, rest schematic). The table below is written
