@@ -9,11 +9,13 @@ from pathlib import Path
 from . import kit, measure
 from .chain import ROOT
 
-BENCHES = ("preamp", "retimer", "cml2cmos", "rings", "div1_range", "div2_range", "div3_range")
+BENCHES = ("preamp", "preamp_input", "retimer", "cml2cmos", "rings", "div1_range", "div2_range",
+           "div3_range")
 
 # the figures of each bench that the table shows, with their printed names
 SHOWN = {
     "preamp": ("gain_800", "inj_gate_mv"),
+    "preamp_input": ("zin_ohm", "rin_parallel_ohm", "cin_parallel_ff"),
     "retimer": ("duty_pct", "retime_margin_ps"),
     "cml2cmos": ("duty_pct", "delay_ps", "shifted_duty_pct", "power_converter_mw", "standby_na"),
     "rings": ("div1_f_code0_mhz", "div1_f_code15_mhz", "div1_step_max_pct",
