@@ -1161,3 +1161,13 @@ trimmed to code 6 and locked. The 66 samples give a sigma of 16.41 ps, with a 95
 itself lies near or above the 15 ps stretch figure rather than at 12 ps. The trim residual
 explains 6.76 ps of it, at -16.8 ps per percent, and 15.07 ps remains. Seeds 1 to 20 of the
 record repeat the sign-off samples exactly.
+
+Shorter delay transient
+-----------------------
+
+The delay bench ran 300 ns with the comb on and took its delay over the last 100 ns, and its 20
+mismatch samples were about a quarter of the chain sign-off run's CPU time. One delay transient at
+tt from t = 0 (own runs, seeds 1 and 2, div1 extracted, rest schematic) gave the same delay in
+every 100 ns window from 60 ns on: 982.74, 982.70, 982.68 and 982.67 ps for seed 1 in the windows
+from 60, 100, 150 and 200 ns, and 948.16 to 948.28 ps for seed 2. The bench now stops at 200 ns
+and takes the window from 100 to 200 ns, which saves a third of each sample's main transient.

@@ -14,7 +14,7 @@ CIRCUITS = chain.ROOT / "circuits"
 
 RECOVER_STOP = 400e-9
 DETUNE_STOP = 600e-9
-DELAY_STOP = 300e-9
+DELAY_STOP = 200e-9
 DELAY_WINDOW = (DELAY_STOP - 100e-9, DELAY_STOP)
 WAKE_COMB_START = 100e-9
 # 500 ns after the comb starts hold 50 edges, which covers the 400 ns limit and a settled tail
