@@ -25,10 +25,8 @@ OWN = {
     "converter": ("xconv",),
     "clkbuf_4": ("xbuf",),
 }
-# the retimer's clock buffer, from its shared resistor to its tails
-BUFFER_DEVICES = ("xrbs", "xrb1", "xrb2", "xmb1a", "xmb1b", "xmb1c", "xmb1d", "xmb2a", "xmb2b",
-                  "xmb2c", "xmb2d", "xmbt1", "xmbt2", "xmbt3", "xmbt4")
-BUFFER = tuple(f"xret.{device}" for device in BUFFER_DEVICES)
+# the retimer's clock buffer, every device with a terminal on its shared top node or its tail
+BUFFER_NETS = ("buffer_top", "buffer_tail")
 # div1's load resistance in the tap source, in series with the buffer's inputs
 # In the chain this is div1's own load, whose noise the div1 term already counts as ring phase
 # noise, so the clock term leaves it out and reports its share.
@@ -249,13 +247,63 @@ def edge_slopes(path, vdd):
             "clkout": abs(slope_at(time, data["clkout"], output))}
 
 
+def drawn_blocks():
+    """{schematic include: extraction} of the drawn blocks that the decks take whole. div1's decks
+    take its stage subcircuit and add the extracted wiring themselves, so it stays schematic."""
+    return {f"../../circuits/{cell}.spice": path for cell, path in kit.EXTRACTED.items()
+            if cell != "gurlock_div1"}
+
+
+def subcircuit_devices(text, cell, nets):
+    """Names (lower case) of a subcircuit's devices with a terminal on any of nets, wiring
+    capacitors left out."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    devices, inside = [], False
+    for line in lines:
+        fields = line.lower().split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0] == ".subckt":
+            inside = fields[1] == cell.lower()
+        elif fields[0] == ".ends":
+            inside = False
+        elif inside and fields[0][0] in "xmr":
+            positional = [field for field in fields[1:] if "=" not in field]
+            if set(positional[:-1]) & set(nets):
+                devices.append(fields[0])
+    if not devices:
+        raise NoiseError(f"no device of {cell} touches {', '.join(nets)}")
+    return tuple(devices)
+
+
+def buffer_devices(path=None):
+    """The clock buffer's devices in a retimer netlist, by default the one that the decks
+    include, as paths."""
+    if path is None:
+        path = kit.EXTRACTED.get("gurlock_retimer", ROOT / "circuits" / "gurlock_retimer.spice")
+    if not path.is_file():
+        raise NoiseError(f"{path} is missing: run make extract")
+    names = subcircuit_devices(path.read_text(), "gurlock_retimer", BUFFER_NETS)
+    return tuple(f"xret.{name}" for name in names)
+
+
 def deck_text(name, code):
-    """A block deck with absolute includes, the chain benches' board source impedance and the
-    given trim code."""
+    """A block deck with absolute includes, the drawn blocks from their extraction, the chain
+    benches' board source impedance and the given trim code."""
     path = DECKS / f"{name}.sp"
     if not path.is_file():
         raise NoiseError(f"{path} is missing")
-    text = path.read_text().replace("../../", f"{ROOT}/")
+    text = path.read_text()
+    for schematic, extraction in drawn_blocks().items():
+        if schematic in text and not extraction.is_file():
+            raise NoiseError(f"{extraction} is missing: run make extract")
+        text = text.replace(schematic, str(extraction))
+    text = text.replace("../../", f"{ROOT}/")
 
     # set the board's source resistors
     text, count = re.subn(r"^(rsource[pn] \S+ \S+) \S+$", rf"\g<1> {chain.TONE_RESISTANCE:g}",
@@ -338,8 +386,9 @@ def read_log(folder, name, names):
     return measure.read_figures(path.read_text(errors="replace"), names)
 
 
-def read_terms(folder, vdd, code, wiring_path=EXTRACTED, report=say):
-    """Inputs of additive_jitter_estimate from the noise decks' logs and noise files in folder."""
+def read_terms(folder, vdd, code, wiring_path=EXTRACTED, report=say, retimer=None):
+    """Inputs of additive_jitter_estimate from the noise decks' logs and noise files in folder.
+    retimer is the retimer netlist that the decks included, by default the project's."""
     folder = Path(folder)
 
     # take the preamp's whole output density, the 25 ohm source included
@@ -387,14 +436,15 @@ def read_terms(folder, vdd, code, wiring_path=EXTRACTED, report=say):
 
     # take the clock buffer's noise at the clock pairs' gates, the tap's source resistance apart
     clock = read_noise(folder / "noise_retimer_clock.txt")
-    buffer = integrated(clock, block_density(clock, BUFFER))
+    buffer_paths = buffer_devices(retimer)
+    buffer = integrated(clock, block_density(clock, buffer_paths))
     tap = integrated(clock, block_density(clock, TAP_SOURCE))
     report(f"noise: clock buffer {1e3 * buffer:.4f} mV rms at the clock pairs' gates; the tap's "
            f"source resistance adds {1e3 * tap:.4f} mV, left to the div1 term")
 
     # take the latches' noise at the output, the buffer's left to its own term
     output = read_noise(folder / "noise_retimer_q.txt")
-    latches = integrated(output, block_density(output, OWN["retimer"], leave_out=BUFFER))
+    latches = integrated(output, block_density(output, OWN["retimer"], leave_out=buffer_paths))
     edges = {"clock_buffer": (buffer, slopes["clock_gates"]),
              "retimer_output": (latches, slopes["q"])}
 

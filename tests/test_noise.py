@@ -219,7 +219,8 @@ LOCK = 120e6
 
 
 def stored_terms(folder=TERMS, report=lambda line: None):
-    return noise.read_terms(folder, 1.8, 6, CASES / "wiring_ring.spice", report=report)
+    return noise.read_terms(folder, 1.8, 6, CASES / "wiring_ring.spice", report=report,
+                            retimer=noise.ROOT / "circuits" / "gurlock_retimer.spice")
 
 
 def lorentzian(low, high):
@@ -377,3 +378,42 @@ def test_command_needs_the_code():
 def test_terms_without_a_code_fail(tmp_path):
     with pytest.raises(NoiseError, match="code"):
         noise.terms("tt", tmp_path, None)
+
+
+# clock buffer devices by their nets
+def test_buffer_devices_of_the_schematic():
+    found = noise.buffer_devices(noise.ROOT / "circuits" / "gurlock_retimer.spice")
+    expected = {"xrbs", "xrb1", "xrb2", "xmbt1", "xmbt2", "xmbt3", "xmbt4",
+                *(f"xmb{side}{finger}" for side in "12" for finger in "abcd")}
+    assert set(found) == {f"xret.{name}" for name in expected}
+
+
+def test_buffer_devices_of_a_flat_netlist():
+    text = """* extracted
+.subckt gurlock_retimer vdd vss dp dn ckp ckn qp qn nbias
+X0 ckbn ckp buffer_tail vss sky130_fd_pr__nfet_01v8 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=0.3
+X1 vdd buffer_top vss sky130_fd_pr__res_high_po_1p41 l=2.05
+X2 ms1 ckbn mt vss sky130_fd_pr__nfet_01v8 ad=1.16 pd=8.58
++ as=1.16 ps=8.58 w=4 l=0.3
+X3 buffer_tail
++ nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
+C0 buffer_top vss 2.1f
+.ends
+"""
+    assert noise.subcircuit_devices(text, "gurlock_retimer", noise.BUFFER_NETS) == ("x0", "x1", "x3")
+    with pytest.raises(noise.NoiseError, match="no device"):
+        noise.subcircuit_devices(text, "gurlock_retimer", ("nowhere",))
+    with pytest.raises(noise.NoiseError, match="no device"):
+        noise.subcircuit_devices(text, "gurlock_other", noise.BUFFER_NETS)
+
+
+def test_decks_take_a_drawn_block_from_its_extraction(monkeypatch, tmp_path):
+    extraction = tmp_path / "gurlock_retimer.spice"
+    monkeypatch.setitem(noise.kit.EXTRACTED, "gurlock_retimer", extraction)
+    with pytest.raises(noise.NoiseError, match="run make extract"):
+        noise.deck_text("noise_retimer", None)
+    extraction.write_text("* gurlock_retimer, extracted by Magic\n")
+    text = noise.deck_text("noise_retimer", None)
+    assert f".include {extraction}" in text
+    assert "circuits/gurlock_retimer.spice" not in text
+    assert "circuits/gurlock_cml2cmos.spice" in text
