@@ -58,20 +58,4 @@ XMop out zb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4
 XMdn dummy za vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdp dummy za vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire estimates
-* Cwca and Cwcb are the capacitors' bottom plates to substrate, about 0.04 fF/um2.
-Cwca inp vss 10f
-Cwcb inn vss 10f
-Cwga ga vss 5f
-Cwgb gb vss 5f
-Cwya ya vss 5f
-Cwyb yb vss 5f
-Cwza za vss 5f
-Cwzb zb vss 5f
-Cwtop top vss 5f
-Cwfoot foot vss 2f
-Cwenb enb vss 2f
-Cwout out vss 20f
-Cwdummy dummy vss 22f
-
 .ends gurlock_cml2cmos
