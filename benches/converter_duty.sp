@@ -19,6 +19,7 @@ Cqn qn 0 50f
 Cqp qp 0 50f
 
 * tail reference, the bias block's branch without its enable switch
+* The bias block's resistor is 0.3 um shorter to make up that switch's drop.
 XRbias vdd nbias 0 sky130_fd_pr__res_high_po W=0.69 L=13.5
 XMbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

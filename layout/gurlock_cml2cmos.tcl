@@ -39,7 +39,8 @@ source $root/layout/draw.tcl
 
 # The a side is the mirror image of the b side about the axis. Every place is given as a
 # distance d from the axis, and side s is -1 for a and +1 for b.
-set axis 18.9
+set block_half 18.9
+set axis $block_half
 proc X {s d} { global axis; return [expr {$axis + $s * $d}] }
 proc srect {s layer d0 y0 d1 y1} { rect $layer [X $s $d0] $y0 [X $s $d1] $y1 }
 proc svwire {s layer d y0 y1 width} { vwire $layer [X $s $d] $y0 $y1 $width }
@@ -59,11 +60,11 @@ set jog_y 5.05
 set enb_track_y 5.4
 set cross_track_y(1) 6.1
 set ga_stack_y 5.4
-set p_bottom 7.025
-set p_pad_y [expr {$p_bottom - 0.275}]
-set p_via_y [expr {$p_bottom + 0.35}]
+# pfet diffusions start 0.32 um above their pad line
+set p_pad_y 6.75
+set p_via_y 7.375
 set ya_bar_y 7.6
-set top_bar_y [expr {$p_bottom + 3.6}]
+set top_bar_y 10.625
 set vdd_y 12.05
 set well_y0 6.55
 set well_y1 12.5
@@ -84,7 +85,6 @@ set head_d 10.865
 set first_d 14.46
 set ga_link_d 17.075
 set edge_d 17.9
-set block_half 18.9
 
 # feedback resistor under its coupling capacitor, both ends at its foot
 set segment_l [expr {$feedback_l / $feedback_segments}]
@@ -119,11 +119,11 @@ proc layer_box {cell layer} {
 }
 
 # transistor by the centre column d of its diffusion
-# An nfet's diffusion top sits on n_top with its gate pads above, a pfet's bottom on p_bottom
-# with its gate pads below, so that all pads of a row lie on one line.
+# Every nfet has its gate pads above the diffusion on n_pad_y, every pfet below it on p_pad_y,
+# so that all pads of a row lie on one line.
 array set mos_cells {}
 proc mos {s name kind w l nf d} {
-    global mos_cells mos n_top p_bottom n_pad_y p_pad_y
+    global mos_cells mos n_pad_y p_pad_y
     set finger_w [expr {$w / $nf}]
     if {$kind eq "n"} {
         set args [list w $finger_w l $l nf $nf guard 0 botc 0]
@@ -246,9 +246,6 @@ proc tap_strip {kind x0 x1 y} {
     }
     rect m1 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
 }
-
-# metal1 up to metal4 at one point, with the pads of draw.tcl's stack14
-proc stack {x y} { stack14 $x $y }
 
 ###########################################################################
 # devices
@@ -383,7 +380,7 @@ foreach s {-1 1} side {a b} other {b a} {
     pad_bar firstn$side $ga_link_d
     pad_bar firstp$side $ga_link_d
     svwire $s m1 $ga_link_d $n_pad_y $p_pad_y 0.29
-    stack [X $s $ga_link_d] $ga_stack_y
+    stack14 [X $s $ga_link_d] $ga_stack_y
 
     # z of this side: restoring drains, gates of its cross pair and output stage
     set z_d $restore_d
@@ -429,7 +426,7 @@ foreach s {-1 1} side {a b} other {b a} {
     svwire $s m2 $feedback_ya_d [expr {$ya_bar_y - 0.15}] [expr {$feedback_pad_low + 0.15}] 0.3
 
     # ga from the top plate down to the resistor and the gates
-    stack [X $s $feedback_ga_d] $plate_stack_y
+    stack14 [X $s $feedback_ga_d] $plate_stack_y
     svwire $s m1 $feedback_ga_d $plate_stack_y $feedback_pad_low 0.3
     svwire $s m4 $feedback_ga_d [expr {$plate_stack_y - 0.3}] [expr {$plate_bottom + 2.0}] 0.6
     shwire $s m4 [expr {$feedback_ga_d - 0.3}] [expr {$ga_link_d + 0.3}] $plate_stack_y 0.6
