@@ -85,6 +85,7 @@ Cwc0p c0p vss 20f
 Cwc0n c0n vss 20f
 Cwqp qp vss 10f
 Cwqn qn vss 10f
-Cwcmos cmos vss 5f
+* the converter's output wire to the clkbuf_4, which its schematic carried until it was drawn
+Cwcmos cmos vss 25f
 Cwnbias nbias vss 200f
 .ends gurlock
