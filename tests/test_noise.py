@@ -409,7 +409,7 @@ C0 buffer_top vss 2.1f
 
 def test_decks_take_a_drawn_block_from_its_extraction(monkeypatch, tmp_path):
     extraction = tmp_path / "gurlock_retimer.spice"
-    monkeypatch.setitem(noise.kit.EXTRACTED, "gurlock_retimer", extraction)
+    monkeypatch.setattr(noise.kit, "EXTRACTED", {"gurlock_retimer": extraction})
     with pytest.raises(noise.NoiseError, match="run make extract"):
         noise.deck_text("noise_retimer", None)
     extraction.write_text("* gurlock_retimer, extracted by Magic\n")
