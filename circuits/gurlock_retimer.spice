@@ -68,22 +68,4 @@ XMc4d ss2 ckbn st vss sky130_fd_pr__nfet_01v8 W=4 L=0.3 nf=1 ad=1.16 as=1.16 pd=
 * two and a half tail units
 XMt2 st nbias vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* wire estimates
-* The buffer outputs run to both latches' clock pairs, shielded by vss.
-Cwbuffer_top buffer_top vss 2f
-Cwbuffer_tail buffer_tail vss 2f
-Cwbp ckbp vss 20f
-Cwbn ckbn vss 20f
-Cwmn mn vss 5f
-Cwmp mp vss 5f
-Cwms1 ms1 vss 2f
-Cwms2 ms2 vss 2f
-Cwmt mt vss 2f
-Cwslave_top slave_top vss 2f
-Cwss1 ss1 vss 2f
-Cwss2 ss2 vss 2f
-Cwst st vss 2f
-Cwqn qn vss 20f
-Cwqp qp vss 20f
-
 .ends gurlock_retimer
