@@ -171,6 +171,21 @@ meas tran tdata when dd=0 rise=2
 meas tran tgate when gd=0 rise=1 td=$&tdata
 let shift = tgate - tdata + {offset:.6e}
 set shift = $&shift
+alterparam dshift = $shift
+reset
+
+* correct once more, because the data pair loads its input differently while its latch holds
+save v(dp) v(dn) v(xret.ckbp) v(xret.ckbn)
+tran 5p {CALIBRATE_STOP:.6e} 0 5p
+let dd = v(dp)-v(dn)
+let gd = v(xret.ckbp)-v(xret.ckbn)
+let tdata = -1
+let tgate = -1
+meas tran tdata when dd=0 rise=2
+let tfrom = tdata - {offset:.6e} - {CLOCK_PERIOD / 2:.6e}
+meas tran tgate when gd=0 rise=1 td=$&tfrom
+let shift = $shift - (tdata - tgate - {offset:.6e})
+set shift = $&shift
 echo "calibration shift $shift"
 alterparam dshift = $shift
 reset

@@ -68,6 +68,11 @@ set ckbp_x 13.4
 set ckbn_x 14.1
 set shield_left_x 12.75
 set shield_right_x 14.75
+# crossing of the two lines between the latches, ckbn over a metal3 bridge
+set cross_a 24.6
+set cross_b 25.3
+set cross_c 26.0
+set bridge_y 8.4
 # master outputs down to the slave's data gates
 set mp_x 24.9
 set mn_x 25.7
@@ -234,9 +239,25 @@ riser $rb2_x [list $clock_b_y $load_low]
 ###########################################################################
 
 set latch_right [expr {$block_w - 1.1}]
-hwire m2 [expr {$ckbp_x - 0.15}] $latch_right $clock_high_y $line_width
-hwire m2 [expr {$ckbn_x - 0.15}] $latch_right $clock_low_y $line_width
+hwire m2 [expr {$ckbp_x - 0.15}] $cross_b $clock_high_y $line_width
+hwire m2 [expr {$ckbn_x - 0.15}] $cross_a $clock_low_y $line_width
 riser $ckbp_x [list $clock_high_y $clock_b_y]
+
+# swap the lines between the latches, so that each spends about as long beside the shield
+hwire m2 $cross_b $latch_right $clock_low_y $line_width
+hwire m2 $cross_c $latch_right $clock_high_y $line_width
+# one solid step down for ckbp, because two via pads this close leave notches
+rect m2 [expr {$cross_b - 0.25}] [expr {$clock_low_y - 0.25}] [expr {$cross_b + 0.25}] [expr {$clock_high_y + 0.25}]
+rect m3 [expr {$cross_b - 0.2}] [expr {$clock_low_y - 0.25}] [expr {$cross_b + 0.2}] [expr {$clock_high_y + 0.25}]
+via2 $cross_b $clock_low_y
+via2 $cross_b $clock_high_y
+vwire m3 $cross_a [expr {$clock_low_y - 0.15}] [expr {$bridge_y + 0.15}] 0.3
+hwire m3 [expr {$cross_a - 0.15}] [expr {$cross_c + 0.15}] $bridge_y 0.3
+vwire m3 $cross_c [expr {$clock_high_y - 0.15}] [expr {$bridge_y + 0.15}] 0.3
+foreach {x y} [list $cross_a $clock_low_y $cross_c $clock_high_y] {
+    centred_box $x $y 0.5 0.5; paint m2
+    via2 $x $y
+}
 riser $ckbn_x [list $clock_low_y $clock_a_y]
 foreach x [list $shield_left_x $shield_right_x] {
     vwire m3 $x [expr {$shield_y - 0.15}] [expr {$clock_b_y + 0.6}] 0.3
@@ -347,8 +368,8 @@ foreach x [list $r1_x $r2_x] {
     vwire m2 $x [expr {$top_y - 0.2}] $vdd_y 0.4
 }
 
-# slave, transparent while clock high: the short clock pair (data side) takes ckbp
-lassign [latch $slave_x0 XMt2 $slave_tail_w [list XMc3 XMc4 $clock_high_y $clock_low_y] \
+# slave, transparent while clock high: the short clock pair (data side) takes ckbp, low past the crossing
+lassign [latch $slave_x0 XMt2 $slave_tail_w [list XMc3 XMc4 $clock_low_y $clock_high_y] \
              {XMs1 XMs2} {XMk1 XMk2} $slave_hold_w $slave_load_l {XRs1 XRs2}] \
     axis x4 slave_p_y slave_n_y r1_x r2_x top_y
 # outputs: drain tracks up to the hold lines, which run to the east side
@@ -393,8 +414,8 @@ pin_label dp m2 [expr {$master_axis - 2.0}] $data_high_y
 pin_label dn m2 [expr {$master_axis - 2.0}] $data_low_y
 pin_label qp m2 [expr {$port_right - 0.3}] $slave_p_y
 pin_label qn m2 [expr {$port_right - 0.3}] $slave_n_y
-pin_label ckbp m2 [expr {$latch_right - 0.3}] $clock_high_y
-pin_label ckbn m2 [expr {$latch_right - 0.3}] $clock_low_y
+pin_label ckbp m2 [expr {$latch_right - 0.3}] $clock_low_y
+pin_label ckbn m2 [expr {$latch_right - 0.3}] $clock_high_y
 
 save gurlock_retimer
 writeall force
