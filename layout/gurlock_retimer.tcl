@@ -60,7 +60,6 @@ set buffer_x0 1.5
 set master_x0 15.6
 set slave_x0 26.6
 set master_axis [expr {$master_x0 + 3.5 * $clock_pitch}]
-set slave_axis [expr {$slave_x0 + 3.5 * $clock_pitch}]
 set buffer_axis [expr {$buffer_x0 + 4.5 * $clock_pitch}]
 
 # matched pair between the buffer and the latches, with vss shields either side
