@@ -83,8 +83,9 @@ Cwa0p a0p vss 20f
 Cwa0n a0n vss 20f
 Cwc0p c0p vss 20f
 Cwc0n c0n vss 20f
-Cwqp qp vss 10f
-Cwqn qn vss 10f
+* the retimer's outputs run to the converter, which the retimer's schematic carried until drawn
+Cwqp qp vss 30f
+Cwqn qn vss 30f
 * the converter's output wire to the clkbuf_4, which its schematic carried until it was drawn
 Cwcmos cmos vss 25f
 Cwnbias nbias vss 200f
