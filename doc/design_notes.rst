@@ -1171,3 +1171,99 @@ tt from t = 0 (own runs, seeds 1 and 2, div1 extracted, rest schematic) gave the
 every 100 ns window from 60 ns on: 982.74, 982.70, 982.68 and 982.67 ps for seed 1 in the windows
 from 60, 100, 150 and 200 ns, and 948.16 to 948.28 ps for seed 2. The bench now stops at 200 ns
 and takes the window from 100 to 200 ns, which saves a third of each sample's main transient.
+
+Drawn retimer and converter against their wire estimates
+--------------------------------------------------------
+
+Each block was drawn by its Magic script and extracted by ``make extract`` (capacitance only).
+The tables give each net's whole extracted capacitance, coupling to other nets included, beside
+the wire estimate that the schematic carried until then.
+
+The retimer, ``layout/gurlock_retimer.tcl``, 36.5 by 36.3 um:
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - estimate (fF)
+     - extracted (fF)
+   * - ckbn, ckbp
+     - 20, 20
+     - 17.25, 16.87
+   * - qn, qp
+     - 20, 20
+     - 10.33, 10.04
+   * - mn, mp
+     - 5, 5
+     - 11.40, 10.79 (3.48 between them)
+   * - ms1, ms2, mt
+     - 2, 2, 2
+     - 10.26, 13.35, 10.88
+   * - ss1, ss2, st
+     - 2, 2, 2
+     - 10.41, 15.16, 11.07
+   * - buffer_tail, buffer_top, slave_top
+     - 2, 2, 2
+     - 15.58, 1.81, 3.11
+
+The latches' inner nodes carry more than the estimate because their metal2 lines run across a
+whole row of fingers. ckbn and ckbp couple 4.48 fF to each other. They were 6% apart
+(17.14 against 16.20 fF) until they swapped places between the two latches, and are 2% apart now.
+The retimer block bench at tt (``benches/blocks/retimer.sp``, schematic before, extraction after)
+moved the retime margin from 1089.0 to 1088.3 ps and the clock slope at the clock pairs' gates
+from 1.843 to 1.848 V/ns, so nothing was changed for the wiring. The 20 fF on each of qp and qn
+that the schematic carried stands for the wire to the converter, and the top cell carries it now.
+
+The first cut failed the full rules three times: the buffer's load resistors sat 0.4 um from the
+clock row's gate poly (moved up 0.6 um), a via2 beside a via1 on one metal2 line left notches
+(0.5 um metal2 pads under each riser via, risers 0.8 um apart), and the master's data row was
+more than 15 um from a substrate tap (substrate strips in both gaps).
+
+The converter, ``layout/gurlock_cml2cmos.tcl``, 37.8 by 31.35 um, is drawn as two mirrored sides:
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - estimate (fF)
+     - extracted (fF)
+   * - inp, inn
+     - 10
+     - 32.1
+   * - ga, gb
+     - 5
+     - 32.2
+   * - ya, yb
+     - 5
+     - 11.8
+   * - za, zb
+     - 5
+     - 8.00, 7.93
+   * - top
+     - 5
+     - 18.0
+   * - enb
+     - 2
+     - 7.4
+   * - out
+     - 20
+     - 2.0
+   * - dummy
+     - 22
+     - 2.1
+
+23.7 fF of the 32 fF on inp and on ga is Magic's plate-to-plate fringe across each MIM, which it
+extracts beside the device, as on div1's MIMs. The converter's block bench at ss_cold moved the
+delay from 1507 to 1620 ps and the duty from 47.90 to 47.71%, mostly from the coupling on ya
+through the inverters' interleaved strips (1196 ps with the wiring capacitors stripped). No row
+limits the delay, and the block's own row, ``converter_duty``, reads 49.88% at tt, 49.96% at
+ss_cold and 50.37% at ff_hot. The 20 fF on out was the wire to the clkbuf_4, which the top cell
+now carries on cmos. The 22 fF on dummy was dropped, because the dummy already gives za the
+same gate load as zb.
+
+The first LVS runs met two faults. The schematic's wire estimates are ideal capacitors, which
+LVS refuses, so they went first. Then the generator drew an L=0.15, nf=2 device with one gate
+pad above and one below its diffusion even with ``topc 0``, and the upper pad touched the source
+strips on vdd. Those devices are now drawn as pairs of single fingers with their drains joined.
+The a-side's z wire first ran beside the enb track alone and was 0.56 fF heavier than zb's,
+until enb moved between the two crossing tracks.
