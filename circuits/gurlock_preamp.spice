@@ -41,10 +41,11 @@ XM3 outp gaten sourcen vss sky130_fd_pr__nfet_01v8 W=98 L=0.25 nf=14 ad=14.21 as
 * div1's floor at ss_hot_rc is +7.2% against the +9.5% that this gain gives there, so where div1's
 * range follows the gain, the gain may fall by a quarter, which gm Rs / 2 of about 0.4 would
 * take. It is held at 0.09 there (0.13 at tt), which costs 8% of the gain and keeps div1's margin.
-XR10 sourcep sourcen vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR11 sourcep sourcen vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR12 sourcep sourcen vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR13 sourcep sourcen vss sky130_fd_pr__res_high_po W=5.73 L=0.5
+* L=0.52 because the kit's generator draws a 0.5 um unit's body under the 0.35 um poly minimum.
+XR10 sourcep sourcen vss sky130_fd_pr__res_high_po W=5.73 L=0.52
+XR11 sourcep sourcen vss sky130_fd_pr__res_high_po W=5.73 L=0.52
+XR12 sourcep sourcen vss sky130_fd_pr__res_high_po W=5.73 L=0.52
+XR13 sourcep sourcen vss sky130_fd_pr__res_high_po W=5.73 L=0.52
 
 * tail gate switches
 * inj_en low pulls the tail gates to vss, so the rings run free while the comb runs
@@ -67,19 +68,5 @@ XR9 vdd outp vss sky130_fd_pr__res_high_po W=1.41 L=4.5
 * inj_en low shorts the outputs, so the pair's gate-drain feedthrough leaves div1 no injection
 * W=12 takes the feedthrough to -54 dB of the injection for 0.07 dB of gain at tt
 XM27 outp inj_en outn vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-
-* wire estimates
-Cw1 gatep vss 5f
-Cw2 gaten vss 5f
-Cw3 cm vss 5f
-Cw4 cmdiode vss 2f
-Cw5 sourcep vss 5f
-Cw6 sourcen vss 5f
-Cw7 outp vss 5f
-Cw8 outn vss 5f
-Cw9 enb vss 1f
-Cw10 injb vss 1f
-Cw11 cmtop vss 1f
-Cw12 tailgate vss 3f
 
 .ends gurlock_preamp
