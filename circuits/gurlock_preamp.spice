@@ -36,16 +36,25 @@ XM2 outn gatep sourcep vss sky130_fd_pr__nfet_01v8 W=98 L=0.25 nf=14 ad=14.21 as
 XM3 outp gaten sourcen vss sky130_fd_pr__nfet_01v8 W=98 L=0.25 nf=14 ad=14.21 as=16.24 pd=102.06 ps=116.64
 
 * source degeneration
-* Four 101 ohm units in parallel (25 ohm at tt, 29 ohm at ss_hot_rc) carry no DC current. They set
-* the gain partly by the ratio of two res_high_po and widen the input range before compression.
-* div1's floor at ss_hot_rc is +7.2% against the +9.5% that this gain gives there, so where div1's
-* range follows the gain, the gain may fall by a quarter, which gm Rs / 2 of about 0.4 would
-* take. It is held at 0.09 there (0.13 at tt), which costs 8% of the gain and keeps div1's margin.
+* Twelve 101 ohm units in parallel carry no DC current. They set the gain partly by the ratio of
+* two res_high_po and widen the input range before compression. div1's floor at ss_hot_rc is
+* +7.2% against the +9.5% that this gain gives there, so where div1's range follows the gain, the
+* gain may fall by a quarter, which gm Rs / 2 of about 0.4 would take. Twelve units rather than
+* four hold the gain at 800 MHz against the drawn pair's drain-to-source and output wiring, at gm Rs / 2
+* of 0.043 at tt.
 * L=0.52 because the kit's generator draws a 0.5 um unit's body under the 0.35 um poly minimum.
 XR10 sourcep sourcen vss sky130_fd_pr__res_high_po W=5.73 L=0.52
 XR11 sourcep sourcen vss sky130_fd_pr__res_high_po W=5.73 L=0.52
 XR12 sourcep sourcen vss sky130_fd_pr__res_high_po W=5.73 L=0.52
 XR13 sourcep sourcen vss sky130_fd_pr__res_high_po W=5.73 L=0.52
+XR14 sourcep sourcen vss sky130_fd_pr__res_high_po W=5.73 L=0.52
+XR15 sourcep sourcen vss sky130_fd_pr__res_high_po W=5.73 L=0.52
+XR16 sourcep sourcen vss sky130_fd_pr__res_high_po W=5.73 L=0.52
+XR17 sourcep sourcen vss sky130_fd_pr__res_high_po W=5.73 L=0.52
+XR18 sourcep sourcen vss sky130_fd_pr__res_high_po W=5.73 L=0.52
+XR19 sourcep sourcen vss sky130_fd_pr__res_high_po W=5.73 L=0.52
+XR20 sourcep sourcen vss sky130_fd_pr__res_high_po W=5.73 L=0.52
+XR21 sourcep sourcen vss sky130_fd_pr__res_high_po W=5.73 L=0.52
 
 * tail gate switches
 * inj_en low pulls the tail gates to vss, so the rings run free while the comb runs

@@ -95,10 +95,7 @@ set pin_n_x [expr {$cap_n_x + $cap_half + 0.67}]
 ###########################################################################
 
 # columns
-set pair_pitch 1.3
 set pair_x0 8.0
-set pair_count [expr {2 * $pair_fingers + 2}]
-set pair_x [expr {$pair_x0 + ($pair_count - 1) / 2.0 * $pair_pitch}]
 set tail_pitch 1.5
 set tail_count [expr {2 * $tail_fingers + 2}]
 set ring_x0 6.0
@@ -119,54 +116,79 @@ set pair_top [expr {$pair_y + $pair_w / 2.0}]
 set sp_y [expr {$pair_y - 1.3}]
 set sn_y [expr {$pair_y + 1.3}]
 set outn_y [expr {$pair_top + 0.575}]
-set outp_y [expr {$outn_y + 1.3}]
+set outp_y [expr {$outn_y + 3.0}]
 set load_pad_h 2.105
 set load_y [expr {$outp_y + 0.5 + ($load_l - 0.16) / 2.0 + 0.025 + $load_pad_h}]
 set load_top [expr {$load_y + ($load_l - 0.16) / 2.0 + 2.16}]
 set tap_top [expr {$load_top + 0.95}]
-set vdd_y 82.0
+set vdd_y [expr {$tap_top + 1.45}]
 set line_width 0.35
 
 # pair, ABBA seven times between dummy fingers
-set pair_roles [list dummy]
-for {set i 0} {$i < $pair_fingers / 2} {incr i} { lappend pair_roles a b b a }
-lappend pair_roles dummy
-set so [strip_offset $pair_l]
+# Neighbouring fingers of one side share their drain, as in the schematic's nf=14 device,
+# so that the outputs carry the schematic's drain area.
+set finger_pitch [expr {$pair_l + 0.29}]
+set pair_gap 0.5
+set pair_groups [list {dummy 1} {a 1}]
+for {set i 1} {$i < $pair_fingers / 2} {incr i} { lappend pair_groups {b 2} {a 2} }
+lappend pair_groups {b 2} {a 1} {dummy 1}
 set pad_y [expr {$pair_y - [pad_offset $pair_w]}]
-for {set k 0} {$k < $pair_count} {incr k} {
-    set x [expr {$pair_x0 + $k * $pair_pitch}]
-    set pair_xs($k) $x
-    finger pair$k $pair_w $pair_l $x $pair_y bottom
-    # the right half is the mirror image of the left half
-    if {$k < $pair_count / 2} {
-        set source [expr {$x - $so}]
-        set drain [expr {$x + $so}]
-    } else {
-        set source [expr {$x + $so}]
-        set drain [expr {$x - $so}]
+set left [expr {$pair_x0 - $finger_pitch / 2.0 - 0.145}]
+set dummy_xs {}
+set singles 0
+set g 0
+foreach group $pair_groups {
+    lassign $group role nf
+    set width [expr {$nf * $finger_pitch + 0.29}]
+    set x [expr {$left + $width / 2.0}]
+    set left [expr {$left + $width + $pair_gap}]
+    # one-finger cells side by side, their drain strips on one another, so that every gate pad
+    # lies at the foot (the kit's two-finger cell puts one at the head)
+    for {set i 0} {$i < $nf} {incr i} {
+        finger pair${g}_$i $pair_w $pair_l [expr {$x + ($i + 0.5 - $nf / 2.0) * $finger_pitch}] $pair_y bottom
     }
-    set role [lindex $pair_roles $k]
+    incr g
+    set strips {}
+    for {set i 0} {$i <= $nf} {incr i} { lappend strips [expr {$x + ($i - $nf / 2.0) * $finger_pitch}] }
+    set gates {}
+    for {set i 0} {$i < $nf} {incr i} { lappend gates [expr {$x + ($i + 0.5 - $nf / 2.0) * $finger_pitch}] }
     if {$role eq "dummy"} {
-        rect m1 [expr {$x - $so - 0.115}] [expr {$pad_y - 0.115}] [expr {$x + $so + 0.115}] [expr {$pad_y + 0.45}]
+        rect m1 [lindex $strips 0] [expr {$pad_y - 0.115}] [lindex $strips end] [expr {$pad_y + 0.45}]
+        lappend dummy_xs $x
         continue
     }
+    # a single finger keeps its source on the outer side, next to the dummy
+    if {$nf == 2} {
+        set sources [list [lindex $strips 0] [lindex $strips 2]]
+        set drain [lindex $strips 1]
+    } elseif {$singles == 0} {
+        set sources [list [lindex $strips 0]]
+        set drain [lindex $strips 1]
+        incr singles
+    } else {
+        set sources [list [lindex $strips 1]]
+        set drain [lindex $strips 0]
+    }
     if {$role eq "a"} {
-        # A is XM2: source on sourcep, drain on outn, gate on the lower line (gatep)
-        via1 $source $sp_y
+        # A is XM2: sources on sourcep, drain on outn, gates on the lower line (gatep)
+        foreach source $sources { via1 $source $sp_y }
         vwire m1 $drain $pair_top [expr {$outn_y + 0.18}] 0.23
         via1 $drain $outn_y
-        vwire m1 $x [expr {$gate_low_y - 0.18}] $pad_y 0.29
-        via1 $x $gate_low_y
+        foreach gate $gates {
+            vwire m1 $gate [expr {$gate_low_y - 0.18}] $pad_y 0.29
+            via1 $gate $gate_low_y
+        }
     } else {
-        # B is XM3: source on sourcen, drain on outp, gate on the upper line (gaten)
-        via1 $source $sn_y
+        # B is XM3: sources on sourcen, drain on outp, gates on the upper line (gaten)
+        foreach source $sources { via1 $source $sn_y }
         vwire m1 $drain $pair_top [expr {$outp_y + 0.18}] 0.23
         via1 $drain $outp_y
-        via1 $x $gate_high_y
+        foreach gate $gates { via1 $gate $gate_high_y }
     }
 }
-set pair_left [expr {$pair_xs(0) - 0.6}]
-set pair_right [expr {$pair_xs([expr {$pair_count - 1}]) + 0.6}]
+set pair_x [expr {([lindex $dummy_xs 0] + [lindex $dummy_xs 1]) / 2.0}]
+set pair_left [expr {[lindex $dummy_xs 0] - 0.6}]
+set pair_right [expr {[lindex $dummy_xs 1] + 0.6}]
 
 # tail halves interdigitated between dummies, XM4 on sourcep and XM5 on sourcen
 set tail_roles {dummy a b a b a b b a b a b a dummy}
@@ -202,19 +224,46 @@ via2 $sn_column $tail_sn_y
 m3v sourcen $sn_column $tail_sn_y $sn_y
 via2 $sn_column $sn_y
 
-# degeneration units side by side, right of the pair
+# degeneration units side by side in three rows of four, right of the pair and the output
+# short's columns
 set degeneration_pitch [expr {$degeneration_w + 0.48}]
-set degeneration_x [expr {$pair_right + 2.4 + 2 * $degeneration_pitch}]
-device XR10 sky130_fd_pr__res_high_po_5p73 $degeneration_x $pair_y "" l $degeneration_l nx 4 guard 0
-set degeneration_pad [expr {($degeneration_l - 0.16) / 2.0 + 0.025 + 1.0}]
-for {set i 0} {$i < 4} {incr i} {
-    set x [expr {$degeneration_x + ($i - 1.5) * $degeneration_pitch}]
-    foreach dx {-1.5 0 1.5} {
-        via1 [expr {$x + $dx}] $sp_y
-        via1 [expr {$x + $dx}] $sn_y
-    }
-}
+set degeneration_x [expr {$pair_right + 6.0 + 1.5 * $degeneration_pitch + $degeneration_w / 2.0}]
+set degeneration_left [expr {$degeneration_x - 2 * $degeneration_pitch}]
 set degeneration_right [expr {$degeneration_x + 2 * $degeneration_pitch}]
+set row_y(0) $pair_y
+set row_y(1) [expr {$pair_y + 6.0}]
+set row_y(2) [expr {$pair_y + 12.0}]
+set unit 10
+foreach row {0 1 2} {
+    device XR$unit sky130_fd_pr__res_high_po_5p73 $degeneration_x $row_y($row) "" l $degeneration_l nx 4 guard 0
+    incr unit 4
+    # foot pads on sourcep, head pads on sourcen
+    set foot_y [expr {$row_y($row) - 1.3}]
+    set head_y [expr {$row_y($row) + 1.3}]
+    for {set i 0} {$i < 4} {incr i} {
+        set x [expr {$degeneration_x + ($i - 1.5) * $degeneration_pitch}]
+        foreach dx {-1.5 0 1.5} {
+            via1 [expr {$x + $dx}] $foot_y
+            via1 [expr {$x + $dx}] $head_y
+        }
+    }
+    hwire m2 $degeneration_left $degeneration_right $foot_y 0.42
+    hwire m2 $degeneration_left $degeneration_right $head_y 0.42
+}
+
+# upper rows joined to the first at both ends
+foreach x [list [expr {$degeneration_left + 0.3}] [expr {$degeneration_right - 0.3}]] {
+    via2 $x $sp_y
+    m3v sourcep $x $sp_y [expr {$row_y(2) - 1.3}]
+    via2 $x [expr {$row_y(1) - 1.3}]
+    via2 $x [expr {$row_y(2) - 1.3}]
+}
+foreach x [list [expr {$degeneration_left + 1.3}] [expr {$degeneration_right - 1.3}]] {
+    via2 $x $sn_y
+    m3v sourcen $x $sn_y [expr {$row_y(2) + 1.3}]
+    via2 $x [expr {$row_y(1) + 1.3}]
+    via2 $x [expr {$row_y(2) + 1.3}]
+}
 
 # source lines through the pair into the degeneration units
 hwire m2 $pair_left $degeneration_right $sp_y $line_width
@@ -230,7 +279,7 @@ hwire m2 [expr {$feed_p_x - 0.2}] $pair_right $gate_low_y $line_width
 hwire m2 $pair_left [expr {$feed_n_x + 0.2}] $gate_high_y $line_width
 
 # output lines across the pair, out to the output short
-set short_x 48.0
+set short_x [expr {$pair_right + 2.5}]
 set out_p_column [expr {$short_x - 1.5}]
 set out_n_column [expr {$short_x + 1.5}]
 hwire m2 $pair_left [expr {$out_n_column + 0.3}] $outn_y $line_width
@@ -254,8 +303,8 @@ foreach x [list $load_p $load_n] {
 
 # substrate ring round the core, with the pair's dummies tied down to its foot
 tap_ring $ring_x0 $tap_bottom $ring_x1 $tap_top "swen"
-foreach k [list 0 [expr {$pair_count - 1}]] {
-    vwire m1 $pair_xs($k) [expr {$tap_bottom + 0.05}] $pad_y 0.29
+foreach x $dummy_xs {
+    vwire m1 $x [expr {$tap_bottom + 0.05}] $pad_y 0.29
 }
 
 # capacitor top plates up to the gate lines
@@ -282,7 +331,7 @@ foreach {name x y} [list XR3 $feed_p_x $gate_low_y XR4 $feed_n_x $gate_high_y] {
 
 # buses of the mode and bias nets, above the switch row
 set bus_names {en inj_en enb injb cmtop cm cmdiode nbias tailgate}
-set bus_y0 97.0
+set bus_y0 [expr {$vdd_y + 15.0}]
 set bus_pitch 0.8
 for {set i 0} {$i < [llength $bus_names]} {incr i} {
     set bus([lindex $bus_names $i]) [expr {$bus_y0 + $i * $bus_pitch}]
@@ -293,7 +342,7 @@ foreach name $bus_names { hwire m2 $bus_left $bus_right $bus($name) 0.3 }
 
 # feeds' heads to cm, clear of the supply rail
 tie cm $feed_p_x [expr {$feed_top(XR3) - 0.6}] $bus(cm)
-tie cm $feed_n_x [expr {$feed_top(XR4) + 0.68}] $bus(cm)
+tie cm $feed_n_x [expr {$feed_top(XR4) - 0.6}] $bus(cm)
 
 # tail gate line up to its bus, from metal2 because a dummy's metal1 lies below
 set tail_column [expr {$tail_left - 0.8}]
@@ -345,7 +394,7 @@ proc pfet_on_rail {name w l x drain gate} {
 
 # nfet of one finger under the ground rail: source strip left to vss, drain right to a bus,
 # gate from its bottom pad to a bus
-set vss_y 108.0
+set vss_y [expr {$bus_y0 + 11.0}]
 proc nfet_under_rail {name w l x drain gate} {
     global vss_y bus
     set half [expr {$w / 2.0 + 0.785}]

@@ -63,11 +63,8 @@ let itail_ma = 1e3*(@m.xpreamp.xm4.msky130_fd_pr__nfet_01v8[id] + @m.xpreamp.xm5
 let vtail_v = (v(xpreamp.sourcep) + v(xpreamp.sourcen))/2
 let vpair_ds_v = v(outn) - v(xpreamp.sourcep)
 let gm_pair_ms = 1e3*@m.xpreamp.xm2.msky130_fd_pr__nfet_01v8[gm]
-let gdeg10 = 1/(@r.xpreamp.xr10.rbody[resistance] + @r.xpreamp.xr10.rhead[resistance])
-let gdeg11 = 1/(@r.xpreamp.xr11.rbody[resistance] + @r.xpreamp.xr11.rhead[resistance])
-let gdeg12 = 1/(@r.xpreamp.xr12.rbody[resistance] + @r.xpreamp.xr12.rhead[resistance])
-let gdeg13 = 1/(@r.xpreamp.xr13.rbody[resistance] + @r.xpreamp.xr13.rhead[resistance])
-let rdeg_ohm = 1/(gdeg10 + gdeg11 + gdeg12 + gdeg13)
+* twelve equal units in parallel
+let rdeg_ohm = (@r.xpreamp.xr10.rbody[resistance] + @r.xpreamp.xr10.rhead[resistance])/12
 let degeneration = 1e-3*gm_pair_ms*rdeg_ohm/2
 let incm_v = v(xpreamp.cm)
 let cmtop_v = v(xpreamp.cmtop)
@@ -146,7 +143,7 @@ let onoise_nv = 1e9*onoise_spectrum
 let innoise_pin_nv = onoise_nv / $gain_ac_800
 let res_load = onoise_r.xpreamp.xr8.rbody^2 + onoise_r.xpreamp.xr8.rhead^2 + onoise_r.xpreamp.xr9.rbody^2 + onoise_r.xpreamp.xr9.rhead^2
 let res_feed = onoise_r.xpreamp.xr3.rbody^2 + onoise_r.xpreamp.xr3.rhead^2 + onoise_r.xpreamp.xr4.rbody^2 + onoise_r.xpreamp.xr4.rhead^2
-let res_degen = onoise_r.xpreamp.xr10.rbody^2 + onoise_r.xpreamp.xr10.rhead^2 + onoise_r.xpreamp.xr11.rbody^2 + onoise_r.xpreamp.xr11.rhead^2 + onoise_r.xpreamp.xr12.rbody^2 + onoise_r.xpreamp.xr12.rhead^2 + onoise_r.xpreamp.xr13.rbody^2 + onoise_r.xpreamp.xr13.rhead^2
+let res_degen = 12*(onoise_r.xpreamp.xr10.rbody^2 + onoise_r.xpreamp.xr10.rhead^2)
 let res_noise_pct = 100*(res_load + res_feed + res_degen)/onoise_spectrum^2
 let degen_noise_pct = 100*res_degen/onoise_spectrum^2
 let pair_noise_pct = 100*(onoise.m.xpreamp.xm2.msky130_fd_pr__nfet_01v8^2 + onoise.m.xpreamp.xm3.msky130_fd_pr__nfet_01v8^2)/onoise_spectrum^2
