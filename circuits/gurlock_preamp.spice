@@ -40,8 +40,8 @@ XM3 outp gaten sourcen vss sky130_fd_pr__nfet_01v8 W=98 L=0.25 nf=14 ad=14.21 as
 * two res_high_po and widen the input range before compression. div1's floor at ss_hot_rc is
 * +7.2% against the +9.5% that this gain gives there, so where div1's range follows the gain, the
 * gain may fall by a quarter, which gm Rs / 2 of about 0.4 would take. Twelve units rather than
-* four hold the gain at 800 MHz against the drawn pair's drain-to-source and output wiring, at gm Rs / 2
-* of 0.043 at tt.
+* four hold the gain at 800 MHz against the drawn pair's drain-to-source and output wiring, at
+* gm Rs / 2 of 0.043 at tt.
 * L=0.52 because the kit's generator draws a 0.5 um unit's body under the 0.35 um poly minimum.
 XR10 sourcep sourcen vss sky130_fd_pr__res_high_po W=5.73 L=0.52
 XR11 sourcep sourcen vss sky130_fd_pr__res_high_po W=5.73 L=0.52

@@ -5,10 +5,11 @@ import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 
 import numpy as np
 
-from . import chain, measure, model, noise, trim
+from . import chain, kit, measure, model, noise, trim
 
 CIRCUITS = chain.ROOT / "circuits"
 
@@ -36,6 +37,8 @@ TONE_DELAY_CENTRE = 700e-12
 
 
 # first divider alone, driven by the preamp and loaded as in the top cell
+# The div1 configuration lists div1 alone, so the bench includes the bias from its schematic and
+# the preamp from its extraction once it is drawn.
 DIV1 = chain.Circuit(
     text="""* preamp and first divider
 xbias vdd 0 nbias en gurlock_bias
@@ -62,8 +65,12 @@ Cwinjn injn 0 20f
 Cwnbias nbias 0 200f
 """,
     start_nodes=("a0",),
-    includes=(CIRCUITS / "gurlock_bias.spice", CIRCUITS / "gurlock_preamp.spice",
+    includes=(CIRCUITS / "gurlock_bias.spice",
+              kit.EXTRACTED.get("gurlock_preamp", CIRCUITS / "gurlock_preamp.spice"),
               CIRCUITS / "gurlock.spice"))
+# the same with every block from the sign-off netlist, whose configuration lists the bias, the
+# preamp and div1
+PREAMP = replace(DIV1, includes=(CIRCUITS / "gurlock.spice",))
 DIV1_TARGET = 400e6
 DIV1_FREE_STOP = 80e-9
 DIV1_FREE_WINDOW = (30e-9, 80e-9)
@@ -234,30 +241,35 @@ def div1_edges(data):
     return chain.differential_edges(data, *DIV1_PROBES, rising=True)
 
 
-def div1_free_frequency(corner, code):
+def div1_free_frequency(corner, code, circuit=DIV1):
     stimulus = chain.Stimulus(code=code, amplitude=0.0, stop=DIV1_FREE_STOP, probes=DIV1_PROBES)
-    data = chain.simulate(corner, stimulus, f"div1_free_code{code:02d}", DIV1)
+    data = chain.simulate(corner, stimulus, f"div1_free_code{code:02d}", circuit)
     try:
         return measure.frequency(div1_edges(data), *DIV1_FREE_WINDOW)
     except measure.MeasureError as error:
         raise chain.SimulationError(f"div1 at code {code}: {error}") from None
 
 
-def div1(corner):
+def div1(corner, circuit=DIV1, name="div1"):
     percent = detune_percent()
     code, _ = trim.search(corner, report=progress, target=DIV1_TARGET,
-                          frequency_of=lambda code: div1_free_frequency(corner, code))
+                          frequency_of=lambda code: div1_free_frequency(corner, code, circuit))
     figure("trim_code", code)
     period = chain.COMB_PERIOD / (1 + percent / 100)
     stimulus = chain.Stimulus(code=code, period=period, stop=DIV1_STOP,
                               save_from=DIV1_STOP - DIV1_WINDOW - 20e-9, probes=DIV1_PROBES)
-    progress(f"div1: comb at {period * 1e9:.3f} ns period ({percent:+.1f}%), code {code}")
-    data = chain.simulate(corner, stimulus, "div1", DIV1)
+    progress(f"{name}: comb at {period * 1e9:.3f} ns period ({percent:+.1f}%), code {code}")
+    data = chain.simulate(corner, stimulus, name, circuit)
 
     # slots of half the injection frequency follow the comb
     errors = measure.edge_errors(div1_edges(data), stimulus.start + chain.PULSE_CENTRE, period / 4,
                                  DIV1_STOP - DIV1_WINDOW, DIV1_STOP)
     figure("lock_errors", errors)
+
+
+def preamp(corner):
+    """The div1 bench with the preamp and div1 both from their extractions."""
+    div1(corner, PREAMP, "preamp")
 
 
 def ramp_edge(corner, code, ramp, name):
@@ -420,7 +432,7 @@ def standby(corner):
 
 
 BENCHES = {"recover": recover, "detune": detune, "delay": delay, "wake": wake, "trim": trim_sweep,
-           "reach": reach, "div1": div1, "model": model_bench, "modes": modes,
+           "reach": reach, "div1": div1, "preamp": preamp, "model": model_bench, "modes": modes,
            "standby": standby}
 
 

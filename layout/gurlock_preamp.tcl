@@ -1,7 +1,8 @@
 # gurlock_preamp layout
 
 # device sizes (um), equal to circuits/gurlock_preamp.spice
-set coupling_side 50.0
+set coupling_w 50.0
+set coupling_l 50.0
 set pair_w 7.0
 set pair_l 0.25
 set pair_fingers 14
@@ -81,14 +82,12 @@ snap internal
 set cap_y 27.0
 set cap_p_x 27.0
 set cap_n_x 81.0
-set cap_half [expr {$coupling_side / 2.0}]
-device XC1 sky130_fd_pr__cap_mim_m3_1 $cap_p_x $cap_y h w $coupling_side l $coupling_side \
-    wmax $coupling_side lmax $coupling_side
-device XC2 sky130_fd_pr__cap_mim_m3_1 $cap_n_x $cap_y "" w $coupling_side l $coupling_side \
-    wmax $coupling_side lmax $coupling_side
-set plate_top [expr {$cap_y + $cap_half - 0.3}]
-set pin_p_x [expr {$cap_p_x - $cap_half - 0.67}]
-set pin_n_x [expr {$cap_n_x + $cap_half + 0.67}]
+# the kit's generator stops at 30 um unless told otherwise
+device XC1 sky130_fd_pr__cap_mim_m3_1 $cap_p_x $cap_y h w $coupling_w l $coupling_l wmax 50 lmax 50
+device XC2 sky130_fd_pr__cap_mim_m3_1 $cap_n_x $cap_y "" w $coupling_w l $coupling_l wmax 50 lmax 50
+set plate_top [expr {$cap_y + $coupling_l / 2.0 - 0.3}]
+set pin_p_x [expr {$cap_p_x - $coupling_w / 2.0 - 0.67}]
+set pin_n_x [expr {$cap_n_x + $coupling_w / 2.0 + 0.67}]
 
 ###########################################################################
 # core: tail, pair, degeneration and loads in one substrate ring
@@ -234,15 +233,17 @@ set row_y(0) $pair_y
 set row_y(1) [expr {$pair_y + 6.0}]
 set row_y(2) [expr {$pair_y + 12.0}]
 set unit 10
+set degeneration_type sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $degeneration_w]]
+if {$degeneration_w > 3.0} { set pad_vias {-1.5 0 1.5} } else { set pad_vias {0} }
 foreach row {0 1 2} {
-    device XR$unit sky130_fd_pr__res_high_po_5p73 $degeneration_x $row_y($row) "" l $degeneration_l nx 4 guard 0
+    device XR$unit $degeneration_type $degeneration_x $row_y($row) "" l $degeneration_l nx 4 guard 0
     incr unit 4
     # foot pads on sourcep, head pads on sourcen
     set foot_y [expr {$row_y($row) - 1.3}]
     set head_y [expr {$row_y($row) + 1.3}]
     for {set i 0} {$i < 4} {incr i} {
         set x [expr {$degeneration_x + ($i - 1.5) * $degeneration_pitch}]
-        foreach dx {-1.5 0 1.5} {
+        foreach dx $pad_vias {
             via1 [expr {$x + $dx}] $foot_y
             via1 [expr {$x + $dx}] $head_y
         }
@@ -270,13 +271,14 @@ hwire m2 $pair_left $degeneration_right $sp_y $line_width
 hwire m2 $pair_left $degeneration_right $sn_y $line_width
 
 # gate lines, gatep out to the left riser and gaten out to the right one
-set riser_p_x 4.5
-set riser_n_x 76.0
+# risers near the inner edge of each top plate
+set riser_p_x [expr {$cap_p_x - $coupling_w / 2.0 + 2.0}]
+set riser_n_x [expr {$cap_n_x - $coupling_w / 2.0 + 2.0}]
 set feed_p_x 3.0
 set feed_n_x 77.5
 hwire m2 [expr {$tail_left - 1.0}] $tail_right $g_line_y $line_width
 hwire m2 [expr {$feed_p_x - 0.2}] $pair_right $gate_low_y $line_width
-hwire m2 $pair_left [expr {$feed_n_x + 0.2}] $gate_high_y $line_width
+hwire m2 $pair_left [expr {max($feed_n_x, $riser_n_x) + 0.3}] $gate_high_y $line_width
 
 # output lines across the pair, out to the output short
 set short_x [expr {$pair_right + 2.5}]
