@@ -96,7 +96,9 @@ Rquiet0n vdd q0n {resistance}
 Rquiet2p vdd q2p {resistance}
 Rquiet2n vdd q2n {resistance}
 """
-INCLUDES = (CIRCUITS / "gurlock_bias.spice", CIRCUITS / "gurlock_preamp.spice",
+# the preamp from its extraction once it is drawn, as the sign-off netlist holds it
+INCLUDES = (CIRCUITS / "gurlock_bias.spice",
+            kit.EXTRACTED.get("gurlock_preamp", CIRCUITS / "gurlock_preamp.spice"),
             CIRCUITS / "gurlock.spice")
 
 

@@ -1,5 +1,6 @@
-"""Tests of the model bench's lock-range error and printed estimate."""
+"""Tests of the model bench's lock-range error and printed estimate, and of the preamp bench."""
 
+import numpy as np
 import pytest
 
 from gurlock import bench
@@ -73,3 +74,59 @@ def test_main_reports_each_failure_in_one_line(monkeypatch, capsys, error):
     monkeypatch.setitem(bench.BENCHES, "model", failing)
     assert bench.main(["model"]) == 1
     assert capsys.readouterr().err.splitlines() == [f"model failed: {error}"]
+
+
+# preamp bench: the div1 bench's code on the sign-off netlist's three blocks
+
+def div1_waves(frequency):
+    """div1's tap 0 as a clean sine at frequency over the saved window."""
+    time = np.arange(bench.DIV1_STOP - bench.DIV1_WINDOW - 20e-9, bench.DIV1_STOP + 1e-12, 5e-12)
+    wave = 0.2 * np.sin(2 * np.pi * frequency * time)
+    return {"time": time, "v(a0p)": wave, "v(a0n)": -wave}
+
+
+def run_preamp(monkeypatch, capsys, frequency):
+    runs = []
+    monkeypatch.setenv("SIGNOFF_DETUNE_PCT", "0")
+    monkeypatch.setattr(bench.trim, "search", lambda corner, **options: (6, {6: 400e6}))
+
+    def simulate(corner, stimulus, name, circuit):
+        runs.append((name, circuit))
+        return div1_waves(frequency)
+
+    monkeypatch.setattr(bench.chain, "simulate", simulate)
+    bench.preamp(None)
+    return runs, measure_lines(capsys.readouterr().out)
+
+
+def measure_lines(text):
+    return dict(line.split(" = ") for line in text.splitlines() if " = " in line)
+
+
+def test_preamp_bench_runs_its_own_circuit(monkeypatch, capsys):
+    """A div1 locked at 400 MHz gives no error, and the run takes every block from the netlist."""
+    runs, figures = run_preamp(monkeypatch, capsys, 400e6)
+    assert figures["lock_errors"] == "0"
+    assert runs == [("preamp", bench.PREAMP)]
+    assert bench.PREAMP.text == bench.DIV1.text
+    assert [path.name for path in bench.PREAMP.includes] == ["gurlock.spice"]
+
+
+def test_preamp_bench_counts_a_free_run(monkeypatch, capsys):
+    """A div1 running free 1% off the injection's half drifts 0.4 period in the window."""
+    _, figures = run_preamp(monkeypatch, capsys, 396e6)
+    assert int(figures["lock_errors"]) > 5
+
+
+def test_div1_bench_takes_the_drawn_preamp():
+    assert bench.kit.EXTRACTED["gurlock_preamp"] in bench.DIV1.includes
+    assert bench.CIRCUITS / "gurlock_preamp.spice" not in bench.DIV1.includes
+
+
+def test_preamp_bench_fails_without_detune(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DETUNE_PCT", raising=False)
+    corner = bench.chain.Corner(name="tt", vdd=1.8, temp=27.0, header=None, netlist=None,
+                                folder=None)
+    monkeypatch.setattr(bench.chain.Corner, "from_environment", classmethod(lambda cls: corner))
+    assert bench.main(["preamp"]) == 1
+    assert "SIGNOFF_DETUNE_PCT" in capsys.readouterr().err

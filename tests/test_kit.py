@@ -25,3 +25,7 @@ def test_drawn_cells_refuse_garbled_configuration(tmp_path):
 
 def test_project_draws_div1():
     assert "gurlock_div1" in kit.EXTRACTED
+
+
+def test_project_draws_preamp():
+    assert "gurlock_preamp" in kit.EXTRACTED
