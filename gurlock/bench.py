@@ -68,9 +68,8 @@ Cwnbias nbias 0 200f
     includes=(CIRCUITS / "gurlock_bias.spice",
               kit.EXTRACTED.get("gurlock_preamp", CIRCUITS / "gurlock_preamp.spice"),
               CIRCUITS / "gurlock.spice"))
-# the same with every block from the sign-off netlist, whose configuration lists the bias, the
-# preamp and div1
-PREAMP = replace(DIV1, includes=(CIRCUITS / "gurlock.spice",))
+# the same with the preamp and div1 from the sign-off netlist, whose configuration lists both
+PREAMP = replace(DIV1, includes=(CIRCUITS / "gurlock_bias.spice", CIRCUITS / "gurlock.spice"))
 DIV1_TARGET = 400e6
 DIV1_FREE_STOP = 80e-9
 DIV1_FREE_WINDOW = (30e-9, 80e-9)

@@ -65,11 +65,10 @@ def main(argv=None):
     folder = BUILD / arguments.bench / arguments.corner
     if arguments.bench in ("detune", "div1", "preamp"):
         folder = folder.with_name(f"{arguments.corner}_{arguments.detune:+.1f}")
-    # the div1 bench includes the preamp and bias itself, and the preamp bench takes all three
-    # from the netlist, as signoff/div1.toml and signoff/preamp.toml list them
+    # the div1 and preamp benches include the rest themselves, as signoff/div1.toml and
+    # signoff/preamp.toml list their cells
     cells = {"div1": ("gurlock_div1",),
-             "preamp": ("gurlock_bias", "gurlock_preamp", "gurlock_div1")}.get(arguments.bench,
-                                                                          kit.LEAF_CELLS)
+             "preamp": ("gurlock_preamp", "gurlock_div1")}.get(arguments.bench, kit.LEAF_CELLS)
     corner = kit.prepare(arguments.corner, folder, arguments.seed, arguments.mismatch, cells)
     os.environ["SIGNOFF_DETUNE_PCT"] = str(arguments.detune)
     print(f"{arguments.bench}: corner {corner.name} in {folder}", flush=True)

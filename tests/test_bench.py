@@ -104,12 +104,13 @@ def measure_lines(text):
 
 
 def test_preamp_bench_runs_its_own_circuit(monkeypatch, capsys):
-    """A div1 locked at 400 MHz gives no error, and the run takes every block from the netlist."""
+    """A div1 locked at 400 MHz gives no error, and the run takes the preamp and div1 from the
+    netlist."""
     runs, figures = run_preamp(monkeypatch, capsys, 400e6)
     assert figures["lock_errors"] == "0"
     assert runs == [("preamp", bench.PREAMP)]
     assert bench.PREAMP.text == bench.DIV1.text
-    assert [path.name for path in bench.PREAMP.includes] == ["gurlock.spice"]
+    assert [path.name for path in bench.PREAMP.includes] == ["gurlock_bias.spice", "gurlock.spice"]
 
 
 def test_preamp_bench_counts_a_free_run(monkeypatch, capsys):
