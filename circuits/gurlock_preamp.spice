@@ -36,12 +36,8 @@ XM2 outn gatep sourcep vss sky130_fd_pr__nfet_01v8 W=98 L=0.25 nf=14 ad=14.21 as
 XM3 outp gaten sourcen vss sky130_fd_pr__nfet_01v8 W=98 L=0.25 nf=14 ad=14.21 as=16.24 pd=102.06 ps=116.64
 
 * source degeneration
-* Twelve 101 ohm units in parallel carry no DC current. They set the gain partly by the ratio of
-* two res_high_po and widen the input range before compression. div1's floor at ss_hot_rc is
-* +7.2% against the +9.5% that this gain gives there, so where div1's range follows the gain, the
-* gain may fall by a quarter, which gm Rs / 2 of about 0.4 would take. Twelve units rather than
-* four hold the gain at 800 MHz against the drawn pair's drain-to-source and output wiring, at
-* gm Rs / 2 of 0.043 at tt.
+* Twelve 101 ohm units in parallel, gm Rs / 2 of 0.043 at tt, widen the input range and keep the
+* gain at 800 MHz against the drawn pair's output wiring. They carry no DC current.
 * L=0.52 because the kit's generator draws a 0.5 um unit's body under the 0.35 um poly minimum.
 XR10 sourcep sourcen vss sky130_fd_pr__res_high_po W=5.73 L=0.52
 XR11 sourcep sourcen vss sky130_fd_pr__res_high_po W=5.73 L=0.52
@@ -64,7 +60,7 @@ XM29 tailgate injb nbias vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=
 XM26 tailgate injb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail halves
-* 7.5 tail units a side in 2.5 um fingers
+* 7.5 tail units a side in 2.5 um fingers, 0.68 mA a side at tt
 XM4 sourcep tailgate vss vss sky130_fd_pr__nfet_01v8 W=15 L=0.5 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32
 XM5 sourcen tailgate vss vss sky130_fd_pr__nfet_01v8 W=15 L=0.5 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32
 

@@ -31,9 +31,7 @@ XRm1 vdd mn vss sky130_fd_pr__res_high_po W=1.41 L=7.5
 XRm2 vdd mp vss sky130_fd_pr__res_high_po W=1.41 L=7.5
 XMd1 mn dp ms1 vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMd2 mp dn ms1 vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* Widen the hold pairs, because at ff, 1.62 V and 125 C the swing falls to 0.28 V and the tenth of the tail
-* left in the tracking pair walks a W=4 latch over before the clock edge. Keep the master at W=7, because its
-* hold pair still carries a third of the tail while tracking and a wider one costs setup at ss.
+* W=7 holds at the 0.28 V swing of ff, 1.62 V, 125 C, and a wider pair costs setup at ss
 XMh1 mn mp ms2 vss sky130_fd_pr__nfet_01v8 W=7 L=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XMh2 mp mn ms2 vss sky130_fd_pr__nfet_01v8 W=7 L=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 * clock pair at L=0.3 and twice the width for half the offset, one instance a finger
@@ -47,15 +45,15 @@ XMc2d ms2 ckbp mt vss sky130_fd_pr__nfet_01v8 W=4 L=0.3 nf=1 ad=1.16 as=1.16 pd=
 XMt1 mt nbias vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * slave latch, transparent while clock high
-* Drop both loads through one shared resistor, so the high level sits about 0.3 V below vdd at
-* tt and the converter's input pair below qp and qn leaves triode.
+* Drop both loads about 0.3 V at tt through one shared resistor. The AC-coupled converter does not
+* need the lower level, and the resistor stays as the block was drawn and signed off.
 XRss vdd slave_top vss sky130_fd_pr__res_high_po W=1.41 L=4.1
 * 1.6k for 0.4 V swing at 0.25 mA
 XRs1 slave_top qn vss sky130_fd_pr__res_high_po W=1.41 L=5.75
 XRs2 slave_top qp vss sky130_fd_pr__res_high_po W=1.41 L=5.75
 XMs1 qn mp ss1 vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMs2 qp mn ss1 vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* hold pair widened as in the master
+* hold pair W=10, widened for the swing of ff, 1.62 V, 125 C as in the master
 XMk1 qn qp ss2 vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMk2 qp qn ss2 vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * clock pair as in the master

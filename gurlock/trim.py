@@ -10,8 +10,7 @@ CODES = range(16)
 
 # free-run length
 # The window takes whole periods from 30 ns on, once the rings and the converter's coupling
-# capacitors have settled (code 0 at ss_cold moves 0.2% between 20 and 40 ns). Each run is sized
-# for the frequency expected at its code, with a margin.
+# capacitors have settled. Each run is sized for the frequency expected at its code, with a margin.
 FREE_RUN_SETTLE = 30e-9
 FREE_RUN_MINIMUM = 5
 FREE_RUN_PERIODS = FREE_RUN_MINIMUM + 1.1
