@@ -1267,3 +1267,61 @@ pad above and one below its diffusion even with ``topc 0``, and the upper pad to
 strips on vdd. Those devices are now drawn as pairs of single fingers with their drains joined.
 The a-side's z wire first ran beside the enb track alone and was 0.56 fF heavier than zb's,
 until enb moved between the two crossing tracks.
+
+Drawn preamp against its wire estimates
+---------------------------------------
+
+The preamp, ``layout/gurlock_preamp.tcl``, 107.0 by 108.2 um, has its input pair common-centroid
+between dummies, the tail halves interdigitated, and the degeneration units and the two loads side
+by side. Its extraction against the estimates:
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - estimate (fF)
+     - extracted (fF)
+   * - gatep, gaten
+     - 5, 5
+     - 235.6, 237.1 (215.8 of each to its pin)
+   * - outp, outn
+     - 5, 5
+     - 28.2, 29.2 (about 14 to the other side's source, 4.5 between them)
+   * - sourcep, sourcen
+     - 5, 5
+     - 67.9, 66.9
+   * - tailgate
+     - 3
+     - 31.1
+   * - cm, cmdiode
+     - 5, 2
+     - 28.4, 22.7
+   * - enb, injb, cmtop
+     - 1, 1, 1
+     - 26.5, 23.1, 25.6
+
+The 216 fF from each gate to its pin is Magic's metal4-over-metal3 overlap inside the 50 by 50 um
+coupling capacitor, in parallel with its 5 pF. The static nets carry their parallel bias buses,
+on which no figure depends. The outputs carry about 28 fF against the 5 fF estimate, most of it
+drain-to-source coupling inside the generated fingers.
+
+That wiring took the gain at 800 MHz from 7.35 on the schematic at tt to 6.43 on the first
+complete draw, and to 6.90 once neighbouring fingers of a side shared their drains. Trading tail
+current against load resistance, a wider or shorter pair, and a smaller output short each gained
+at most 1.5%. Twelve degeneration units in place of four, which take gm Rs / 2 from 0.13 to 0.043
+at tt, brought it to 7.42 at tt, 7.37 at ss_cold and 6.82 at ff_hot on the extraction
+(``benches/blocks/preamp.sp`` with the extraction included, own runs), against 7.35, 7.39 and
+6.75 on the schematic with its estimates. The preamp's own row, ``preamp_detune``, gave no lock
+error at -2.5, 0 and +2.5% at tt, ss_cold and ff_hot on the preamp's and div1's extractions.
+
+Three drawing faults were met. A 5.73 um unit at L=0.5 fails poly.1a, because the kit's generator
+draws its body 0.34 um long, so the units are L=0.52. The kit's MIM generator stops at 30 um
+unless given ``wmax 50 lmax 50``. Separate one-finger pair devices doubled the drain area, 28.4
+against 14.21 um2, until neighbouring fingers shared their drains.
+
+With twelve units the planted slip ``preamp_degeneration_narrow`` (each unit drawn 0.69 um wide)
+costs a fifth of the gain rather than nearly half. On the extraction at tt the model's chain lock
+range moved from -16.08 / +14.28% to -12.74 / +11.38% (own ``adler`` runs), which stays inside the
+-10% of ``adler_range_typical_low``, so the fault is a listed miss. ``preamp_coupling_small``
+(coupling capacitors a tenth of their size, drawn and in the schematic) gave -10.25 / +9.05% and
+is caught by ``adler_range_typical_high``.
