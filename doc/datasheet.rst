@@ -55,7 +55,10 @@ Pins
      - input
      - comb whose 800 MHz tone is 30 mV peak differential at the pins
      - AC-coupled on chip through MIM capacitors with on-chip bias, so the board may hold any DC
-       level. High impedance and not terminated, because the comb is multi-drop.
+       level. Not terminated, because the comb is multi-drop: at 800 MHz the pair presents about
+       970 ohm differential, 199 fF in parallel with 3.7 kohm at tt (193 to 199 fF and 3.4 to
+       4.4 kohm at ss_cold and ff_hot), from the preamp's extraction with both mode pins high
+       (``make block BLOCK=preamp_input``, own runs).
    * - trim0..trim3
      - input
      - static CMOS, 0 or vdd
@@ -126,8 +129,9 @@ Operating conditions
 The detuning range holds at the three corners, at fast silicon with 1.62 V and 125 C, and at
 slow silicon with 1.62 V, 125 C and high res and cap (the ``detune`` rows below).
 
-The characteristics were simulated with a comb of 100 ps pulses with 20 ps edges from a 50 ohm
-source, through a third-order band-pass on the board that ends in a 50 ohm shunt at each pin. The
+The characteristics were simulated with a comb of pulses 1.73 V high on each side, in
+antiphase, 80 ps at the top with 20 ps edges, from a 50 ohm source, through a third-order
+band-pass on the board that ends in a 50 ohm shunt at each pin. The
 tone limits are those of the testbenches, which set the comb once for a 30 mV tone, and the input
 tone row holds every run within 29 to 31 mV. Behind that board the tone falls as the comb is
 detuned (21 mV at 3.75%), and past 7.5% the seventh or ninth harmonic captures the chain. The
@@ -137,8 +141,9 @@ Electrical characteristics
 --------------------------
 
 Every characteristic is taken after trim, at the code that the trim procedure picks at the same
-corner. The chain benches simulate div1 from its extracted layout (capacitance only) and the other
-blocks from their schematics, which carry estimated junction areas and wire loads. The model's
+corner. The chain benches simulate div1, the preamp, the retimer and the converter from their
+extracted layouts (capacitance only) and the bias, div2 and div3 from their schematics, which carry
+estimated junction areas and wire loads. The model's
 figures come from the Adler model with parameters from block simulations at the same corner, and
 the jitter is an estimate from ``.noise`` at operating points, because ngspice has no periodic
 noise analysis.
