@@ -116,19 +116,21 @@ The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3.11 wit
 
 | command | what it does |
 |---|---|
-| `make check` | installs the Python packages, draws and extracts div1, runs the tests and `signoff run` on every configuration in `signoff/` side by side, each configuration into `build/NAME.signoff.log` and the tests into `build/pytest.log`, prints each log once all have ended and then prints `signoff/pending` (the CI entry, `.ci/run`, calls it) |
+| `make check` | installs the Python packages, draws and extracts the four drawn blocks, runs the tests and `signoff run` on every configuration in `signoff/` side by side, each configuration into `build/NAME.signoff.log` and the tests into `build/pytest.log`, prints each log once all have ended and then prints `signoff/pending` (the CI entry, `.ci/run`, calls it) |
 | `make recover` | trims and runs the chain at tt, prints the recovery figures and writes `doc/plots/recover_tt.png` |
 | `make detune DETUNE=2.5`, `make delay`, `make wake`, `make trim`, `make model`, `make modes`, `make standby` | one chain bench at `CORNER=tt` (or `ss_cold`, `ff_hot`) |
 | `make adler` | the Adler model alone at `CORNER`, from its block simulations, with every parameter and the model's chain lock range |
-| `make block BLOCK=preamp` | one block bench of `benches/blocks/` (`preamp`, `preamp_standby`, `rings`, `div1_lock`, `div1_range`, `div2_range`, `div3_range`, `retimer`, `cml2cmos`) at `CORNER`, which may also name a crossing (`ss_hot_rc`, `ff_cold_rc`, `ff_hot_low`, `ss_cold_low`, `ff_hot_high`, `sf`, `fs`) |
-| `make layout`, `make extract`, `make layout-plot` | draws div1 with Magic into `build/layout/`, extracts it (capacitance only) into `build/extracted/`, and writes `doc/plots/gurlock_div1_layout.png` |
+| `make block BLOCK=preamp` | one block bench of `benches/blocks/` (`preamp`, `preamp_input`, `preamp_standby`, `rings`, `div1_lock`, `div1_range`, `div2_range`, `div3_range`, `retimer`, `cml2cmos`) at `CORNER`, which may also name a crossing (`ss_hot_rc`, `ff_cold_rc`, `ff_hot_low`, `ss_cold_low`, `ff_hot_high`, `sf`, `fs`) |
+| `make layout`, `make extract`, `make layout-plot` | draws every block that has a script in `layout/` with Magic into `build/layout/`, extracts each through its own configuration (capacitance only) into `build/extracted/`, and writes `doc/plots/NAME_layout.png` with a scale bar |
 | `make blocks-full` | each block's shortest bench at every corner and crossing, one table a bench |
 | `make corners-full` | the chain's recover and detune benches at every crossing |
 | `make spread` | the rings' free-running frequency split into its resistor, capacitor, temperature, supply and transistor parts |
-| `make datasheet RUN=... RUN_NAME=...` | writes the tables and plots of `doc/datasheet.rst` from a whole sign-off run's folder and `build/edges.txt` |
+| `make datasheet RUN=... RUN_NAME=...` | writes the tables and plots of `doc/datasheet.rst` from a whole sign-off run's folder (the chain's and each drawn block's configuration) and the records `build/edges.txt`, `build/corners-full.json` and `build/wake-phases.txt` |
 | `make edges` | the delay bench at tt with the rings started in each of their eight states, a row an edge |
 | `make mismatch-long` | the delay bench over 100 fixed seeds at tt, six at a time, with the sigma, its 95% interval and the part that the trim residual explains |
 | `make attribution` | the delay bench on the 20 seeds of the sign-off run with mismatch in one block at a time, and the sigma of each |
+| `make temperature` | trims at tt and 27 C, holds the code, and records the free-running frequency, lock and delay at -40, 27, 85 and 125 C |
+| `make wake-phases` | the wake bench at tt and ss_cold from each of the eight ring start states, and `doc/plots/wake_phases.png`, the output phase against time after the comb starts |
 
 A whole `make check` draws and checks div1, runs the tests beside every bench at every corner,
 the 20-sample mismatch run, the model and the four planted faults. In the run named under
@@ -179,33 +181,37 @@ The datasheet, `doc/datasheet.rst`, gives the span at each corner.
 
 ## Layout
 
-div1 is drawn by `layout/gurlock_div1.tcl`, a Magic script that places the kit's generated
-devices and draws every wire at fixed coordinates. `make layout` runs it in batch into
-`build/layout/`. The four delay stages sit two by two, so every stage-to-stage wire has the same
-length, and each stage's two outputs carry mirror-image trim banks. The pair is drawn ABBA
-between dummy fingers. `signoff run signoff/div1.toml` checks it in Magic's full rules and the
-kit's KLayout deck, matches it with netgen against `circuits/gurlock_div1.spice`, and runs the
-`div1_detune` row on the extraction.
+Four blocks are drawn, each by one Magic script in `layout/` that sources the shared drawing
+primitives of `layout/draw.tcl`, places the kit's generated devices and draws every wire at fixed
+coordinates. `make layout` runs every script in batch into `build/layout/`. Each block has its own
+configuration of kind analog, `signoff/NAME.toml`, which checks it in Magic's full rules and the
+kit's KLayout deck, matches it with netgen against its schematic in `circuits/`, and runs the
+block's own row on its extraction. Every chain bench simulates the four from their extractions,
+and the bias, div2 and div3 from their schematics.
 
-| figure | value | source |
-|---|---|---|
-| gurlock_div1.area_um2 | 10835 um2 (120.5 by 90.3 um) | `signoff run signoff/div1.toml` in the CI run named under Results |
-| gurlock_div1.wiring_fF | 687 fF, all nets together | the same run |
+| block | script | matched as | own row |
+|---|---|---|---|
+| div1 | `layout/gurlock_div1.tcl` | four stages two by two, so every stage-to-stage wire has the same length, the pair ABBA between dummies, mirror-image trim banks | `div1_detune` |
+| preamp | `layout/gurlock_preamp.tcl` | input pair common-centroid between dummies, tail halves interdigitated, degeneration units and loads side by side | `preamp_detune` |
+| retimer | `layout/gurlock_retimer.tcl` | clock buffer pair ABBAABBA, both latches' clock pairs common-centroid between dummies, data and hold pairs interdigitated, ckbp and ckbn as a pair over a vss line | `retimer_sample` |
+| converter | `layout/gurlock_cml2cmos.tcl` | two mirrored sides about one axis, so a and b see the same wiring | `converter_duty` |
+
+The areas and wiring that signoff reports are in the datasheet's area table.
 
 ![div1 layout](doc/plots/gurlock_div1_layout.png)
-
-The other blocks are not drawn. Their schematics carry estimated junction areas and wire loads,
-and every chain bench simulates div1 from its extraction.
+![preamp layout](doc/plots/gurlock_preamp_layout.png)
+![retimer layout](doc/plots/gurlock_retimer_layout.png)
+![converter layout](doc/plots/gurlock_cml2cmos_layout.png)
 
 ## Files
 
 | path | what it holds |
 |---|---|
 | `circuits/` | one block a file, hand-written SPICE, and the top cell `gurlock.spice` |
-| `layout/` | the Magic script that draws div1, and the KLayout script that plots it |
+| `layout/` | the Magic scripts that draw div1, the preamp, the retimer and the converter, their shared primitives, and the KLayout script that plots each |
 | `benches/comb_board.spice` | the board band-pass between the comb source and the pins |
 | `benches/blocks/` | plain ngspice decks of single blocks, run by `make block` from a folder holding the corner's `header.spice` and the kit's `.spiceinit` settings, and the `.noise` decks of the jitter estimate |
 | `gurlock/` | the trim procedure, the chain benches, the measurements, the Adler model (`model.py`), its block parameter runs (`adler.py`) and noise runs (`noise.py`), the datasheet generator, the records, and the runners of `make blocks-full`, `make corners-full` and `make spread` |
-| `signoff/` | the sign-off configurations of the chain and of the drawn div1, the locked limits and the open items |
+| `signoff/` | the sign-off configurations of the chain and of each drawn block, the locked limits and the open items |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet, the design review table, the design notes and the plots |
