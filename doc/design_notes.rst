@@ -1114,7 +1114,9 @@ sides sat high and the cross pair fought the stages driving it, which drew 250 u
 an nfet foot switched by en and now draws 1.6 nA. When the input stops toggling with en high,
 every stage rests at its trip point and draws 0.36 mA at tt. That happens only with the rings
 stopped. After en rises, the coupling nodes need about 200 ns to settle within 22 ps of the final
-delay at tt (88 ps at ss_cold), which the modes sequence allows before inj_en rises.
+delay at tt (88 ps at ss_cold), which the modes sequence allows before inj_en rises. The
+trim's free runs take their window from 30 ns rather than 20 ns on, because with the coupling
+capacitors still settling the frequency of code 0 at ss_cold moved 0.2% between 20 and 40 ns.
 
 Clock buffer noise
 ------------------
