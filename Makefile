@@ -62,9 +62,12 @@ adler: setup extract
 
 # one block bench at one corner, e.g. make block BLOCK=preamp CORNER=ss_cold
 # The ring benches include div1's extraction, as the chain benches do.
+# A drawn block enters the deck from its extraction.
 block: setup extract
-	$(PYTHON) -c "from gurlock import kit; kit.write_setup('$(CORNER)', 'build/blocks/$(BLOCK)/$(CORNER)')"
-	cd build/blocks/$(BLOCK)/$(CORNER) && ngspice -b $(CURDIR)/benches/blocks/$(BLOCK).sp
+	$(PYTHON) -c "from gurlock import kit; folder = kit.write_setup('$(CORNER)', \
+	  'build/blocks/$(BLOCK)/$(CORNER)'); (folder / '$(BLOCK).sp').write_text( \
+	  kit.block_deck(kit.DECKS / '$(BLOCK).sp'))"
+	cd build/blocks/$(BLOCK)/$(CORNER) && ngspice -b $(BLOCK).sp
 
 # the chain at every crossing of the architecture's table, recover and detune at -2.5, 0, +2.5%
 corners-full: setup extract

@@ -52,7 +52,11 @@ def short(figures, bench):
 
 def run(bench, corner, folder):
     here = kit.write_setup(corner, folder / bench / corner)
-    deck = ROOT / "benches" / "blocks" / f"{bench}.sp"
+    deck = here / f"{bench}.sp"
+    try:
+        deck.write_text(kit.block_deck(kit.DECKS / f"{bench}.sp"))
+    except FileNotFoundError as error:
+        raise BlockError(f"{bench} at {corner}: {error}") from None
     with open(here / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=here, stdout=log,
                                 stderr=subprocess.STDOUT)

@@ -123,6 +123,42 @@ def corner_entry(name, temp=None):
     return entry
 
 
+# block decks and their own include files
+DECKS = ROOT / "benches" / "blocks"
+RUN_FILES = ("header.spice", "kit_cells.spice")
+
+
+def drawn_includes():
+    """{schematic include as the block decks write it: extraction} of the drawn blocks that a
+    block deck takes whole. div1's decks take its stage subcircuit or its extraction by name, so
+    it stays as written."""
+    return {f"../../circuits/{cell}.spice": path for cell, path in EXTRACTED.items()
+            if cell != "gurlock_div1"}
+
+
+def block_deck(path):
+    """A block deck's text for a run folder: absolute includes, and every drawn block from its
+    extraction. A drawn block whose extraction is missing is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing")
+    lines = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include" and fields[1] not in RUN_FILES:
+            target = fields[1]
+            extraction = drawn_includes().get(target)
+            if extraction is not None:
+                if not extraction.is_file():
+                    raise FileNotFoundError(f"{extraction} is missing: run make extract")
+                target = str(extraction)
+            else:
+                target = str((path.parent / target).resolve())
+            line = f".include {target}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def write_setup(name, folder, seed=1, mismatch=False, temp=None):
     """Write the ngspice settings, a corner's header and the kit's standard cells into a run
     folder."""

@@ -247,13 +247,6 @@ def edge_slopes(path, vdd):
             "clkout": abs(slope_at(time, data["clkout"], output))}
 
 
-def drawn_blocks():
-    """{schematic include: extraction} of the drawn blocks that the decks take whole. div1's decks
-    take its stage subcircuit and add the extracted wiring themselves, so it stays schematic."""
-    return {f"../../circuits/{cell}.spice": path for cell, path in kit.EXTRACTED.items()
-            if cell != "gurlock_div1"}
-
-
 def subcircuit_devices(text, cell, nets):
     """Names (lower case) of a subcircuit's devices with a terminal on any of nets, wiring
     capacitors left out."""
@@ -299,7 +292,7 @@ def deck_text(name, code):
     if not path.is_file():
         raise NoiseError(f"{path} is missing")
     text = path.read_text()
-    for schematic, extraction in drawn_blocks().items():
+    for schematic, extraction in kit.drawn_includes().items():
         if schematic in text and not extraction.is_file():
             raise NoiseError(f"{extraction} is missing: run make extract")
         text = text.replace(schematic, str(extraction))

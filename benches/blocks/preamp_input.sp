@@ -1,7 +1,7 @@
-* gurlock_preamp input impedance at 800 MHz, drawn preamp
+* gurlock_preamp input impedance at 800 MHz
 .include header.spice
 .include ../../circuits/gurlock_bias.spice
-.include ../../build/extracted/gurlock_preamp.spice
+.include ../../circuits/gurlock_preamp.spice
 
 * supply and mode pins, both high
 Vsupply vdd 0 {vdd}
