@@ -266,78 +266,9 @@ print wake_duty_pct
 print wake_delay_ps
 set badcount = "$&bad"
 
-* estimate the converter's jitter from noise at the operating point
-* The operating point holds both gates at the crossing, where the self-biased inverters sit at
-* their trip points. Each figure sums the converter's own parts of the noise from 1 MHz to 100 GHz
-* (the slave replica's are left out) and divides it by the gate slope. jitter_estimate_fs takes the
-* noise at the gates. jitter_output_referred_fs takes it at the inverter outputs over the gain at
-* 1 GHz, which counts the inverters' own noise fully and is the pessimistic bound. Both are estimates,
-* because the real edge leaves the linear region within the crossing.
-alterparam en_rise = 0
-alterparam en_time = 1
-reset
-delete all
-noise v(xconv.ga, xconv.gb) Vgp dec 20 1meg 100g 1
+* The converter's noise is estimated by the model's noise decks (benches/blocks/noise_output.sp),
+* which name its devices by instance and so run on its extraction too.
 let bad = $badcount
-let gsq = 0
-foreach part m.xconv.xmna.msky130_fd_pr__nfet_01v8 m.xconv.xmnb.msky130_fd_pr__nfet_01v8 m.xconv.xm2na.msky130_fd_pr__nfet_01v8 m.xconv.xm2nb.msky130_fd_pr__nfet_01v8 m.xconv.xmxna.msky130_fd_pr__nfet_01v8 m.xconv.xmxnb.msky130_fd_pr__nfet_01v8
-  let gsq = gsq + onoise_total.$part ^ 2
-end
-foreach part m.xconv.xmon.msky130_fd_pr__nfet_01v8 m.xconv.xmdn.msky130_fd_pr__nfet_01v8 m.xconv.xmoffa.msky130_fd_pr__nfet_01v8 m.xconv.xmoffb.msky130_fd_pr__nfet_01v8 m.xconv.xmen.msky130_fd_pr__nfet_01v8 m.xconv.xmfoot.msky130_fd_pr__nfet_01v8
-  let gsq = gsq + onoise_total.$part ^ 2
-end
-foreach part m.xconv.xmpa.msky130_fd_pr__pfet_01v8 m.xconv.xmpb.msky130_fd_pr__pfet_01v8 m.xconv.xm2pa.msky130_fd_pr__pfet_01v8 m.xconv.xm2pb.msky130_fd_pr__pfet_01v8 m.xconv.xmxpa.msky130_fd_pr__pfet_01v8
-  let gsq = gsq + onoise_total.$part ^ 2
-end
-foreach part m.xconv.xmxpb.msky130_fd_pr__pfet_01v8 m.xconv.xmop.msky130_fd_pr__pfet_01v8 m.xconv.xmdp.msky130_fd_pr__pfet_01v8 m.xconv.xmep.msky130_fd_pr__pfet_01v8 m.xconv.xmhead.msky130_fd_pr__pfet_01v8
-  let gsq = gsq + onoise_total.$part ^ 2
-end
-foreach part xconv.xra.rbody xconv.xra.rhead xconv.xrb.rbody xconv.xrb.rhead
-  let gsq = gsq + onoise_total_r.$part ^ 2
-end
-let bad = bad + (gsq le 0)
-let gnoise = sqrt(gsq)
-set gnoise = "$&gnoise"
-set badcount = "$&bad"
-noise v(xconv.yb, xconv.ya) Vgp dec 20 1meg 100g 1
-let bad = $badcount
-let ysq = 0
-foreach part m.xconv.xmna.msky130_fd_pr__nfet_01v8 m.xconv.xmnb.msky130_fd_pr__nfet_01v8 m.xconv.xm2na.msky130_fd_pr__nfet_01v8 m.xconv.xm2nb.msky130_fd_pr__nfet_01v8 m.xconv.xmxna.msky130_fd_pr__nfet_01v8 m.xconv.xmxnb.msky130_fd_pr__nfet_01v8
-  let ysq = ysq + onoise_total.$part ^ 2
-end
-foreach part m.xconv.xmon.msky130_fd_pr__nfet_01v8 m.xconv.xmdn.msky130_fd_pr__nfet_01v8 m.xconv.xmoffa.msky130_fd_pr__nfet_01v8 m.xconv.xmoffb.msky130_fd_pr__nfet_01v8 m.xconv.xmen.msky130_fd_pr__nfet_01v8 m.xconv.xmfoot.msky130_fd_pr__nfet_01v8
-  let ysq = ysq + onoise_total.$part ^ 2
-end
-foreach part m.xconv.xmpa.msky130_fd_pr__pfet_01v8 m.xconv.xmpb.msky130_fd_pr__pfet_01v8 m.xconv.xm2pa.msky130_fd_pr__pfet_01v8 m.xconv.xm2pb.msky130_fd_pr__pfet_01v8 m.xconv.xmxpa.msky130_fd_pr__pfet_01v8
-  let ysq = ysq + onoise_total.$part ^ 2
-end
-foreach part m.xconv.xmxpb.msky130_fd_pr__pfet_01v8 m.xconv.xmop.msky130_fd_pr__pfet_01v8 m.xconv.xmdp.msky130_fd_pr__pfet_01v8 m.xconv.xmep.msky130_fd_pr__pfet_01v8 m.xconv.xmhead.msky130_fd_pr__pfet_01v8
-  let ysq = ysq + onoise_total.$part ^ 2
-end
-foreach part xconv.xra.rbody xconv.xra.rhead xconv.xrb.rbody xconv.xrb.rhead
-  let ysq = ysq + onoise_total_r.$part ^ 2
-end
-let bad = bad + (ysq le 0)
-let ynoise = sqrt(ysq)
-set ynoise = "$&ynoise"
-set badcount = "$&bad"
-ac lin 1 1g 1g
-let bad = $badcount
-let gain_g_to_y = mag(v(xconv.yb) - v(xconv.ya))/mag(v(xconv.ga) - v(xconv.gb))
-let slope_g_v_per_ns = $slope_g
-let gnoise = $gnoise
-let ynoise = $ynoise
-let bad = bad + (slope_g_v_per_ns le 0) + (gain_g_to_y le 0)
-let noise_gate_uv = gnoise*1e6
-let noise_y_uv = ynoise*1e6
-let jitter_estimate_fs = gnoise/(slope_g_v_per_ns*1e9)*1e15
-let jitter_output_referred_fs = ynoise/gain_g_to_y/(slope_g_v_per_ns*1e9)*1e15
-print noise_gate_uv
-print noise_y_uv
-print gain_g_to_y
-print slope_g_v_per_ns
-print jitter_estimate_fs
-print jitter_output_referred_fs
 
 * end with exit code 1 when a measure failed
 if bad gt 0
