@@ -335,8 +335,8 @@ DC-coupled clock buffer in the retimer, the en and inj_en modes and the power-up
      - The slave latch's output common mode was lowered about 0.3 V by a shared resistor, and
        the converter is now AC-coupled into self-biased inverters, so it has no input pair and
        its input level no longer matters.
-     - ``make block BLOCK=cml2cmos`` at every corner and crossing (own runs), and the ``duty``
-       row.
+     - ``make block BLOCK=cml2cmos`` at every corner and crossing (own runs), the ``duty``
+       row, and the drawn converter's own row ``converter_duty`` in ``signoff/cml2cmos.toml``.
    * - 38
      - With gate oxide as the fixed node and MIM units that move 1.25 to 1.5 times over the cap
        corners, a binary bank with 4% steps at cap high spans at most 1.42 to 1.50 times at cap
@@ -352,14 +352,18 @@ DC-coupled clock buffer in the retimer, the en and inj_en modes and the power-up
        scale, the delay at a held code over temperature).
      - medium
      - Datasheet rows and plots, and a temperature record.
-     - Not covered yet. It comes with the drawing of the retimer, converter and preamp, with
-       ``make temperature``.
+     - The datasheet: the input impedance from the preamp's extraction (``make block
+       BLOCK=preamp_input``), the supply current row from the recover bench, the comb pulse
+       height, the long mismatch record, the jitter-transfer plot cut at 50 MHz with the jitter
+       band marked, a scale bar on every layout plot (``make layout-plot``), and the delay at a
+       held code over temperature from ``make temperature`` (section Temperature).
    * - 40
      - The output is a 100 MHz clock alone, so logic clocked by it cannot tell which of the eight
        edges it has.
      - low
      - The datasheet's edge-ambiguity section says what the sampling logic must do.
-     - Not covered yet. It comes with the drawing of the retimer, converter and preamp.
+     - The datasheet's section Edge ambiguity, with the ``make edges`` record. An edge-select
+       input is named there as a candidate mode, not built.
    * - 41
      - Separate mode rows at three corners would cost about 51 CPU minutes and push CI past
        40 minutes.
@@ -386,3 +390,13 @@ DC-coupled clock buffer in the retimer, the en and inj_en modes and the power-up
      - medium
      - The record's window holds at least 250 target counts.
      - Not covered yet. It comes with the power-up search, with ``make search-record``.
+   * - 45
+     - Once the preamp is drawn and has its layout key, the chain and adler benches simulate its
+       extraction, so the two planted faults that patch its schematic plant nothing.
+     - high
+     - Each slip is drawn in the preamp's layout script and written in its schematic alike, so
+       that LVS still matches and the extraction carries it, with ``build = "make layout"``.
+     - The faults check of ``signoff/gurlock.toml``: ``preamp_coupling_small`` fails
+       ``adler_range_typical_high``. ``preamp_degeneration_narrow`` is a listed miss in
+       ``signoff/pending``, because the twelve degeneration units of the drawn preamp leave the
+       slip a fifth of the gain (design notes, Drawn preamp against its wire estimates).
