@@ -578,15 +578,14 @@ spans 4.0 ps.
 Area
 ----
 
-The first divider is drawn by ``layout/gurlock_div1.tcl``. The sign-off run of the div1
-configuration reports its bounding box as ``gurlock_div1.area_um2``, 10835 um2 (120.5 by 90.3 um)
-in the CI run of commit 3e17cdd, which the table of electrical characteristics gives too.
-
-The other blocks are not drawn yet. The areas below are an estimate from their devices in the
-schematics, not from a layout. Each transistor's and resistor's W times L is summed and multiplied
-by a factor, and each MIM capacitor adds its plate with 1.5 um on every side. The factor is the one
-at which the same sum gives div1's drawn area, so the estimate assumes that the other blocks pack
-like div1. It leaves out the clkbuf_4 and the wiring between blocks.
+Four blocks are drawn: div1, the preamp, the retimer and the converter, each by its own Magic
+script in ``layout/``. The sign-off run of each block's own configuration reports its bounding box
+as ``NAME.area_um2``, which the table gives as drawn. The bias, div2, div3 and the top cell's dummy
+loads are not drawn, and their areas are an estimate from their devices in the schematics. Each
+transistor's and resistor's W times L is summed and multiplied by a factor, and each MIM capacitor
+adds its plate with 1.5 um on every side. The factor is the one at which the same sum gives the
+drawn blocks' area, so the estimate assumes that the other blocks pack like those. It leaves out
+the clkbuf_4 and the wiring between blocks.
 
 .. area table begin
 
@@ -643,29 +642,44 @@ Plots
 -----
 
 The first three plots are written by ``python3 -m gurlock.datasheet`` from the run named in their
-titles.
+titles, and the fourth by ``make wake-phases``.
 
 .. figure:: plots/trim_law.png
 
    Free-running frequency at ``clk_out`` against the trim code at the three corners, with the comb
-   off (trim testbench, div1 extracted, rest schematic).
+   off (trim testbench, four blocks extracted).
 
 .. figure:: plots/delay_detune.png
 
    Change of the output delay against comb detuning, each corner against its own delay at 0%.
-   The points are the detune testbench (div1 extracted, rest schematic), and the curve is the
-   model at tt over its lock range, from block simulations at the code that the chain picked.
+   The markers are transistors: the detune testbench on the chain with four blocks extracted.
+   The line is the model, drawn at tt only because the model bench ran there alone, over its
+   lock range, from block simulations at the code that the chain picked.
 
 .. figure:: plots/jitter_transfer.png
 
-   Jitter transfer of div1 in the model at tt. The comb's jitter reaches ``clk_out`` through
-   ``|H|``, and div1's own phase noise through ``|1 - H|``.
+   Jitter transfer of div1 in the model at tt, up to the 50 MHz Nyquist limit of the 100 MHz
+   output. The comb's jitter reaches ``clk_out`` through ``|H|``, and div1's own phase noise
+   through ``|1 - H|``. The shaded band, 10 kHz to 10 MHz, is the one the jitter figure
+   integrates.
 
-.. figure:: plots/recover_tt.png
+.. figure:: plots/wake_phases.png
 
-   Comb at the pins and recovered clock at tt, written by ``make recover`` (an own run at tt,
-   div1 extracted, rest schematic).
+   Output phase against time after the comb starts, at tt from each of the eight ring start
+   states, written by ``make wake-phases`` (the transistor chain, four blocks extracted).
 
 .. figure:: plots/gurlock_div1_layout.png
 
    Layout of div1, written by ``make layout-plot`` from the drawn cell.
+
+.. figure:: plots/gurlock_preamp_layout.png
+
+   Layout of the preamp. The two squares are the 5 pF input coupling capacitors.
+
+.. figure:: plots/gurlock_retimer_layout.png
+
+   Layout of the retimer: the clock buffer, the master and the slave latch from left to right.
+
+.. figure:: plots/gurlock_cml2cmos_layout.png
+
+   Layout of the converter, its a and b sides mirrored about the middle.

@@ -104,7 +104,8 @@ fast. div1's lock range covers the rest, so the chain locks at -2.5, 0 and +2.5%
 
 ![Comb at the pins and recovered clock at tt](doc/plots/recover_tt.png)
 
-The plot is written by `make recover` (an own run at tt, div1 extracted, the other blocks
+The plot is written by `make recover` (an own run at tt on the circuits of commit b3771c4, with
+div1, the preamp, the retimer and the converter extracted and the other blocks
 schematic).
 
 ## Commands
