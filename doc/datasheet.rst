@@ -422,6 +422,17 @@ The table was written by ``python3 -m gurlock.datasheet`` from the .ci/run of 20
 
 .. generated tables end
 
+Delay spread over more samples
+------------------------------
+
+The delay sigma above comes from the sign-off run's 20 mismatch samples at tt. ``make
+mismatch-long`` runs the same delay bench over seeds 1 to 100. Its one run so far was stopped
+after 66 seeds so that it ended within its session, on the circuits of commit 005ac56, before the
+preamp, the retimer and the converter were drawn. The 66 samples gave 16.41 ps, with a 95%
+interval of 14.01 to 19.81 ps, so the stretch figure of 15 ps that the 20 samples meet is not
+shown by the longer record. The whole record on the present circuits was not run, and it stands
+open in ``signoff/pending``.
+
 Trim procedure
 --------------
 
