@@ -20,14 +20,16 @@ setup:
 test: extract
 	$(PYTHON) -m pytest -v tests
 
-# Every configuration runs at once, each into its own log, because the drawn div1's short run
-# would otherwise hold up the chain's long one. The logs are printed whole once all have ended.
+# Every configuration runs at once, each into its own log, and the logs are printed whole once
+# all have ended. The drawn blocks' short runs go at a lower priority, so that they fill the cores
+# that the chain's long run leaves idle rather than slow its first benches.
 signoff:
 	@mkdir -p build; status=0; runs=""; \
 	for config in $(CONFIGS); do \
 	  log=build/$$(basename $$config .toml).signoff.log; \
+	  priority=15; [ "$$config" = signoff/gurlock.toml ] && priority=0; \
 	  echo "== signoff run $$config, logged to $$log"; \
-	  signoff run $$config > $$log 2>&1 & runs="$$runs $$!:$$config:$$log"; \
+	  nice -n $$priority signoff run $$config > $$log 2>&1 & runs="$$runs $$!:$$config:$$log"; \
 	done; \
 	for run in $$runs; do \
 	  pid=$${run%%:*}; rest=$${run#*:}; config=$${rest%%:*}; log=$${rest#*:}; \
@@ -39,10 +41,11 @@ signoff:
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-# The tests run beside the sign-off runs, because they need one core for two minutes and CI's
-# wall time is set by the sign-off runs.
+# The tests run beside the sign-off runs at a lower priority, because CI's wall time is set by
+# the chain's sign-off run.
 check: setup extract
-	@mkdir -p build; $(PYTHON) -m pytest -v tests > build/pytest.log 2>&1 & tests=$$!; \
+	@mkdir -p build; nice -n 15 $(PYTHON) -m pytest -v --durations=10 tests > build/pytest.log 2>&1 & \
+	tests=$$!; \
 	status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	wait $$tests || status=1; echo "== pytest"; cat build/pytest.log; exit $$status
 

@@ -93,6 +93,9 @@ def period_line(measured, target=TARGET):
 
 # the code that tt picks, so that a search at tt takes two free runs
 FIRST_CODE = 6
+# Code 6 runs at 99.4 MHz at tt and 77.9 MHz at ss, 1.62 V, 125 C with high res and cap. A first
+# run sized for 95 MHz holds five whole periods down to 71.6 MHz, and a slower code is rerun longer.
+FIRST_CODE_EXPECTED = 95e6
 
 
 def search(corner, report=print, frequency_of=None, target=TARGET, first_code=FIRST_CODE,
@@ -126,7 +129,9 @@ def search(corner, report=print, frequency_of=None, target=TARGET, first_code=FI
             return min((max(faster), min(slower)), key=lambda code: abs(measured[code] - target))
         return None
 
-    measure_code(first_code, FIRST_EXPECTED / (1 + NOMINAL_SLOPE * first_code))
+    first_expected = (FIRST_CODE_EXPECTED if first_code == FIRST_CODE
+                      else FIRST_EXPECTED / (1 + NOMINAL_SLOPE * first_code))
+    measure_code(first_code, first_expected)
     for _ in CODES:
         best = decided()
         if best is not None:

@@ -135,3 +135,20 @@ def test_free_frequency_repeats_under_mismatch(tmp_path):
     assert abs(again - first) < 1e-5 * first
     assert abs(session - first) < 1e-9 * first
     assert abs(other - first) > 1e-4 * first
+
+
+def test_first_run_is_sized_for_the_first_code(monkeypatch):
+    expectations = {}
+
+    def free_frequency(corner, code, expected, session=None):
+        expectations[code] = expected
+        return 100e6 * (1 + 0.035 * 6) / (1 + 0.035 * code)
+
+    monkeypatch.setattr(trim, "free_frequency", free_frequency)
+    trim.search(None, report=lambda line: None)
+    assert expectations[trim.FIRST_CODE] == trim.FIRST_CODE_EXPECTED
+
+    # a run sized so holds five whole periods at the slowest code 6 met, 77.9 MHz
+    window = trim.free_run_stop(trim.FIRST_CODE_EXPECTED) - trim.FREE_RUN_SETTLE
+    assert window * 77.9e6 >= trim.FREE_RUN_MINIMUM
+    assert window * 60e6 < trim.FREE_RUN_MINIMUM
