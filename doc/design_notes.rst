@@ -1327,3 +1327,26 @@ range moved from -16.08 / +14.28% to -12.74 / +11.38% (own ``adler`` runs), whic
 -10% of ``adler_range_typical_low``, so the fault is a listed miss. ``preamp_coupling_small``
 (coupling capacitors a tenth of their size, drawn and in the schematic) gave -10.25 / +9.05% and
 is caught by ``adler_range_typical_high``.
+
+CI time with four blocks drawn
+------------------------------
+
+The first whole ``.ci/run`` with four blocks extracted (commit b3771c4, clean clone) was green,
+but took 3310 s of wall time and 394.5 CPU minutes on eight cores, against 2468 s and 287 CPU
+minutes with div1 alone drawn. Two causes were measured.
+
+- The extractions make the chain slower per simulated nanosecond. Five 100 ns free runs of the
+  chain at tt side by side took 37.1 s of CPU each with the preamp, retimer and converter
+  extracted, and 29.2 s with all three from their schematics. The preamp alone accounts for
+  5.2 s and the converter for 3.6 s, because their extractions hold every finger as a device
+  (78 and 68 devices against 27 and 26 in the schematics) and the preamp's twelve degeneration
+  units are twelve resistor subcircuits.
+- All five configurations started at once, each with its own parallel benches, beside the tests.
+  In the first 15 minutes a chain bench took three times as long as later in the same run (a
+  free run at tt 5.5 minutes against 0.9), because some thirty simulations shared eight cores.
+
+The block configurations and the tests now run at a lower priority than the chain, so that they
+take the cores that the chain's long run leaves idle. The trim search's first free run is sized
+for code 6 as it runs (95 MHz) rather than for the slowest corner's law (77.7 MHz), which cuts
+that run from 115 to 100 ns. The free runs' settling and length, which the trim's accuracy and
+the ``modes`` row depend on, stay as they are.
