@@ -422,6 +422,55 @@ The table was written by ``python3 -m gurlock.datasheet`` from the .ci/run of 20
 
 .. generated tables end
 
+Temperature
+-----------
+
+The characteristics above hold for a code picked at each corner's own temperature. ``make
+temperature`` shows what happens when you trim once and the temperature then moves: it trims the
+chain at tt and 27 C, holds that code (code 6), and runs the chain free and locked at -40, 27, 85
+and 125 C (an own run on the circuits of commit b3771c4, four blocks extracted, record
+``build/temperature.txt``).
+
+.. list-table:: Trim held from 27 C, tt
+   :header-rows: 1
+   :widths: 16 20 18 14 22
+
+   * - Temperature (C)
+     - Free-running (MHz)
+     - Off 100 MHz (%)
+     - Edge errors
+     - Delay modulo 1.25 ns (ps)
+   * - -40
+     - 105.130
+     - +5.13
+     - 0
+     - 1113.6
+   * - 27
+     - 99.442
+     - -0.56
+     - 0
+     - 1081.8
+   * - 85
+     - 94.596
+     - -5.40
+     - 0
+     - 1134.2
+   * - 125
+     - 91.344
+     - -8.66
+     - 0
+     - 1277.6
+
+The free-running frequency moves -0.084% per kelvin, and the chain stays locked over the whole
+range, because the dividers' lock range exceeds the 8.7% that the rings drift. The delay follows
+the locked phase, which moves with the drift: it rises 0.90 ps per kelvin from 27 to 85 C, 3.6 ps
+per kelvin from 85 to 125 C, and falls 0.47 ps per kelvin from 27 down to -40 C. The least-squares
+coefficient over the four points is +0.90 ps per kelvin. Chips of one module that were trimmed
+together and then run at different temperatures differ in delay by these amounts, on top of the
+delay sigma. To hold that share under 10 ps, trim again once a chip's temperature has moved
+about 10 K from the temperature at which it was trimmed (3 K above 85 C), or trim each chip at
+its operating temperature, with inj_en low while the comb runs.
+
 Delay spread over more samples
 ------------------------------
 
@@ -437,8 +486,8 @@ Trim procedure
 --------------
 
 Because the trim code is static, it must be picked for each instance at the supply and
-temperature at which it will run. The characteristics above hold for a code picked at the corner's own conditions.
-A code picked at one temperature and used at another was not simulated.
+temperature at which it will run. The characteristics above hold for a code picked at the corner's
+own conditions. A code picked at 27 C and held to -40, 85 and 125 C is in the section Temperature.
 
 The product's procedure, ``gurlock/trim.py``, runs short free-running transients of the whole
 chain with the comb held at zero and inj_en low, and measures the frequency at ``clk_out``. Each
