@@ -464,7 +464,8 @@ and 125 C (an own run on the circuits of commit b3771c4, four blocks extracted, 
 The free-running frequency moves -0.084% per kelvin, and the chain stays locked over the whole
 range, because the dividers' lock range exceeds the 8.7% that the rings drift. The delay follows
 the locked phase, which moves with the drift: it rises 0.90 ps per kelvin from 27 to 85 C, 3.6 ps
-per kelvin from 85 to 125 C, and falls 0.47 ps per kelvin from 27 down to -40 C. The least-squares
+per kelvin from 85 to 125 C, and also rises, 0.47 ps per kelvin, as the chip cools from 27 to
+-40 C. The least-squares
 coefficient over the four points is +0.90 ps per kelvin. Chips of one module that were trimmed
 together and then run at different temperatures differ in delay by these amounts, on top of the
 delay sigma. To hold that share under 10 ps, trim again once a chip's temperature has moved
