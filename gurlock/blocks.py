@@ -6,7 +6,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import kit, measure
+from . import chain, kit, measure
 from .chain import ROOT
 
 BENCHES = ("preamp", "preamp_input", "retimer", "cml2cmos", "rings", "div1_range", "div2_range",
@@ -63,6 +63,10 @@ def run(bench, corner, folder):
     text = (here / "run.log").read_text(errors="replace")
     if result.returncode != 0:
         raise BlockError(f"{bench} at {corner}: ngspice exited {result.returncode}")
+    try:
+        chain.check_log(text, deck)
+    except chain.SimulationError as error:
+        raise BlockError(f"{bench} at {corner}: {error}") from None
     return parse(text, bench)
 
 

@@ -59,23 +59,14 @@ set num_threads=1
 * take bias point
 op
 let iref_ua = 1e6*@m.xbias.xm1.msky130_fd_pr__nfet_01v8[id]
-let itail_ma = 1e3*(@m.xpreamp.xm4.msky130_fd_pr__nfet_01v8[id] + @m.xpreamp.xm5.msky130_fd_pr__nfet_01v8[id])
 let vtail_v = (v(xpreamp.sourcep) + v(xpreamp.sourcen))/2
 let vpair_ds_v = v(outn) - v(xpreamp.sourcep)
-let gm_pair_ms = 1e3*@m.xpreamp.xm2.msky130_fd_pr__nfet_01v8[gm]
-* twelve equal units in parallel
-let rdeg_ohm = (@r.xpreamp.xr10.rbody[resistance] + @r.xpreamp.xr10.rhead[resistance])/12
-let degeneration = 1e-3*gm_pair_ms*rdeg_ohm/2
 let incm_v = v(xpreamp.cm)
 let cmtop_v = v(xpreamp.cmtop)
 echo "cmtop_v = $&cmtop_v"
 echo "iref_ua = $&iref_ua"
-echo "itail_ma = $&itail_ma"
 echo "vtail_v = $&vtail_v"
 echo "vpair_ds_v = $&vpair_ds_v"
-echo "gm_pair_ms = $&gm_pair_ms"
-echo "rdeg_ohm = $&rdeg_ohm"
-echo "degeneration = $&degeneration"
 echo "incm_v = $&incm_v"
 
 * run settled sine
@@ -141,18 +132,9 @@ delete all
 noise v(outp,outn) Vcombp lin 1 800meg 800meg 1
 let onoise_nv = 1e9*onoise_spectrum
 let innoise_pin_nv = onoise_nv / $gain_ac_800
-let res_load = onoise_r.xpreamp.xr8.rbody^2 + onoise_r.xpreamp.xr8.rhead^2 + onoise_r.xpreamp.xr9.rbody^2 + onoise_r.xpreamp.xr9.rhead^2
-let res_feed = onoise_r.xpreamp.xr3.rbody^2 + onoise_r.xpreamp.xr3.rhead^2 + onoise_r.xpreamp.xr4.rbody^2 + onoise_r.xpreamp.xr4.rhead^2
-let res_degen = 12*(onoise_r.xpreamp.xr10.rbody^2 + onoise_r.xpreamp.xr10.rhead^2)
-let res_noise_pct = 100*(res_load + res_feed + res_degen)/onoise_spectrum^2
-let degen_noise_pct = 100*res_degen/onoise_spectrum^2
-let pair_noise_pct = 100*(onoise.m.xpreamp.xm2.msky130_fd_pr__nfet_01v8^2 + onoise.m.xpreamp.xm3.msky130_fd_pr__nfet_01v8^2)/onoise_spectrum^2
 let board_noise_pct = 100*(onoise_rsourcep^2 + onoise_rsourcen^2 + onoise_rshuntp^2 + onoise_rshuntn^2)/onoise_spectrum^2
 echo "onoise_nv = $&onoise_nv"
 echo "innoise_pin_nv = $&innoise_pin_nv"
-echo "res_noise_pct = $&res_noise_pct"
-echo "degen_noise_pct = $&degen_noise_pct"
-echo "pair_noise_pct = $&pair_noise_pct"
 echo "board_noise_pct = $&board_noise_pct"
 
 * take the feedthrough with inj_en low and the tails off

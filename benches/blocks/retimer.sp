@@ -66,7 +66,7 @@ set dcal = $&dcal
 alterparam dshift = $dcal
 reset
 * Save again after the reset, which drops a device's saved current.
-save dp dn ckp ckn qp qn clkin clkout vbuf i(Vret) i(Vconv) xret.ckbp xret.ckbn @r.xret.xrbs.rbody[i]
+save dp dn ckp ckn qp qn clkin clkout vbuf i(Vret) i(Vconv) xret.ckbp xret.ckbn
 
 * run at nominal phase
 tran 5p 100n 0 5p
@@ -166,20 +166,15 @@ repeat 2
 end
 let gate_clk_to_q_ps = cqgsum/4*1e12
 
-* measure slave high level and buffer current
+* measure slave high level
 let qhigh = (v(qp)+v(qn)+abs(v(qp)-v(qn)))/2
 let qhigh_avg = -1
-let ibuffer = -1
 meas tran qhigh_avg avg qhigh from=$&tr1 to=$&tr5
-let ibranch = @r.xret.xrbs.rbody[i]
-meas tran ibuffer avg ibranch from=$&tr1 to=$&tr5
 let q_high_below_vdd_v = v(vbuf)[0] - qhigh_avg
-let idd_clock_buffer_ma = ibuffer*1e3
 print clk_to_q_ps
 print gate_clk_to_q_ps
 print gate_slope_v_per_ns
 print q_high_below_vdd_v
-print idd_clock_buffer_ma
 print duty_pct
 print delay_in_to_out_ps
 print idd_retimer_ma
