@@ -173,9 +173,17 @@ def conditions_of(where):
     return dict(CONDITION.findall(where))
 
 
+# conditions that a row sweeps at every point, rather than moving the point
+SWEPT = ("detune_pct", "edge_offset_ps")
+
+
+# conditions that a label leaves out: the swept ones and a record's ring start state
+UNLABELLED = (*SWEPT, "start")
+
+
 def label_of(where):
-    """A point without its detuning, e.g. `ss_cold temp=125`."""
-    return re.sub(r"\s*\bdetune_pct=\S+", "", where).strip()
+    """A point without its swept conditions and start state, e.g. `ss_cold temp=125`."""
+    return re.sub(rf"\s*\b({'|'.join(UNLABELLED)})=\S+", "", where).strip()
 
 
 def base_of(where):
@@ -184,16 +192,18 @@ def base_of(where):
 
 
 def nominal(where):
+    """At tt with no condition moved, at band centre where the row sweeps the detuning."""
     conditions = conditions_of(where)
     return corner_of(where) == "tt" and all(
-        name == "detune_pct" and float(value) == 0 for name, value in conditions.items())
+        name in SWEPT and (name != "detune_pct" or float(value) == 0)
+        for name, value in conditions.items())
 
 
 def point_order(where):
     corner = corner_of(where)
     rank = CORNERS.index(corner) if corner in CORNERS else len(CORNERS)
     detune = float(conditions_of(where).get("detune_pct", 0))
-    return (bool(set(conditions_of(where)) - {"detune_pct"}), rank, base_of(where), detune)
+    return (bool(set(conditions_of(where)) - set(SWEPT)), rank, base_of(where), detune)
 
 
 class Run:
@@ -671,8 +681,8 @@ def list_table(title, header, body, widths):
 
 def table_text(table, run, blocks, records=()):
     blocks = blocks or {}
-    folders = " and ".join(f"``{shown(owner.folder)}``"
-                           for owner in (run, *blocks.values()) if owner)
+    folders = ", ".join(f"``{shown(owner.folder)}``"
+                        for owner in (run, *blocks.values()) if owner)
     text = [f"The tables below were written by ``python3 -m gurlock.datasheet`` from {run.name} "
             f"({folders})" + (f", with the records of {' and '.join(records)}" if records else "")
             + "."]

@@ -469,3 +469,13 @@ def test_a_datasheet_without_markers_fails(run_folder, tmp_path):
 def test_the_command_exits_non_zero_on_a_missing_run(tmp_path, capsys):
     assert datasheet.main([str(tmp_path / "nowhere"), "--datasheet", str(tmp_path / "x.rst")]) == 1
     assert "run folder" in capsys.readouterr().err
+
+
+def test_swept_conditions_and_start_states_in_labels():
+    assert datasheet.nominal("tt edge_offset_ps=-500")
+    assert datasheet.nominal("tt detune_pct=0.0")
+    assert not datasheet.nominal("tt detune_pct=2.5")
+    assert not datasheet.nominal("tt start=3")
+    assert not datasheet.nominal("ss_cold edge_offset_ps=500")
+    assert datasheet.label_of("ss_cold start=3") == "ss_cold"
+    assert datasheet.label_of("ff_hot edge_offset_ps=500 vdd=1.62") == "ff_hot vdd=1.62"
