@@ -1350,3 +1350,86 @@ take the cores that the chain's long run leaves idle. The trim search's first fr
 for code 6 as it runs (95 MHz) rather than for the slowest corner's law (77.7 MHz), which cuts
 that run from 115 to 100 ns. The free runs' settling and length, which the trim's accuracy and
 the ``modes`` row depend on, stay as they are.
+
+Block benches on the drawn blocks
+---------------------------------
+
+``make blocks-full`` reran the shortest bench of each of the three newly drawn blocks at every
+corner and crossing, each block from its extraction (``python3 -m gurlock.blocks --benches preamp
+preamp_input retimer cml2cmos``, own run on the circuits of commit b3771c4). Every run ended
+without an ngspice error, which the runner now refuses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - preamp gain at 800 MHz
+     - input impedance at 800 MHz (ohm)
+     - retime margin (ps)
+     - converter duty (%)
+     - converter delay (ps)
+   * - tt
+     - 7.423
+     - 965.2
+     - 1088
+     - 48.05
+     - 650.2
+   * - ss_cold
+     - 7.371
+     - 982.4
+     - 1088
+     - 47.71
+     - 1620
+   * - ff_hot
+     - 6.824
+     - 986.4
+     - 1128
+     - 48.98
+     - 411.7
+   * - ss_hot_rc
+     - 5.394
+     - 1143
+     - 1048
+     - 48.21
+     - 897.3
+   * - ff_cold_rc
+     - 9.089
+     - 850.2
+     - 1124
+     - 48.32
+     - 458.7
+   * - ff_hot_low
+     - 5.623
+     - 1078
+     - 1050
+     - 48.66
+     - 596.2
+   * - ss_cold_low
+     - 7.117
+     - 994.9
+     - 1086
+     - 48.73
+     - 1397
+   * - ff_hot_high
+     - 7.032
+     - 971.6
+     - 1127
+     - 48.93
+     - 456.6
+   * - sf
+     - 7.59
+     - 951
+     - 1128
+     - 47.7
+     - 705.6
+   * - fs
+     - 7.234
+     - 980.5
+     - 1088
+     - 48.43
+     - 604.3
+
+The preamp's gain is lowest at the two hot, low-supply points (5.39 at ss_hot_rc, 5.62 at
+ff_hot_low), the same two points that were lowest for an earlier preamp's schematic (5.40 and
+5.46, section Preamp gain at the hot, low-supply crossings). The retimer bench's margin stays between 1048 and 1128 ps and the
+converter's duty between 47.7 and 49.0%, the latter at its own input square, not the chain's.
