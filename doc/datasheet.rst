@@ -573,7 +573,7 @@ record below started the rings in each state on purpose. An edge-select input on
 candidate mode for later work, and not built.
 
 ``make edges`` runs the delay testbench at tt with the rings started in each of their eight states
-and records the delay of each edge (tt, div1 extracted, rest schematic). The table below is written
+and records the delay of each edge. The table below is written
 from its record, ``build/edges.txt``, by ``python3 -m gurlock.datasheet`` with ``--edges``.
 
 .. edges table begin
@@ -632,9 +632,10 @@ Written by ``python3 -m gurlock.datasheet`` from build/edges.txt (``make edges``
 
 .. edges table end
 
-The record comes from an own run of ``make edges`` on the circuits of commit 005ac56 (trim code
-6). Every start locked, the eight starts reached all eight edges, and the delay modulo 1.25 ns
-spans 4.0 ps.
+The record comes from an own run of ``make edges`` on the circuits of commit b3771c4, with div1,
+the preamp, the retimer and the converter extracted (trim code 6). Every start locked, the eight
+starts reached all eight edges, and the delay modulo 1.25 ns spans 4.0 ps, from 1081.8 to
+1085.8 ps.
 
 Area
 ----

@@ -733,7 +733,7 @@ def edges_text(path):
         body = [[str(state), str(errors), f"{whole:.1f}", str(edge), f"{slot:.1f}"]
                 for state, errors, whole, edge, slot in read_edges(path)]
         note = (f"Written by ``python3 -m gurlock.datasheet`` from {shown(Path(path))} "
-                "(``make edges``, tt, div1 extracted, rest schematic).")
+                "(``make edges``, tt, the chain as the sign-off runs simulate it).")
     table = list_table("Delay of each output edge at tt", header, body, (12, 12, 22, 8, 22))
     return [note, ""] + table
 
