@@ -321,10 +321,13 @@ Crossed corners
 ---------------
 Besides the three sign-off corners, every block's shortest bench and the chain's ``recover`` and
 ``detune`` benches were run once at each crossing of the architecture's table (``make
-blocks-full`` and ``make corners-full``, outside CI, schematic with div1 from its extraction).
+blocks-full`` and ``make corners-full``, outside CI). The block tables below are from the
+schematics with div1 from its extraction. The drawn blocks' own benches are in Block benches on
+the drawn blocks.
 ss_hot_rc and ff_hot_low are also rows of ``signoff/gurlock.toml``.
 
-The chain, trimmed at band centre:
+The chain, trimmed at band centre, from ``make corners-full`` on the circuits of commit
+b3771c4 with div1, the preamp, the retimer and the converter extracted (own run):
 
 .. list-table::
    :header-rows: 1
@@ -339,55 +342,56 @@ The chain, trimmed at band centre:
    * - ss_hot_rc
      - 0
      - 0
-     - 967
-     - 49.7
-     - 4.80
+     - 1054
+     - 48.8
+     - 4.90
      - 0 / 0 / 0
    * - ff_cold_rc
      - 15
      - 0
-     - 886
-     - 49.6
-     - 12.86
+     - 1030
+     - 48.4
+     - 13.13
      - 0 / 0 / 0
    * - ff_hot_low
      - 8
      - 0
-     - 879
-     - 49.8
-     - 6.22
+     - 893
+     - 48.9
+     - 6.38
      - 0 / 0 / 0
    * - ss_cold_low
      - 15
      - 0
-     - 886
-     - 48.7
-     - 6.55
+     - 980
+     - 49.2
+     - 6.53
      - 0 / 0 / 0
    * - ff_hot_high
      - 0
      - 0
-     - 1199
-     - 49.8
-     - 9.19
+     - 1207
+     - 48.8
+     - 9.75
      - 0 / 0 / 0
    * - sf
      - 6
      - 0
-     - 1035
-     - 49.4
-     - 8.34
+     - 1134
+     - 48.0
+     - 8.51
      - 0 / 0 / 0
    * - fs
-     - 5
+     - 6
      - 0
-     - 1050
-     - 49.7
-     - 7.67
+     - 1169
+     - 48.8
+     - 7.80
      - 0 / 0 / 0
 
 Four crossings trim to an end of the span (code 0 or 15) and lock anyway. The specification
-bounds power at tt alone; at ff, 1.98 V, -40 C with low res and cap the chain draws 12.86 mW.
+bounds power at tt alone. At ff, 1.98 V, -40 C with low res and cap the chain draws 13.13 mW.
+With div1 alone drawn the same record gave 12.86 mW there and margins of 879 to 1199 ps.
 
 The block benches. The lock ranges are in percent of each divider's own trimmed frequency, below
 and above it, and ``free`` is the ring's own frequency at its picked code against 400, 200 or
