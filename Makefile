@@ -20,31 +20,31 @@ setup:
 test: extract
 	$(PYTHON) -m pytest -v tests
 
-# Every configuration runs at once, each into its own log, and the logs are printed whole once
-# all have ended. The drawn blocks' short runs go at a lower priority, so that they fill the cores
-# that the chain's long run leaves idle rather than slow its first benches.
+# The chain's configuration runs first, alone but for the tests, and then every drawn block's
+# configuration at once, each into its own log. Started beside the chain, the blocks' benches
+# slowed its first benches threefold, and at a lower priority they were starved past signoff's
+# 30-minute bench limit. The logs are printed whole once all have ended.
 signoff:
-	@mkdir -p build; status=0; runs=""; \
-	for config in $(CONFIGS); do \
-	  log=build/$$(basename $$config .toml).signoff.log; \
-	  priority=15; [ "$$config" = signoff/gurlock.toml ] && priority=0; \
-	  echo "== signoff run $$config, logged to $$log"; \
-	  nice -n $$priority signoff run $$config > $$log 2>&1 & runs="$$runs $$!:$$config:$$log"; \
+	@mkdir -p build; status=0; \
+	run() { log=build/$$(basename $$1 .toml).signoff.log; \
+	  echo "== signoff run $$1, logged to $$log"; signoff run $$1 > $$log 2>&1; }; \
+	run signoff/gurlock.toml || status=1; \
+	pids=""; \
+	for config in $(filter-out signoff/gurlock.toml,$(CONFIGS)); do \
+	  run $$config & pids="$$pids $$!"; \
 	done; \
-	for run in $$runs; do \
-	  pid=$${run%%:*}; rest=$${run#*:}; config=$${rest%%:*}; log=$${rest#*:}; \
-	  wait $$pid || status=1; \
-	  echo "== signoff run $$config"; cat $$log; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-# The tests run beside the sign-off runs at a lower priority, because CI's wall time is set by
-# the chain's sign-off run.
+# The tests run beside the sign-off runs, because CI's wall time is set by the chain's run.
 check: setup extract
-	@mkdir -p build; nice -n 15 $(PYTHON) -m pytest -v --durations=10 tests > build/pytest.log 2>&1 & \
+	@mkdir -p build; $(PYTHON) -m pytest -v --durations=10 tests > build/pytest.log 2>&1 & \
 	tests=$$!; \
 	status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	wait $$tests || status=1; echo "== pytest"; cat build/pytest.log; exit $$status

@@ -1349,8 +1349,13 @@ minutes with div1 alone drawn. Two causes were measured.
   In the first 15 minutes a chain bench took three times as long as later in the same run (a
   free run at tt 5.5 minutes against 0.9), because some thirty simulations shared eight cores.
 
-The block configurations and the tests now run at a lower priority than the chain, so that they
-take the cores that the chain's long run leaves idle. The trim search's first free run is sized
+The next run (commit 0baeddc) started the block configurations and the tests at a lower priority
+(nice 15) beside the chain. The chain's first benches then ran at their later speed (a free run at
+tt in 1.0 minute against 5.5), but the retimer's configuration, starved of cores, reached
+signoff's 30-minute bench limit in all six runs of ``retimer_sample``, and that CI run failed.
+Raising the time-out would have eased a gate, so now the chain's configuration runs first, beside
+the tests, and the four block configurations run together once it has ended. The trim search's
+first free run is sized
 for code 6 as it runs (95 MHz) rather than for the slowest corner's law (77.7 MHz), which cuts
 that run from 115 to 100 ns. The free runs' settling and length, which the trim's accuracy and
 the ``modes`` row depend on, stay as they are.
