@@ -33,10 +33,11 @@ the edge in the sampling logic, outside this IP.
 
 ## Results
 
-The figures below come from the `.ci/run` of 2026-12-21 on a clean clone (commit 005ac56), whose
-`make check` ran `signoff run` on `signoff/div1.toml` and `signoff/gurlock.toml`. Each chain bench
-trims first, then runs the whole chain with every block as transistors: div1 from its extracted
-layout (capacitance only) and the other blocks from their schematics, which carry estimated
+The figures below come from the `.ci/run` of 2026-12-21 on a clean clone of commit 852a365, whose
+`make check` ran `signoff run` on `signoff/gurlock.toml` and then on the four drawn blocks'
+configurations. Each chain bench trims first, then runs the whole chain with every block as
+transistors: div1, the preamp, the retimer and the converter from their extracted layouts
+(capacitance only), and the bias, div2 and div3 from their schematics, which carry estimated
 junction areas and wire loads. The model's figures come from the Adler model, whose parameters
 come from block simulations made in the same run. The worst point is named. The datasheet,
 [doc/datasheet.rst](doc/datasheet.rst), gives every characteristic with its conditions, minimum,
@@ -44,32 +45,35 @@ typical and maximum, written from the same run.
 
 | row | limit | value | corner | view |
 |---|---|---|---|---|
-| recover_typical: comb periods without exactly one edge at the median phase | 0 | 0 | tt | div1 extracted, rest schematic |
-| recover_corners: the same at every corner | 0 | 0 | tt, ss_cold, ff_hot | div1 extracted, rest schematic |
-| input_tone: 800 MHz at the pins, peak differential | 29 to 31 mV | 29.95 to 30.03 mV | all three | div1 extracted, rest schematic |
-| detune: lock errors at -2.5%, 0 and +2.5%, code held | 0 | 0 | all three, all three offsets | div1 extracted, rest schematic |
-| delay_sigma: delay modulo 1.25 ns over 20 mismatch samples | at most 40 ps | 13.54 ps | tt | div1 extracted, rest schematic |
-| delay_sigma_stretch | at most 15 ps | 13.54 ps, met (stretch) | tt | div1 extracted, rest schematic |
-| wake: settling after the comb starts | at most 400 ns | 19.5 ns | ff_hot | div1 extracted, rest schematic |
-| duty: duty cycle into the clkbuf_4 | 45 to 55% | 48.33% | tt | div1 extracted, rest schematic |
-| power | at most 12 mW | 8.165 mW | tt | div1 extracted, rest schematic |
-| trim_step: largest free-running step | at most 4% | 3.959% | ss_cold | div1 extracted, rest schematic |
-| trim_span: target inside the span | at least 0 | 7.779% | ff_hot | div1 extracted, rest schematic |
-| model_lock_range: the model's lock edges against the chain's under a swept 30 mV tone | at most 20% | 8.569% | tt | model against div1 extracted, rest schematic |
-| model_jitter_stretch: additive jitter, 10 kHz to 10 MHz, an estimate from .noise | at most 300 fs | 275.3 fs, met (stretch) | tt | model |
-| div1_detune: div1 alone behind the preamp, lock errors at -2.5%, 0 and +2.5% | 0 | 0 | all three, all three offsets | div1 extracted |
-| modes_free_error (project row): free run with the comb on and inj_en low, against the trim | at most 0.1% | 0.0825% | tt | div1 extracted, rest schematic |
-| modes_settle (project row): lock after inj_en rises | at most 400 ns | 23.51 ns | tt | div1 extracted, rest schematic |
-| standby_current, standby_clock_low (project rows): en and inj_en low | at most 1 uA, at most 0.1 V | 0.217 uA at tt, clk_out under 3 uV at all three | tt, all three | div1 extracted, rest schematic |
-| retime_margin_typical, retime_margin (project rows) | at least 500 ps | 1146 ps at tt, 997.2 ps worst | ff_hot | div1 extracted, rest schematic |
-| adler_range_typical_low, adler_range_typical_high (project rows): the model's chain lock range | at most -10%, at least 10% | -15.92%, +14.27% | tt | model |
-| adler_range_fast_cold (project row) | at most -2.5% | -13.90% | ff, 1.98 V, -40 C | model |
-| adler_range_slow_hot (project row) | at least 2.5% | +4.22% | ss, 1.62 V, 125 C | model |
-| detune_ff_hot_low, retime_margin_ff_hot_low (project rows) | 0, at least 500 ps | 0, 891.4 ps | ff, 1.62 V, 125 C | div1 extracted, rest schematic |
-| recover_ss_hot_rc, retime_margin_ss_hot_rc (project rows) | 0, at least 500 ps | 0, 1062 ps | ss, 1.62 V, 125 C | div1 extracted, rest schematic |
-| detune_ss_hot_rc (project row) | 0 | 0 at all three offsets | ss, 1.62 V, 125 C | div1 extracted, rest schematic |
-| trim_span_slow_hot (project row) | at least 0 | -4.812%, missed | ss, 1.62 V, 125 C | div1 extracted, rest schematic |
-| trim_span_fast_cold (project row) | at least 0 | -6.953%, missed | ff, 1.98 V, -40 C | div1 extracted, rest schematic |
+| recover_typical: comb periods without exactly one edge at the median phase | 0 | 0 | tt | chain |
+| recover_corners: the same at every corner | 0 | 0 | tt, ss_cold, ff_hot | chain |
+| input_tone: 800 MHz at the pins, peak differential | 29 to 31 mV | 29.87 to 29.96 mV | all three | chain |
+| detune: lock errors at -2.5%, 0 and +2.5%, code held | 0 | 0 | all three, all three offsets | chain |
+| delay_sigma: delay modulo 1.25 ns over 20 mismatch samples | at most 40 ps | 12.81 ps | tt | chain |
+| delay_sigma_stretch | at most 15 ps | 12.81 ps, met (stretch) | tt | chain |
+| wake: settling after the comb starts | at most 400 ns | 12.36 ns | tt | chain |
+| duty: duty cycle into the clkbuf_4 | 45 to 55% | 48.34% | tt | chain |
+| power | at most 12 mW | 8.155 mW | tt | chain |
+| trim_step: largest free-running step | at most 4% | 3.947% | ss_cold | chain |
+| trim_span: target inside the span | at least 0 | 8.086% | ss_cold | chain |
+| model_lock_range: the model's lock edges against the chain's under a swept 30 mV tone | at most 20% | 12.54% | tt | model against the chain |
+| model_jitter_stretch: additive jitter, 10 kHz to 10 MHz, an estimate from .noise | at most 300 fs | 271.9 fs, met (stretch) | tt | model |
+| div1_detune (div1 configuration): div1 alone behind the preamp, lock errors at -2.5%, 0 and +2.5% | 0 | 0 | all three, all three offsets | div1 and preamp extracted |
+| preamp_detune (preamp configuration): the same with the preamp's own row | 0 | 0 | all three, all three offsets | preamp and div1 extracted |
+| retimer_sample (retimer configuration): data 500 ps before or after a sampling edge | 0 | 0 | all three, both offsets | retimer extracted |
+| converter_duty (cml2cmos configuration): duty at the clkbuf_4 input | 45 to 55% | 49.88 to 50.37% | all three | converter extracted |
+| modes_free_error (project row): free run with the comb on and inj_en low, against the trim | at most 0.1% | 0.0071% | tt | chain |
+| modes_settle (project row): lock after inj_en rises | at most 400 ns | 16.16 ns | tt | chain |
+| standby_current, standby_clock_low (project rows): en and inj_en low | at most 1 uA, at most 0.1 V | 0.218 uA at tt, clk_out under 3 uV at all three | tt, all three | chain |
+| retime_margin_typical, retime_margin (project rows) | at least 500 ps | 1148 ps at tt, 999.5 ps worst | ff_hot | chain |
+| adler_range_typical_low, adler_range_typical_high (project rows): the model's chain lock range | at most -10%, at least 10% | -16.08%, +14.28% | tt | model |
+| adler_range_fast_cold (project row) | at most -2.5% | -14.72% | ff, 1.98 V, -40 C | model |
+| adler_range_slow_hot (project row) | at least 2.5% | +3.87% | ss, 1.62 V, 125 C | model |
+| detune_ff_hot_low, retime_margin_ff_hot_low (project rows) | 0, at least 500 ps | 0, 892.7 ps | ff, 1.62 V, 125 C | chain |
+| recover_ss_hot_rc, retime_margin_ss_hot_rc (project rows) | 0, at least 500 ps | 0, 1054 ps | ss, 1.62 V, 125 C | chain |
+| detune_ss_hot_rc (project row) | 0 | 0 at all three offsets | ss, 1.62 V, 125 C | chain |
+| trim_span_slow_hot (project row) | at least 0 | -5.275%, missed | ss, 1.62 V, 125 C | chain |
+| trim_span_fast_cold (project row) | at least 0 | -6.551%, missed | ff, 1.98 V, -40 C | chain |
 
 The same run printed these figures without a row. The retime margin is the distance from each
 div3 transition to the nearest sampling edge at the flip-flop's clock pairs, 1.25 ns by design.
@@ -77,30 +81,38 @@ div3 transition to the nearest sampling edge at the flip-flop's clock pairs, 1.2
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | trim code | 6 | 2 | 10 |
-| preamp gain at 800 MHz | 17.27 dB | 17.29 dB | 16.55 dB |
-| retime margin | 1146 ps | 1202 ps | 997.2 ps |
-| 700 / 900 MHz at the pins | 0.23 / 0.76 mV | 0.23 / 0.76 mV | 0.23 / 0.77 mV |
-| power | 8.165 mW | 5.418 mW | 11.79 mW |
-| supply current with en and inj_en low | 0.217 uA | 0.357 uA | 5.38 uA |
+| preamp gain at 800 MHz | 17.34 dB | 17.26 dB | 16.63 dB |
+| retime margin | 1148 ps | 1205 ps | 999.5 ps |
+| 700 / 900 MHz at the pins | 0.23 / 0.76 mV | 0.23 / 0.76 mV | 0.23 / 0.76 mV |
+| power | 8.155 mW | 5.396 mW | 11.77 mW |
+| supply current, comb on | 4.53 mA | 3.33 mA | 5.94 mA |
+| supply current with en and inj_en low | 0.218 uA | 0.358 uA | 5.40 uA |
 
-At tt the model puts the chain's lock edges at -17.06% and +15.35% along the same 300 ns sweeps
-on which the transistor chain first slips at -15.95% and +14.13% (the `model` bench of the same
-run). The same bench's jitter estimate, from `.noise` at operating points, splits into the clock
-buffer 218.3 fs, div1 105.3 fs, the retimer's latches 92.5 fs, the preamp 87.6 fs, the converter
-27.1 fs and the clkbuf_4 7.9 fs.
+At tt the model puts the chain's lock edges at -17.24% and +15.35% along the same 300 ns sweeps
+on which the transistor chain first slips at -16.51% and +13.64% (the `model` bench of the same
+run). The same bench's jitter estimate, from `.noise` at operating points with the drawn blocks
+from their extractions, splits into the clock buffer 215.7 fs, div1 105.2 fs, the retimer's
+latches 91.7 fs, the preamp 84.8 fs, the converter 26.4 fs and the clkbuf_4 2.2 fs.
 
-The delay spread was split by block before the retimer's clock path was changed (`make
-attribution`, recorded in the design notes): the retimer gave 18.2 ps, the converter 7.6 ps, div1
-5.6 ps and the bias 4.7 ps of the 20.9 ps that CI measured then. The DC-coupled clock buffer with
-larger clock pairs and the AC-coupled converter brought the whole to the 13.54 ps above. That
-20-sample figure sits low in its spread: `make mismatch-long`, stopped after seeds 1 to 66 on the
-same circuits (own run), gives 16.41 ps with a 95% interval of 14.01 to 19.81 ps.
+Records made outside CI on the circuits of commit b3771c4, four blocks extracted, own runs:
+
+| record | result |
+|---|---|
+| `make wake-phases` | wake from the worst of the eight ring start states 17.4 ns at tt and 18.5 ns at ss_cold |
+| `make temperature` | code 6 held from 27 C locks at -40 to 125 C, free-running -0.084% per kelvin, delay moves up to 196 ps (at 125 C) |
+| `make corners-full` | every crossing recovers and locks at -2.5, 0 and +2.5%, retime margin at least 893 ps, power up to 13.13 mW (ff_cold_rc) |
+| `make edges` | all eight edges reached, delay modulo 1.25 ns 1081.8 to 1085.8 ps |
+
+The 20-sample delay figure is not yet backed by the 100-seed record: `make mismatch-long`,
+stopped after seeds 1 to 66 on the circuits of commit 005ac56 (before the preamp, retimer and
+converter were drawn), gave 16.41 ps with a 95% interval of 14.01 to 19.81 ps.
 
 The open rows and parts stand in `signoff/pending`, with their reasons. The trim bank does not
 reach 100 MHz at the two ends of the RC spread (slow silicon with high res and cap at 125 C,
-fast silicon with low res and cap at -40 C), where code 0 runs 4.8% slow and code 15 runs 7.0%
+fast silicon with low res and cap at -40 C), where code 0 runs 5.3% slow and code 15 runs 6.6%
 fast. div1's lock range covers the rest, so the chain locks at -2.5, 0 and +2.5% at the slow end
-(detune_ss_hot_rc), and the model's range at the fast end reaches -13.9%.
+(detune_ss_hot_rc), and the model's range at the fast end reaches -14.7%. The planted fault
+`preamp_degeneration_narrow` is no longer caught on the drawn preamp and stands open there too.
 
 ![Comb at the pins and recovered clock at tt](doc/plots/recover_tt.png)
 
