@@ -129,7 +129,7 @@ The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3.11 wit
 
 | command | what it does |
 |---|---|
-| `make check` | installs the Python packages, draws and extracts the four drawn blocks, runs the tests and `signoff run` on every configuration in `signoff/` side by side, each configuration into `build/NAME.signoff.log` and the tests into `build/pytest.log`, prints each log once all have ended and then prints `signoff/pending` (the CI entry, `.ci/run`, calls it) |
+| `make check` | installs the Python packages, draws and extracts the four drawn blocks, runs the tests beside `signoff run` on the chain's configuration and then on the four drawn blocks' configurations side by side, each configuration into `build/NAME.signoff.log` and the tests into `build/pytest.log`, prints each log once all have ended and then prints `signoff/pending` (the CI entry, `.ci/run`, calls it) |
 | `make recover` | trims and runs the chain at tt, prints the recovery figures and writes `doc/plots/recover_tt.png` |
 | `make detune DETUNE=2.5`, `make delay`, `make wake`, `make trim`, `make model`, `make modes`, `make standby` | one chain bench at `CORNER=tt` (or `ss_cold`, `ff_hot`) |
 | `make adler` | the Adler model alone at `CORNER`, from its block simulations, with every parameter and the model's chain lock range |
