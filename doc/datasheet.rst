@@ -180,6 +180,8 @@ rows. The others are the specification's. A stretch row gates nothing.
 
 .. generated tables begin
 
+The tables below were written by ``python3 -m gurlock.datasheet`` from the .ci/run of 2026-12-21 on a clean clone of commit 852a365 (``/work/clean/build/signoff/gurlock``, ``/work/clean/build/signoff/div1``, ``/work/clean/build/signoff/preamp``, ``/work/clean/build/signoff/retimer``, ``/work/clean/build/signoff/cml2cmos``), with the records of ``make corners-full`` and ``make wake-phases``.
+
 .. list-table:: Electrical characteristics
    :header-rows: 1
    :widths: 14 22 11 8 11 5 12 17
@@ -191,31 +193,31 @@ rows. The others are the specification's. A stretch row gates nothing.
      - Max
      - Unit
      - Limit
-     - Source
+     - View
    * - Recovered clock edge errors
-     - comb periods without exactly one output edge, last 200 ns of 400 ns; at tt, ss_cold, ff_hot, ss_cold temp=125
+     - comb periods without exactly one output edge, last 200 ns of 400 ns; at tt, ss_cold, ff_hot, ff_cold_rc, ff_hot_high, ff_hot_low, fs, sf, ss_cold_low, ss_hot_rc, ss_cold temp=125
      - 0
      - 0
      - 0
      - periods
-     - 0
-     - the .ci/run of 2026-12-21 on a clean clone of commit 005ac56, div1 extracted, rest schematic
+     - 0 at tt, ss_cold, ff_hot, ss_cold temp=125
+     - div1, preamp, retimer, converter extracted, rest schematic, and make corners-full
    * - Input tone
-     - 800 MHz at the pins, peak differential; at tt, ss_cold, ff_hot
-     - 29.95 (ss_cold)
-     - 29.98
-     - 30.03 (ff_hot)
+     - 800 MHz at the pins, peak differential; at tt, ss_cold, ff_hot, ff_cold_rc, ff_hot_high, ff_hot_low, fs, sf, ss_cold_low, ss_hot_rc
+     - 29.87 (ss_cold)
+     - 29.89
+     - 30 (ff_hot_low)
      - mV
-     - 29 to 31
-     - the .ci/run of 2026-12-21 on a clean clone of commit 005ac56, div1 extracted, rest schematic
+     - 29 to 31 at tt, ss_cold, ff_hot
+     - div1, preamp, retimer, converter extracted, rest schematic, and make corners-full
    * - Detune lock errors
-     - comb at -2.5, 0 and +2.5%, code held, last 200 ns of 600 ns; at tt, ss_cold, ff_hot, ss_cold temp=125, ff_hot vdd=1.62
+     - comb at -2.5, 0 and +2.5%, code held, last 200 ns of 600 ns; at tt, ss_cold, ff_hot, ff_cold_rc, ff_hot_high, ff_hot_low, fs, sf, ss_cold_low, ss_hot_rc, ss_cold temp=125, ff_hot vdd=1.62
      - 0
      - 0
      - 0
      - periods
-     - 0
-     - the .ci/run of 2026-12-21 on a clean clone of commit 005ac56, div1 extracted, rest schematic
+     - 0 at tt, ss_cold, ff_hot, ss_cold temp=125, ff_hot vdd=1.62
+     - div1, preamp, retimer, converter extracted, rest schematic, and make corners-full
    * - div1 lock errors, alone
      - preamp and div1 trimmed to 400 MHz, comb at -2.5, 0 and +2.5%; at tt, ss_cold, ff_hot
      - 0
@@ -223,159 +225,183 @@ rows. The others are the specification's. A stretch row gates nothing.
      - 0
      - periods
      - 0
-     - the .ci/run of 2026-12-21 on a clean clone of commit 005ac56, div1 configuration, extracted
+     - div1 configuration, extracted
+   * - Preamp and div1 lock errors, alone
+     - preamp and div1 both extracted, div1 trimmed to 400 MHz, comb at -2.5, 0 and +2.5%; at tt, ss_cold, ff_hot
+     - 0
+     - 0
+     - 0
+     - periods
+     - 0
+     - preamp configuration, extracted
+   * - Retimer sampling errors, alone
+     - data transition 500 ps before or after a sampling edge, last 100 ns; at tt, ss_cold, ff_hot
+     - 0
+     - 0
+     - 0
+     - periods
+     - 0
+     - retimer configuration, extracted
+   * - Converter duty cycle, alone
+     - 100 MHz CML square at its input, at the clkbuf_4 input; at tt, ss_cold, ff_hot
+     - 49.88 (tt)
+     - 49.88
+     - 50.37 (ff_hot)
+     - %
+     - 45 to 55
+     - cml2cmos configuration, extracted
    * - Delay sigma
      - input to output, modulo 1.25 ns, over mismatch; at tt, sigma of 20 samples
      - –
-     - 13.54
+     - 12.81
      - –
      - ps
      - at most 40
-     - the .ci/run of 2026-12-21 on a clean clone of commit 005ac56, div1 extracted, rest schematic
+     - div1, preamp, retimer, converter extracted, rest schematic
    * - Delay sigma, stretch
      - as above; at tt, sigma of 20 samples
      - –
-     - 13.54
+     - 12.81
      - –
      - ps
      - at most 15 (stretch)
-     - the .ci/run of 2026-12-21 on a clean clone of commit 005ac56, div1 extracted, rest schematic
+     - div1, preamp, retimer, converter extracted, rest schematic
    * - Wake settling
      - comb start to the settled phase, within 2% of the period; at tt, ss_cold, ff_hot
-     - 1.816 (ss_cold)
-     - 11.18
-     - 19.5 (ff_hot)
+     - 8.5 (tt start=3)
+     - 12.36
+     - 18.5 (ss_cold start=3)
      - ns
-     - at most 400
-     - the .ci/run of 2026-12-21 on a clean clone of commit 005ac56, div1 extracted, rest schematic
+     - at most 400 at tt, ss_cold, ff_hot
+     - div1, preamp, retimer, converter extracted, rest schematic, and make wake-phases
    * - Duty cycle
-     - at the clkbuf_4 input; at tt, ss_cold, ff_hot
-     - 48.33 (tt)
-     - 48.33
-     - 48.98 (ss_cold)
+     - at the clkbuf_4 input; at tt, ss_cold, ff_hot, ff_cold_rc, ff_hot_high, ff_hot_low, fs, sf, ss_cold_low, ss_hot_rc
+     - 47.96 (sf)
+     - 48.34
+     - 49.24 (ss_cold_low)
      - %
-     - 45 to 55
-     - the .ci/run of 2026-12-21 on a clean clone of commit 005ac56, div1 extracted, rest schematic
+     - 45 to 55 at tt, ss_cold, ff_hot
+     - div1, preamp, retimer, converter extracted, rest schematic, and make corners-full
    * - Power
-     - comb on, last 200 ns; at tt, ss_cold, ff_hot, ss_cold temp=125, ff_hot vdd=1.62
-     - 4.921 (ss_cold temp=125)
-     - 8.165
-     - 11.79 (ff_hot)
+     - comb on, last 200 ns; at tt, ss_cold, ff_hot, ff_cold_rc, ff_hot_high, ff_hot_low, fs, sf, ss_cold_low, ss_hot_rc, ss_cold temp=125, ff_hot vdd=1.62
+     - 4.898 (ss_hot_rc)
+     - 8.155
+     - 13.13 (ff_cold_rc)
      - mW
      - at most 12 at tt
-     - the .ci/run of 2026-12-21 on a clean clone of commit 005ac56, div1 extracted, rest schematic
+     - div1, preamp, retimer, converter extracted, rest schematic, and make corners-full
+   * - Supply current
+     - comb on, last 200 ns; at tt, ss_cold, ff_hot, ff_cold_rc, ff_hot_high, ff_hot_low, fs, sf, ss_cold_low, ss_hot_rc, ss_cold temp=125, ff_hot vdd=1.62
+     - 3.023 (ss_hot_rc)
+     - 4.53
+     - 6.63 (ff_cold_rc)
+     - mA
+     - none
+     - div1, preamp, retimer, converter extracted, rest schematic, and make corners-full
    * - Standby current
      - en and inj_en low, comb on; at tt, ss_cold, ff_hot
-     - 0.2165 (tt)
-     - 0.2165
-     - 5.384 (ff_hot)
+     - 0.2176 (tt)
+     - 0.2176
+     - 5.399 (ff_hot)
      - uA
      - at most 1 at tt
-     - the .ci/run of 2026-12-21 on a clean clone of commit 005ac56, div1 extracted, rest schematic
+     - div1, preamp, retimer, converter extracted, rest schematic
    * - clk_out in standby
      - en low, highest level; at tt, ss_cold, ff_hot
-     - 4.999e-09 (ss_cold)
-     - 7.686e-09
+     - 5.026e-09 (ss_cold)
+     - 7.715e-09
      - 2.167e-06 (ff_hot)
      - V
      - at most 0.1
-     - the .ci/run of 2026-12-21 on a clean clone of commit 005ac56, div1 extracted, rest schematic
+     - div1, preamp, retimer, converter extracted, rest schematic
    * - Free run with the comb on
      - inj_en low, against the comb-off trim figure; at tt
      - –
-     - 0.08249
+     - 0.007125
      - –
      - %
      - at most 0.1
-     - the .ci/run of 2026-12-21 on a clean clone of commit 005ac56, div1 extracted, rest schematic
+     - div1, preamp, retimer, converter extracted, rest schematic
    * - Lock after inj_en rises
      - to the settled phase, within 2% of the period; at tt
      - –
-     - 23.51
+     - 16.16
      - –
      - ns
      - at most 400
-     - the .ci/run of 2026-12-21 on a clean clone of commit 005ac56, div1 extracted, rest schematic
+     - div1, preamp, retimer, converter extracted, rest schematic
    * - Trim step
      - largest step between adjacent codes, over the lower frequency; at tt, ss_cold, ff_hot
-     - 2.807 (ff_hot)
-     - 3.324
-     - 3.959 (ss_cold)
+     - 2.795 (ff_hot)
+     - 3.319
+     - 3.947 (ss_cold)
      - %
      - at most 4
-     - the .ci/run of 2026-12-21 on a clean clone of commit 005ac56, div1 extracted, rest schematic
+     - div1, preamp, retimer, converter extracted, rest schematic
    * - Trim span margin
      - distance of 100 MHz inside the free-running span; at tt, ss_cold, ff_hot, ss_cold temp=125, ff_hot temp=-40
-     - -6.953 (ff_hot temp=-40, missed)
-     - 18.5
-     - 18.5 (tt)
+     - -6.551 (ff_hot temp=-40, missed)
+     - 17.86
+     - 17.86 (tt)
      - %
      - at least 0
-     - the .ci/run of 2026-12-21 on a clean clone of commit 005ac56, div1 extracted, rest schematic
+     - div1, preamp, retimer, converter extracted, rest schematic
    * - Model lock range error
      - model against the chain, constant 30 mV tone; at tt
      - –
-     - 8.569
+     - 12.54
      - –
      - %
      - at most 20
-     - the .ci/run of 2026-12-21 on a clean clone of commit 005ac56, model
+     - model
    * - Model chain lock range, low edge
      - constant 30 mV tone, block simulations at the point; at tt, ss_cold temp=125, ff_hot temp=-40
-     - -15.91 (tt)
-     - -15.91
-     - -13.9 (ff_hot temp=-40)
+     - -16.07 (tt)
+     - -16.07
+     - -14.72 (ff_hot temp=-40)
      - %
      - at most -10 at tt, at most -2.5 at ff_hot temp=-40
-     - the .ci/run of 2026-12-21 on a clean clone of commit 005ac56, model
+     - model
    * - Model chain lock range, high edge
      - constant 30 mV tone, block simulations at the point; at tt, ss_cold temp=125, ff_hot temp=-40
-     - 4.22 (ss_cold temp=125)
-     - 14.27
-     - 26 (ff_hot temp=-40)
+     - 3.873 (ss_cold temp=125)
+     - 14.28
+     - 26.51 (ff_hot temp=-40)
      - %
      - at least 10 at tt, at least 2.5 at ss_cold temp=125
-     - the .ci/run of 2026-12-21 on a clean clone of commit 005ac56, model
+     - model
    * - Additive jitter
      - 10 kHz to 10 MHz, estimate from .noise; at tt
      - –
-     - 275.3
+     - 271.9
      - –
      - fs
      - at most 300 (stretch)
-     - the .ci/run of 2026-12-21 on a clean clone of commit 005ac56, model, estimate from .noise
+     - model, estimate from .noise
    * - Retime margin
-     - div3 transition to the nearest sampling edge; at tt, ss_cold, ff_hot, ss_cold temp=125, ff_hot vdd=1.62
-     - 891.4 (ff_hot vdd=1.62)
-     - 1146
-     - 1202 (ss_cold)
+     - div3 transition to the nearest sampling edge; at tt, ss_cold, ff_hot, ff_cold_rc, ff_hot_high, ff_hot_low, fs, sf, ss_cold_low, ss_hot_rc, ss_cold temp=125, ff_hot vdd=1.62
+     - 892.7 (ff_hot_low)
+     - 1148
+     - 1207 (ff_hot_high)
      - ps
-     - at least 500
-     - the .ci/run of 2026-12-21 on a clean clone of commit 005ac56, div1 extracted, rest schematic
+     - at least 500 at tt, ss_cold, ff_hot, ss_cold temp=125, ff_hot vdd=1.62
+     - div1, preamp, retimer, converter extracted, rest schematic, and make corners-full
    * - Preamp gain
-     - 800 MHz, pins to div1 injection; at tt, ss_cold, ff_hot, ss_cold temp=125, ff_hot vdd=1.62
-     - 14.82 (ss_cold temp=125)
-     - 17.27
-     - 17.29 (ss_cold)
+     - 800 MHz, pins to div1 injection; at tt, ss_cold, ff_hot, ff_cold_rc, ff_hot_high, ff_hot_low, fs, sf, ss_cold_low, ss_hot_rc, ss_cold temp=125, ff_hot vdd=1.62
+     - 14.52 (ss_hot_rc)
+     - 17.34
+     - 19.14 (ff_cold_rc)
      - dB
      - none
-     - the .ci/run of 2026-12-21 on a clean clone of commit 005ac56, div1 extracted, rest schematic
+     - div1, preamp, retimer, converter extracted, rest schematic, and make corners-full
    * - Trim code
-     - picked by the trim search; at tt, ss_cold, ff_hot, ss_cold temp=125, ff_hot vdd=1.62
-     - 0 (ss_cold temp=125)
+     - picked by the trim search; at tt, ss_cold, ff_hot, ff_cold_rc, ff_hot_high, ff_hot_low, fs, sf, ss_cold_low, ss_hot_rc, ss_cold temp=125, ff_hot vdd=1.62
+     - 0 (ff_hot_high)
      - 6
-     - 10 (ff_hot)
+     - 15 (ff_cold_rc)
      - –
      - none
-     - the .ci/run of 2026-12-21 on a clean clone of commit 005ac56, div1 extracted, rest schematic
-   * - div1 area
-     - bounding box of the drawn cell
-     - –
-     - 10835
-     - –
-     - um2
-     - none
-     - the .ci/run of 2026-12-21 on a clean clone of commit 005ac56, div1 configuration, layout
+     - div1, preamp, retimer, converter extracted, rest schematic, and make corners-full
 
 .. list-table:: Free-running span at each point
    :header-rows: 1
@@ -388,37 +414,35 @@ rows. The others are the specification's. A stretch row gates nothing.
      - Largest step (%)
      - Code picked
    * - tt
-     - 118.50
-     - 81.40
-     - 18.5
-     - 3.324
+     - 117.86
+     - 81.08
+     - 17.86
+     - 3.319
      - 6
    * - ss_cold
-     - 108.57
-     - 69.92
-     - 8.574
-     - 3.959
+     - 108.09
+     - 69.70
+     - 8.086
+     - 3.947
      - 2
    * - ff_hot
-     - 126.42
-     - 92.22
-     - 7.779
-     - 2.807
+     - 125.80
+     - 91.89
+     - 8.114
+     - 2.795
      - 10
    * - ss_cold temp=125
-     - 95.19
-     - 61.76
-     - -4.812
+     - 94.73
+     - 61.54
+     - -5.275
      - not swept
      - 0
    * - ff_hot temp=-40
-     - 147.00
-     - 106.95
-     - -6.953
+     - 146.28
+     - 106.55
+     - -6.551
      - not swept
      - no recover run
-
-The table was written by ``python3 -m gurlock.datasheet`` from the .ci/run of 2026-12-21 on a clean clone of commit 005ac56 (``/work/clean/build/signoff/gurlock`` and ``/work/clean/build/signoff/div1``).
 
 .. generated tables end
 
@@ -578,6 +602,8 @@ from its record, ``build/edges.txt``, by ``python3 -m gurlock.datasheet`` with `
 
 .. edges table begin
 
+Written by ``python3 -m gurlock.datasheet`` from build/edges.txt (``make edges``, tt, the chain as the sign-off runs simulate it).
+
 .. list-table:: Delay of each output edge at tt
    :header-rows: 1
    :widths: 12 12 22 8 22
@@ -589,46 +615,44 @@ from its record, ``build/edges.txt``, by ``python3 -m gurlock.datasheet`` with `
      - Delay modulo 1.25 ns (ps)
    * - 0
      - 0
-     - 972.5
+     - 1081.8
      - 0
-     - 972.5
+     - 1081.8
    * - 1
      - 0
-     - 9723.1
+     - 9831.8
      - 7
-     - 973.1
+     - 1081.8
    * - 2
      - 0
-     - 8473.6
+     - 8583.1
      - 6
-     - 973.6
+     - 1083.1
    * - 3
      - 0
-     - 7224.8
+     - 7335.0
      - 5
-     - 974.8
+     - 1085.0
    * - 4
      - 0
-     - 5976.5
+     - 6085.8
      - 4
-     - 976.5
+     - 1085.8
    * - 5
      - 0
-     - 4726.1
+     - 4834.8
      - 3
-     - 976.1
+     - 1084.8
    * - 6
      - 0
-     - 3474.2
+     - 3583.7
      - 2
-     - 974.2
+     - 1083.7
    * - 7
      - 0
-     - 2222.6
+     - 2332.9
      - 1
-     - 972.6
-
-Written by ``python3 -m gurlock.datasheet`` from build/edges.txt (``make edges``, tt, div1 extracted, rest schematic).
+     - 1082.9
 
 .. edges table end
 
@@ -651,6 +675,8 @@ the clkbuf_4 and the wiring between blocks.
 
 .. area table begin
 
+Written by ``python3 -m gurlock.datasheet`` from the bounding boxes that the .ci/run of 2026-12-21 on a clean clone of commit 852a365 reports for the drawn blocks (div1, preamp, retimer, converter) and from the schematics in ``circuits`` for the rest, with the factor 21.8 at which the drawn blocks' devices give their drawn area.
+
 .. list-table:: Area
    :header-rows: 1
    :widths: 30 20 20 30
@@ -664,9 +690,9 @@ the clkbuf_4 and the wiring between blocks.
      - 484
      - 900, estimate
    * - gurlock_preamp
-     - 143
+     - 168
      - 5000
-     - 8600, estimate
+     - 11578, drawn
    * - gurlock_div1
      - 350
      - 773
@@ -674,29 +700,27 @@ the clkbuf_4 and the wiring between blocks.
    * - gurlock_div2
      - 503
      - 773
-     - 14000, estimate
+     - 14500, estimate
    * - gurlock_div3
      - 576
      - 773
-     - 15500, estimate
+     - 16100, estimate
    * - gurlock_retimer
      - 108
      - 0
-     - 2200, estimate
+     - 1361, drawn
    * - gurlock_cml2cmos
      - 65
      - 512
-     - 2100, estimate
+     - 1167, drawn
    * - dummy loads in the top cell
      - 270
      - 578
-     - 6700, estimate
+     - 6900, estimate
    * - gurlock
-     - 2029
+     - 2054
      - 8893
-     - 60900, estimate
-
-Written by ``python3 -m gurlock.datasheet`` from the schematics in ``circuits``, with the factor 20.8 taken from div1's drawn area of 10835 um2 (the .ci/run of 2026-12-21 on a clean clone of commit 005ac56, div1 configuration).
+     - 63400, drawn blocks and estimate
 
 .. area table end
 

@@ -1358,7 +1358,8 @@ the tests, and the four block configurations run together once it has ended. The
 first free run is sized
 for code 6 as it runs (95 MHz) rather than for the slowest corner's law (77.7 MHz), which cuts
 that run from 115 to 100 ns. The free runs' settling and length, which the trim's accuracy and
-the ``modes`` row depend on, stay as they are.
+the ``modes`` row depend on, stay as they are. The run of commit 852a365 in this order was green
+in 2328 s of wall time and 275.9 CPU minutes, with the same figures as the run of 0baeddc.
 
 Block benches on the drawn blocks
 ---------------------------------

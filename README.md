@@ -145,12 +145,13 @@ The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3.11 wit
 | `make temperature` | trims at tt and 27 C, holds the code, and records the free-running frequency, lock and delay at -40, 27, 85 and 125 C |
 | `make wake-phases` | the wake bench at tt and ss_cold from each of the eight ring start states, and `doc/plots/wake_phases.png`, the output phase against time after the comb starts |
 
-A whole `make check` draws and checks div1, runs the tests beside every bench at every corner,
-the 20-sample mismatch run, the model and the four planted faults. In the run named under
-Results it took 41.1 minutes of wall time (2468 s) and 287 CPU minutes on eight cores, over the
-40-minute aim by 68 s. Under that load a chain bench took 4 to 10 minutes of wall time, the
-longest being the wake bench at ff_hot (10.1 minutes) and the 600 ns detune runs (up to 9.9
-minutes), against signoff's 30-minute bench limit.
+A whole `make check` draws and checks the four drawn blocks, runs the tests beside every chain
+bench at every corner, the 20-sample mismatch run, the model and the four planted faults, and
+then the four block configurations together. In the run named under Results it took 38.8
+minutes of wall time (2328 s) and 275.9 CPU minutes (274.1 user and 1.8 system) on eight cores.
+The chain's configuration took 1885 s for its rows and 178 s for its faults, the block
+configurations after it up to 222 s of rows each, and the longest chain bench took under 10
+minutes of wall time, against signoff's 30-minute bench limit.
 
 ## Ports of `gurlock`
 
