@@ -120,3 +120,28 @@ proc strip_offset {l} { return [expr {$l / 2.0 + 0.145}] }
 # gate pad centre, above or below the diffusion
 proc pad_offset {w} { return [expr {$w / 2.0 + 0.275}] }
 proc pad_half {l} { return [expr {max(0.145, $l / 2.0 - 0.02)}] }
+
+# save the cell, write its GDS and report Magic's full-rule DRC
+# The GDS goes first, because after the full-rule style the written GDS drops the resistor
+# marker layer.
+proc write_and_check {cell out_dir} {
+    save $cell
+    writeall force
+    puts "$cell: writing $out_dir/$cell.gds"
+    gds write $out_dir/$cell.gds
+
+    drc style drc(full)
+    drc on
+    select top cell
+    drc check
+    drc catchup
+    set errors [drc list count total]
+    if {$errors eq ""} { set errors 0 }
+    puts "$cell: Magic DRC (full) errors: $errors"
+    foreach {message boxes} [drc listall why] {
+        puts "$cell:   $message ([llength $boxes])"
+        foreach b [lrange $boxes 0 3] {
+            puts "$cell:     at [lmap v $b {format %.3f [magic::i2u $v]}]"
+        }
+    }
+}

@@ -465,28 +465,8 @@ pin_label yb m2 [X 1 $first_d] [expr {($n_via_y + $ya_bar_y) / 2.0}]
 pin_label za m2 [X -1 $restore_d] [expr {($n_via_y + $jog_y) / 2.0}]
 pin_label zb m2 [X 1 $restore_d] [expr {($n_via_y + $jog_y) / 2.0}]
 
-save gurlock_cml2cmos
-writeall force
-
-# GDS before the full-rule check, which drops the resistor marker layer
-puts "gurlock_cml2cmos: writing $out_dir/gurlock_cml2cmos.gds"
-gds write $out_dir/gurlock_cml2cmos.gds
-
-# full-rule DRC
-drc style drc(full)
-drc on
-select top cell
-drc check
-drc catchup
-set errors [drc list count total]
-if {$errors eq ""} { set errors 0 }
-puts "gurlock_cml2cmos: Magic DRC (full) errors: $errors"
-foreach {message boxes} [drc listall why] {
-    puts "gurlock_cml2cmos:   $message ([llength $boxes])"
-    foreach b [lrange $boxes 0 3] {
-        puts "gurlock_cml2cmos:     at [lmap v $b {format %.3f [magic::i2u $v]}]"
-    }
-}
+# write the GDS, then check it in Magic's full rules
+write_and_check gurlock_cml2cmos $out_dir
 puts "gurlock_cml2cmos: outline [format %.2f [expr {2 * $block_half}]] x [format %.2f $block_top] um"
 puts "gurlock_cml2cmos: done"
 quit -noprompt

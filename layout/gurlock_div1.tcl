@@ -680,25 +680,8 @@ pin_label vdd m2 [expr {$end_x(vdd) + 1.0}] $rail_y(1)
 pin_label injp m4 {*}$inject_pin(0)
 pin_label injn m4 {*}$inject_pin(2)
 
-save gurlock_div1
-writeall force
-
-# GDS before the full-rule check, which drops the resistor marker layer
-puts "gurlock_div1: writing $out_dir/gurlock_div1.gds"
-gds write $out_dir/gurlock_div1.gds
-
-# full-rule DRC
-drc style drc(full)
-drc on
-select top cell
-drc check
-drc catchup
-set errors [drc list count total]
-if {$errors eq ""} { set errors 0 }
-puts "gurlock_div1: Magic DRC (full) errors: $errors"
-foreach {message boxes} [drc listall why] {
-    puts "gurlock_div1:   $message ([llength $boxes])"
-}
+# write the GDS, then check it in Magic's full rules
+write_and_check gurlock_div1 $out_dir
 puts "gurlock_div1: outline [format %.2f $block_w] x [format %.2f $block_h] um"
 puts "gurlock_div1: done"
 quit -noprompt

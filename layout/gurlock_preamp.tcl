@@ -502,25 +502,8 @@ pin_label sourcen m2 [expr {$pair_left + 1.0}] $sn_y
 pin_label gatep m2 [expr {$feed_p_x + 0.8}] $gate_low_y
 pin_label gaten m2 [expr {$feed_n_x - 0.8}] $gate_high_y
 
-save gurlock_preamp
-writeall force
-
-# GDS before the full-rule check, which drops the resistor marker layer
-puts "gurlock_preamp: writing $out_dir/gurlock_preamp.gds"
-gds write $out_dir/gurlock_preamp.gds
-
-# full-rule DRC
-drc style drc(full)
-drc on
-select top cell
-drc check
-drc catchup
-set errors [drc list count total]
-if {$errors eq ""} { set errors 0 }
-puts "gurlock_preamp: Magic DRC (full) errors: $errors"
-foreach {message boxes} [drc listall why] {
-    puts "gurlock_preamp:   $message ([llength $boxes])"
-}
+# write the GDS, then check it in Magic's full rules
+write_and_check gurlock_preamp $out_dir
 select top cell
 set bbox [box values]
 puts "gurlock_preamp: outline [format %.2f [magic::i2u [expr {[lindex $bbox 2] - [lindex $bbox 0]}]]] x [format %.2f [magic::i2u [expr {[lindex $bbox 3] - [lindex $bbox 1]}]]] um"

@@ -416,25 +416,8 @@ pin_label qn m2 [expr {$port_right - 0.3}] $slave_n_y
 pin_label ckbp m2 [expr {$latch_right - 0.3}] $clock_low_y
 pin_label ckbn m2 [expr {$latch_right - 0.3}] $clock_high_y
 
-save gurlock_retimer
-writeall force
-
-# GDS before the full-rule check, which drops the resistor marker layer
-puts "gurlock_retimer: writing $out_dir/gurlock_retimer.gds"
-gds write $out_dir/gurlock_retimer.gds
-
-# full-rule DRC
-drc style drc(full)
-drc on
-select top cell
-drc check
-drc catchup
-set errors [drc list count total]
-if {$errors eq ""} { set errors 0 }
-puts "gurlock_retimer: Magic DRC (full) errors: $errors"
-foreach {message boxes} [drc listall why] {
-    puts "gurlock_retimer:   $message ([llength $boxes])"
-}
+# write the GDS, then check it in Magic's full rules
+write_and_check gurlock_retimer $out_dir
 puts "gurlock_retimer: outline [format %.2f $block_w] x [format %.2f $block_h] um"
 puts "gurlock_retimer: done"
 quit -noprompt
