@@ -259,15 +259,15 @@ The tables below were written by ``python3 -m gurlock.datasheet`` from the .ci/r
      - at most 40
      - div1, preamp, retimer, converter extracted, rest schematic
    * - Delay sigma, stretch
-     - as above; at tt, sigma of 20 samples
+     - as above; not shown met, since the 66-seed record of section Delay spread over more samples gave 16.41 ps and another 20-sample draw at tt also lies above 15 ps; at tt, sigma of 20 samples
      - –
-     - 12.81
+     - 12.81 (not shown met)
      - –
      - ps
      - at most 15 (stretch)
      - div1, preamp, retimer, converter extracted, rest schematic
    * - Wake settling
-     - comb start to the settled phase, within 2% of the period; at tt, ss_cold, ff_hot
+     - comb start to the settled phase, within 2% of the period; at tt, ss_cold, ff_hot; min and max over these points and the eight ring start states at tt and ss_cold, at one comb start phase; other start phases can settle later
      - 8.5 (tt start=3)
      - 12.36
      - 18.5 (ss_cold start=3)
@@ -485,8 +485,10 @@ and 125 C (an own run on the circuits of commit b3771c4, four blocks extracted, 
      - 0
      - 1277.6
 
-The free-running frequency moves -0.084% per kelvin, and the chain stays locked over the whole
-range, because the dividers' lock range exceeds the 8.7% that the rings drift. The delay follows
+The free-running frequency moves -0.084% per kelvin. At tt and 1.8 V the chain stays locked over
+the whole range with code 6 held. A held code does not keep lock at every point: a tt code picked
+at 1.8 V and 27 C loses lock at 1.62 V and 125 C, and on slow silicon at 1.62 V a code picked at
+-40 C loses lock by 125 C. Trim again once the temperature or supply has moved. The delay follows
 the locked phase, which moves with the drift: it rises 0.90 ps per kelvin from 27 to 85 C, 3.6 ps
 per kelvin from 85 to 125 C, and also rises, 0.47 ps per kelvin, as the chip cools from 27 to
 -40 C. The least-squares

@@ -1154,7 +1154,7 @@ Delay spread and jitter after the clock path
 With the DC-coupled clock buffer, the larger clock pairs and the AC-coupled converter, the
 ``delay_sigma`` row gave 13.54 ps over the 20 sign-off seeds at tt, against 20.88 ps before, and
 the model bench's jitter estimate gave 275.3 fs (CI runs of commits ac2353e and 005ac56, div1
-extracted, the rest schematic, the jitter from the model). Both stretch figures are met. The
+extracted, the rest schematic, the jitter from the model). Both stretch rows passed. The
 architecture's design targets of 12 ps for the spread and 250 fs for the jitter are not: the
 first is within a 20-sample run's uncertainty of 13.54 ps (its 95% interval is 10.3 to 19.8 ps),
 and the second is held by the clock buffer's 218 fs (Clock buffer noise). The power at tt is

@@ -400,3 +400,9 @@ DC-coupled clock buffer in the retimer, the en and inj_en modes and the power-up
        ``adler_range_typical_high``. ``preamp_degeneration_narrow`` is a listed miss in
        ``signoff/pending``, because the twelve degeneration units of the drawn preamp leave the
        slip a fifth of the gain (design notes, Drawn preamp against its wire estimates).
+   * - 46
+     - The datasheet and README claimed lock at any held code, the delay stretch met, and a wake
+       maximum that the runs do not bound.
+     - medium
+     - Each statement narrowed to the runs.
+     - The datasheet's Temperature section and characteristics, the README's tables.

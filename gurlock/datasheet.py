@@ -277,6 +277,8 @@ class Characteristic:
     run: str = "chain"
     # the bench figure that make corners-full printed at each crossing, if any
     crossing: str = ""
+    # why a typical value inside its limit does not show the limit met, if it does not
+    unshown: str = ""
 
 
 CHARACTERISTICS = (
@@ -305,7 +307,10 @@ CHARACTERISTICS = (
                    rows=("converter_duty",), view="extracted", run="cml2cmos"),
     Characteristic("Delay sigma", "input to output, modulo 1.25 ns, over mismatch", "ps",
                    rows=("delay_sigma",)),
-    Characteristic("Delay sigma, stretch", "as above", "ps", rows=("delay_sigma_stretch",)),
+    Characteristic("Delay sigma, stretch", "as above", "ps", rows=("delay_sigma_stretch",),
+                   unshown="not shown met, since the 66-seed record of section Delay spread over "
+                           "more samples gave 16.41 ps and another 20-sample draw at tt also lies "
+                           "above 15 ps"),
     Characteristic("Wake settling", "comb start to the settled phase, within 2% of the period",
                    "ns", rows=("wake",)),
     Characteristic("Duty cycle", "at the clkbuf_4 input", "%", rows=("duty",),
@@ -411,9 +416,14 @@ def summarise(characteristic, points, source):
         raise DatasheetError(f"{characteristic.name} has several typical values: {typical}")
 
     cells = [DASH, DASH, DASH]
+    conditions = f"{characteristic.conditions}; at "
     if typical:
         value, row = points[typical[0]]
-        cells[1] = number(value) + " (missed)" * bool(row and row.misses(value))
+        missed = bool(row and row.misses(value))
+        cells[1] = number(value) + " (missed)" * missed
+        if characteristic.unshown and not missed:
+            cells[1] += " (not shown met)"
+            conditions = f"{characteristic.conditions}; {characteristic.unshown}; at "
     if len(order) > 1:
         several = len({points[where][0] for where in order}) > 1
         low = min(order, key=lambda where: points[where][0])
@@ -436,8 +446,8 @@ def summarise(characteristic, points, source):
                           for text, bases in limits.items())
 
     labels = ", ".join(dict.fromkeys(label_of(where) for where in order))
-    return Line(characteristic.name, f"{characteristic.conditions}; at {labels}", *cells,
-                characteristic.unit, limit, source)
+    return Line(characteristic.name, conditions + labels, *cells, characteristic.unit, limit,
+                source)
 
 
 def absent(characteristic):
@@ -491,6 +501,14 @@ def wake_points(wakes, characteristic):
     return {f"{corner} start={state}": value for (corner, state), value in wakes.items()}
 
 
+def wake_scope(wakes):
+    """What the wake's min and max were taken over, once the wake-phases record adds its
+    points: the comb starts at one phase, and the settled edge moves with that phase."""
+    corners = " and ".join(dict.fromkeys(corner for corner, _ in wakes))
+    return (f"min and max over these points and the eight ring start states at {corners}, at "
+            "one comb start phase; other start phases can settle later")
+
+
 def lines(run, blocks=None, crossings=None, wakes=None):
     """The table's lines. blocks holds the drawn blocks' own runs by name, crossings the record
     of make corners-full and wakes that of make wake-phases."""
@@ -514,9 +532,11 @@ def lines(run, blocks=None, crossings=None, wakes=None):
         extra = {**crossing_points(crossings, characteristic), **wake_points(wakes, characteristic)}
         if crossing_points(crossings, characteristic):
             source += f", and {CROSSINGS_RECORD}"
+        line = summarise(characteristic, collect(owner, characteristic, extra), source)
         if wake_points(wakes, characteristic):
-            source += f", and {WAKE_RECORD}"
-        table.append(summarise(characteristic, collect(owner, characteristic, extra), source))
+            line.source += f", and {WAKE_RECORD}"
+            line.conditions += f"; {wake_scope(wakes)}"
+        table.append(line)
     return table
 
 

@@ -180,6 +180,24 @@ def test_a_value_outside_its_limit_is_marked(run_folder):
     assert sigma.conditions.endswith("at tt, sigma of 20 samples")
     stretch = table_line(table, "Delay sigma, stretch")
     assert (stretch.typical, stretch.limit) == ("32.93 (missed)", "at most 15 (stretch)")
+    assert "not shown" not in stretch.conditions
+
+
+def test_a_stretch_sigma_inside_its_limit_is_not_shown_met(run_folder):
+    values = run_folder / "spec" / "values.csv"
+    edit(values, 'delay_sigma_stretch,"tt, sigma of 20 samples",32.93',
+         'delay_sigma_stretch,"tt, sigma of 20 samples",12.81')
+    edit(values, 'delay_sigma,"tt, sigma of 20 samples",32.93',
+         'delay_sigma,"tt, sigma of 20 samples",12.81')
+    table = datasheet.lines(chain(run_folder))
+    stretch = table_line(table, "Delay sigma, stretch")
+    assert (stretch.typical, stretch.limit) == ("12.81 (not shown met)", "at most 15 (stretch)")
+    assert stretch.conditions == ("as above; not shown met, since the 66-seed record of section "
+                                  "Delay spread over more samples gave 16.41 ps and another "
+                                  "20-sample draw at tt also lies above 15 ps; at tt, sigma of "
+                                  "20 samples")
+    sigma = table_line(table, "Delay sigma")
+    assert sigma.typical == "12.81" and "not shown" not in sigma.conditions
 
 
 def test_a_figure_adds_the_points_without_a_row(run_folder):
@@ -292,6 +310,11 @@ def test_wakes_are_read_and_give_the_worst_start(run_folder, tmp_path):
     wake = table_line(datasheet.lines(chain(run_folder), wakes=wakes), "Wake settling")
     assert wake.maximum == "44.5 (ss_cold start=4)"
     assert wake.source.endswith("and make wake-phases")
+    assert wake.conditions.endswith(
+        "; at tt, ss_cold, ff_hot; min and max over these points and the eight ring start states "
+        "at tt and ss_cold, at one comb start phase; other start phases can settle later")
+    alone = table_line(datasheet.lines(chain(run_folder)), "Wake settling")
+    assert alone.conditions.endswith("; at tt, ss_cold, ff_hot")
 
 
 def test_a_short_or_garbled_wake_record_fails(tmp_path):

@@ -50,7 +50,7 @@ typical and maximum, written from the same run.
 | input_tone: 800 MHz at the pins, peak differential | 29 to 31 mV | 29.87 to 29.96 mV | all three | chain |
 | detune: lock errors at -2.5%, 0 and +2.5%, code held | 0 | 0 | all three, all three offsets | chain |
 | delay_sigma: delay modulo 1.25 ns over 20 mismatch samples | at most 40 ps | 12.81 ps | tt | chain |
-| delay_sigma_stretch | at most 15 ps | 12.81 ps, met (stretch) | tt | chain |
+| delay_sigma_stretch | at most 15 ps | 12.81 ps over the sign-off run's 20 samples; not shown met, since the 66-seed record gave 16.41 ps and another 20-sample draw also lies above 15 ps | tt | chain |
 | wake: settling after the comb starts | at most 400 ns | 12.36 ns | tt | chain |
 | duty: duty cycle into the clkbuf_4 | 45 to 55% | 48.34% | tt | chain |
 | power | at most 12 mW | 8.155 mW | tt | chain |
@@ -99,7 +99,7 @@ Records made outside CI on the circuits of commit b3771c4, four blocks extracted
 | record | result |
 |---|---|
 | `make wake-phases` | wake from the worst of the eight ring start states 17.4 ns at tt and 18.5 ns at ss_cold |
-| `make temperature` | code 6 held from 27 C locks at -40 to 125 C, free-running -0.084% per kelvin, delay moves up to 196 ps (at 125 C) |
+| `make temperature` | code 6 held from 27 C at tt and 1.8 V locks at -40 to 125 C, free-running -0.084% per kelvin, delay moves up to 196 ps (at 125 C) |
 | `make corners-full` | every crossing recovers and locks at -2.5, 0 and +2.5%, retime margin at least 893 ps, power up to 13.13 mW (ff_cold_rc) |
 | `make edges` | all eight edges reached, delay modulo 1.25 ns 1081.8 to 1085.8 ps |
 
