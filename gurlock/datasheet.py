@@ -416,14 +416,14 @@ def summarise(characteristic, points, source):
         raise DatasheetError(f"{characteristic.name} has several typical values: {typical}")
 
     cells = [DASH, DASH, DASH]
-    conditions = f"{characteristic.conditions}; at "
+    conditions = [characteristic.conditions]
     if typical:
         value, row = points[typical[0]]
         missed = bool(row and row.misses(value))
         cells[1] = number(value) + " (missed)" * missed
         if characteristic.unshown and not missed:
             cells[1] += " (not shown met)"
-            conditions = f"{characteristic.conditions}; {characteristic.unshown}; at "
+            conditions.append(characteristic.unshown)
     if len(order) > 1:
         several = len({points[where][0] for where in order}) > 1
         low = min(order, key=lambda where: points[where][0])
@@ -446,8 +446,8 @@ def summarise(characteristic, points, source):
                           for text, bases in limits.items())
 
     labels = ", ".join(dict.fromkeys(label_of(where) for where in order))
-    return Line(characteristic.name, conditions + labels, *cells, characteristic.unit, limit,
-                source)
+    return Line(characteristic.name, "; ".join([*conditions, f"at {labels}"]), *cells,
+                characteristic.unit, limit, source)
 
 
 def absent(characteristic):
@@ -529,11 +529,13 @@ def lines(run, blocks=None, crossings=None, wakes=None):
         else:
             owner = run
             source = VIEWS.get(characteristic.view, chain_view)
-        extra = {**crossing_points(crossings, characteristic), **wake_points(wakes, characteristic)}
-        if crossing_points(crossings, characteristic):
+        crossed = crossing_points(crossings, characteristic)
+        woken = wake_points(wakes, characteristic)
+        if crossed:
             source += f", and {CROSSINGS_RECORD}"
-        line = summarise(characteristic, collect(owner, characteristic, extra), source)
-        if wake_points(wakes, characteristic):
+        line = summarise(characteristic, collect(owner, characteristic, {**crossed, **woken}),
+                         source)
+        if woken:
             line.source += f", and {WAKE_RECORD}"
             line.conditions += f"; {wake_scope(wakes)}"
         table.append(line)
